@@ -12,7 +12,7 @@ define timed
 	echo "== step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views lef sizing sizing-current tests signoff pending check clean
+.PHONY: all views views-current lef sizing sizing-current tests signoff pending check clean
 
 all: views
 
@@ -23,13 +23,19 @@ lef: views
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
 sizing:
-	$(call timed,sizing,$(TCLSH) sizing/leakage.tcl && $(TCLSH) sizing/leakage.tcl -check && $(TCLSH) sizing/size.tcl)
+	$(call timed,sizing,$(TCLSH) sizing/leakage.tcl -check && $(TCLSH) sizing/size.tcl)
 
 # The committed sizing tables must be what their generators write now
 sizing-current: sizing
 	@git diff --exit-code -- sizing/lengths.tcl sizing/sizes.tcl \
 	    && echo "sizing tables: sizing/lengths.tcl and sizing/sizes.tcl are current" \
 	    || { echo "sizing tables: a generator wrote other values than the committed ones"; exit 1; }
+
+# The committed layouts must be what their scripts write now
+views-current: views
+	@git diff --exit-code --stat -- mag/ \
+	    && echo "layouts: mag/ is what the layout scripts write" \
+	    || { echo "layouts: a layout script wrote another mag/ file than the committed one"; exit 1; }
 
 tests:
 	@mkdir -p build
@@ -44,8 +50,8 @@ pending:
 
 check:
 	@mkdir -p build
-	@$(MAKE) --no-print-directory views
-	@tests=0; $(MAKE) --no-print-directory sizing-current || tests=1; \
+	@tests=0; $(MAKE) --no-print-directory views-current || tests=1; \
+	$(MAKE) --no-print-directory sizing-current || tests=1; \
 	$(MAKE) --no-print-directory tests || tests=1; \
 	signed=0; $(MAKE) --no-print-directory signoff || signed=1; \
 	$(MAKE) --no-print-directory pending; \

@@ -6,7 +6,6 @@ source [file join $root tcl views.tcl]
 
 proc usage {} {
     return "usage: tclsh orderchain.tcl views NAME|all
-       tclsh orderchain.tcl sizing
        tclsh orderchain.tcl help"
 }
 
@@ -26,11 +25,9 @@ proc main {root arguments} {
             foreach name $names {
                 incr total [views::build $root $name]
             }
-            return $total
-        }
-        sizing {
-            set code [catch {exec tclsh [file join $root sizing size.tcl] {*}$rest >@stdout 2>@stderr}]
-            if {$code} { error "sizing failed" }
+            if {$total > 0} {
+                error "DRC errors outside the tap rules: $total"
+            }
             return 0
         }
         help - "" {

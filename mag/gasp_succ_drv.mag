@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797714912
+timestamp 1
 << checkpaint >>
 rect -1260 1842 2180 1852
 rect -1298 -999 2218 1842

@@ -1,118 +1,143 @@
 # Slice rule table consistency
 
-namespace eval ::slice {}
-
-proc ::slice::numeric_keys {} {
-    return {
-        grid site_width row_height rail_width li_rail_width
-        nwell_bottom nwell_top well_overhang pwell_top nsdm_bottom nsdm_top
-        psdm_bottom psdm_top hvtp_bottom hvtp_top
-        side_margin ndiff_bottom ndiff_top pdiff_bottom pdiff_top poly_low_y poly_high_y
-        contact contact_gate poly_space diff_space diff_enclosure diff_enclosure_end
-        poly_extension poly_enclosure poly_enclosure_end poly_contact_diff poly_contact_pdiff
-        li_width li_space li_enclosure_end met1_width met1_space mcon_enclosure
-        mcon_enclosure_end met1_min_area
-        pitch_contact_gate pitch_gate_gate pitch_break gate_length_min gate_length_max
-        met1_pitch met1_offset met2_pitch met2_offset fire_y nor_track_y succ_track_y tap_distance
-    }
+namespace eval ::slice {
+    variable list_keys {layers slice_order cell_sites ports pins tracks}
 }
 
-# True when a value is a whole number of steps
+# List the entries that hold one number, which is every entry but the lists
+proc ::slice::numeric_keys {table} {
+    variable list_keys
+    set keys {}
+    foreach key [dict keys $table] {
+        if {$key ni $list_keys} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# Get an entry, failing with a problem sentence when it is missing
+proc ::slice::get {table args} {
+    if {![dict exists $table {*}$args]} {
+        return -code error -errorcode {SLICE MISSING} "[join $args { }] is missing"
+    }
+    return [dict get $table {*}$args]
+}
+
+# Tell whether a value is a whole number of steps
 proc ::slice::whole {value step} {
     set count [expr {$value / $step}]
     return [expr {abs($count - round($count)) < 1e-6}]
 }
 
+# Tell whether an x lies on a met2 grid line
 proc ::slice::on_met2_grid {table x} {
-    set offset [dict get $table met2_offset]
-    set pitch [dict get $table met2_pitch]
+    set offset [get $table met2_offset]
+    set pitch [get $table met2_pitch]
     return [whole [expr {$x - $offset}] $pitch]
 }
 
-# Every problem of a table, as a list of sentences; an empty list is a clean table
+# List every problem of a table as sentences; an empty list is a clean table
 proc ::slice::check {table} {
     set problems {}
     if {[catch {dict size $table}]} {
         return [list "the table is not a list of names and values"]
     }
 
-    # Numbers present, numeric and on the grid
-    foreach key [numeric_keys] {
+    # Check the lists are present and every other entry is a number
+    variable list_keys
+    foreach key $list_keys {
         if {![dict exists $table $key]} {
             lappend problems "$key is missing"
-            continue
         }
+    }
+    foreach key [numeric_keys $table] {
         set value [dict get $table $key]
         if {![string is double -strict $value]} {
             lappend problems "$key is not a number: '$value'"
         }
     }
-    foreach key {slice_order cell_sites ports pins tracks} {
-        if {![dict exists $table $key]} {
-            lappend problems "$key is missing"
-        }
+    if {![dict exists $table grid]} {
+        lappend problems "grid is missing"
     }
     if {[llength $problems] > 0} {
         return $problems
     }
+
+    # Hold every length to the grid; an area is not a length
     set grid [dict get $table grid]
-    foreach key [numeric_keys] {
-        if {$key in {grid met1_min_area tap_distance}} continue
+    foreach key [numeric_keys $table] {
+        if {[string match *_area $key]} continue
         if {![whole [dict get $table $key] $grid]} {
             lappend problems "$key [dict get $table $key] is off the [set grid] um grid"
         }
     }
-    set site [dict get $table site_width]
-    set height [dict get $table row_height]
 
-    # Pitches that the device rules need
-    set contact [dict get $table contact]
-    set longest [dict get $table gate_length_max]
-    set need [expr {$contact / 2.0 + [dict get $table contact_gate] + $longest / 2.0}]
-    if {[dict get $table pitch_contact_gate] < $need - 1e-9} {
+    # Apply the rules; a missing entry ends them with its own problem
+    if {[catch {rules $table} found options]} {
+        if {[dict get $options -errorcode] ne {SLICE MISSING}} {
+            return -options $options $found
+        }
+        lappend problems $found
+        return $problems
+    }
+    return [concat $problems $found]
+}
+
+# List the problems of a numeric table under the rules of the slice
+proc ::slice::rules {table} {
+    set problems {}
+    set site [get $table site_width]
+    set height [get $table row_height]
+
+    # Check the pitches that the device rules need
+    set contact [get $table contact]
+    set longest [get $table gate_length_max]
+    set need [expr {$contact / 2.0 + [get $table contact_gate] + $longest / 2.0}]
+    if {[get $table pitch_contact_gate] < $need - 1e-9} {
         lappend problems "pitch_contact_gate is under $need um, the contact to gate spacing of the longest gate"
     }
-    set need [expr {$longest + [dict get $table poly_space]}]
-    if {[dict get $table pitch_gate_gate] < $need - 1e-9} {
+    set need [expr {$longest + [get $table poly_space]}]
+    if {[get $table pitch_gate_gate] < $need - 1e-9} {
         lappend problems "pitch_gate_gate is under $need um, the poly spacing of the longest gates"
     }
-    set need [expr {$contact + 2 * [dict get $table diff_enclosure] + [dict get $table diff_space]}]
-    if {[dict get $table pitch_break] < $need - 1e-9} {
+    set need [expr {$contact + 2 * [get $table diff_enclosure] + [get $table diff_space]}]
+    if {[get $table pitch_break] < $need - 1e-9} {
         lappend problems "pitch_break is under $need um, the diffusion spacing between two strips"
     }
 
-    # Poly contact levels between the device rows
+    # Check the poly contact levels between the device rows
     set half [expr {$contact / 2.0}]
-    set low [dict get $table poly_low_y]
-    set high [dict get $table poly_high_y]
-    if {$low - $half - [dict get $table ndiff_top] < [dict get $table poly_contact_diff] - 1e-9} {
+    set low [get $table poly_low_y]
+    set high [get $table poly_high_y]
+    if {$low - $half - [get $table ndiff_top] < [get $table poly_contact_diff] - 1e-9} {
         lappend problems "poly_low_y is too close to the nfet row"
     }
-    if {[dict get $table pdiff_bottom] - $high - $half < [dict get $table poly_contact_pdiff] - 1e-9} {
+    if {[get $table pdiff_bottom] - $high - $half < [get $table poly_contact_pdiff] - 1e-9} {
         lappend problems "poly_high_y is too close to the pfet row"
     }
-    set pad [expr {$half + [dict get $table poly_enclosure_end]}]
-    if {($high - $pad) - ($low + $pad) < [dict get $table poly_space] - 1e-9} {
+    set pad [expr {$half + [get $table poly_enclosure_end]}]
+    if {($high - $pad) - ($low + $pad) < [get $table poly_space] - 1e-9} {
         lappend problems "the poly pads of the two contact levels are closer than the poly spacing"
     }
 
-    # Rails and the fire track
-    set rail [expr {[dict get $table rail_width] / 2.0}]
-    set wire [expr {[dict get $table met1_width] / 2.0}]
-    set space [dict get $table met1_space]
-    set fire [dict get $table fire_y]
+    # Check the rails and the fire track
+    set rail [expr {[get $table rail_width] / 2.0}]
+    set wire [expr {[get $table met1_width] / 2.0}]
+    set space [get $table met1_space]
+    set fire [get $table fire_y]
     if {$fire - $wire - $rail < $space - 1e-9 || $height - $rail - ($fire + $wire) < $space - 1e-9} {
         lappend problems "the fire track at $fire does not clear the rails by $space um"
     }
-    set track [dict get $table nor_track_y]
+    set track [get $table nor_track_y]
     if {$track - $wire - $rail < $space - 1e-9} {
         lappend problems "nor_track_y does not clear the VGND rail"
     }
 
-    # Whole sites, and every point of a slice near a tap
-    set sites [dict get $table cell_sites]
+    # Check whole sites, and every point of a slice near a tap
+    set sites [get $table cell_sites]
     set total 0.0
-    foreach cell [dict get $table slice_order] {
+    foreach cell [get $table slice_order] {
         if {![dict exists $sites $cell]} {
             lappend problems "the slice names $cell but cell_sites does not"
             continue
@@ -124,17 +149,17 @@ proc ::slice::check {table} {
         }
         set total [expr {$total + $count * $site}]
     }
-    if {[lindex [dict get $table slice_order] 0] ne "end_tap" || [lindex [dict get $table slice_order] end] ne "end_tap"} {
+    if {[lindex [get $table slice_order] 0] ne "end_tap" || [lindex [get $table slice_order] end] ne "end_tap"} {
         lappend problems "a slice must begin and end with end_tap"
     } elseif {[dict exists $sites end_tap] && [string is integer -strict [dict get $sites end_tap]]} {
         set tap [expr {[dict get $sites end_tap] * $site}]
-        if {($total - 2 * $tap) / 2.0 > [dict get $table tap_distance] + 1e-9} {
-            lappend problems "the middle of the slice is farther than [dict get $table tap_distance] um from a tap"
+        if {($total - 2 * $tap) / 2.0 > [get $table tap_distance] + 1e-9} {
+            lappend problems "the middle of the slice is farther than [get $table tap_distance] um from a tap"
         }
     }
 
-    # Pins on the routing grid, inside their cell and off the fire track
-    foreach {cell pins} [dict get $table pins] {
+    # Check pins on the routing grid, inside their cell and off the fire track
+    foreach {cell pins} [get $table pins] {
         if {![dict exists $sites $cell]} {
             lappend problems "pins are given for $cell, which has no width"
             continue
@@ -149,7 +174,7 @@ proc ::slice::check {table} {
             if {![on_met2_grid $table $x]} {
                 lappend problems "$cell pin $name at x $x is off the met2 grid"
             }
-            if {![whole [expr {$y - [dict get $table met1_offset]}] [dict get $table met1_pitch]]} {
+            if {![whole [expr {$y - [get $table met1_offset]}] [get $table met1_pitch]]} {
                 lappend problems "$cell pin $name at y $y is off the met1 tracks"
             }
             if {$x <= 0 || $x >= $width || $y <= $rail || $y >= $height - $rail} {
@@ -158,14 +183,14 @@ proc ::slice::check {table} {
             if {abs($y - $fire) < 2 * $wire + $space - 1e-9} {
                 lappend problems "$cell pin $name at y $y blocks the fire track"
             }
-            if {$name ni [dict get [dict get $table ports] $cell]} {
+            if {$name ni [dict get [get $table ports] $cell]} {
                 lappend problems "$cell pin $name is not one of its ports"
             }
         }
     }
 
-    # State-wire and data tracks
-    set tracks [dict get $table tracks]
+    # Check the state-wire and data tracks
+    set tracks [get $table tracks]
     foreach key {pred_in succ_out D_in Q_out} {
         if {![dict exists $tracks $key]} {
             lappend problems "the track $key is missing"
@@ -189,7 +214,7 @@ proc ::slice::check {table} {
     return $problems
 }
 
-# The x of a cell's left edge in the slice
+# Give the x of a cell's left edge in the slice
 proc ::slice::origin {table cell} {
     set x 0.0
     foreach name [dict get $table slice_order] {

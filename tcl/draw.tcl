@@ -8,18 +8,20 @@ source [file join $::draw_root sizing sizes.tcl]
 namespace eval ::draw {
     variable column
     variable cell ""
+    variable timestamp 1
     namespace export device rule x li m1 mcon place_columns frame devices supply_ties cross \
         gate_contact contact_y signal_pin fire_pin supply_ports begin finish pin
 }
 
-# One device of the sizing table as a column entry, split into fingers
+# Make a column entry of one sizing-table device, split into fingers
 proc ::draw::device {cell name net {fingers 1}} {
     lassign [dict get $::sizes $cell $name] w l
     return [dict create net $net w [format %.3f [expr {$w / $fingers}]] l $l]
 }
 
+# Read an entry of the rule table
 proc ::draw::rule {name} {
-    return [dict get $::slice::table $name]
+    return [::slice::get $::slice::table $name]
 }
 
 proc ::draw::on_grid {value} {
@@ -27,7 +29,7 @@ proc ::draw::on_grid {value} {
     return [format %.3f [expr {round(ceil($value / $grid - 1e-6)) * $grid}]]
 }
 
-# Box in internal units, which are the grid of the rule table
+# Set the box in internal units, one unit a grid step of the rule table
 proc ::draw::set_box {x0 y0 x1 y1} {
     set grid [rule grid]
     set values {}
@@ -42,13 +44,13 @@ proc ::draw::paint_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Square contact cut centred on a point
+# Paint a square contact cut centred on a point
 proc ::draw::cut {layer x y} {
     set half [expr {[rule contact] / 2.0}]
     paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# li1 to met1 contact with its met1 pad, long side along the given direction
+# Place an li1 to met1 contact and its met1 pad, long side along the direction
 proc ::draw::mcon {x y {direction v}} {
     set half [expr {[rule contact] / 2.0}]
     set side [expr {$half + [rule mcon_enclosure]}]
@@ -61,7 +63,7 @@ proc ::draw::mcon {x y {direction v}} {
     }
 }
 
-# Wires of a given width along a path of points
+# Paint a wire of a given width along a path of points
 proc ::draw::wire {layer width points} {
     set half [expr {$width / 2.0}]
     foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
@@ -82,7 +84,7 @@ proc ::draw::m1 {points} {
     wire metal1 [rule met1_width] $points
 }
 
-# Column x positions from the stick description
+# Place the columns of a stick list and return the cell width
 proc ::draw::place_columns {columns} {
     variable column
     array unset column
@@ -139,7 +141,7 @@ proc ::draw::x {name} {
     return $column($name)
 }
 
-# Diffusion extent of one row at one column
+# Give the diffusion extent of a row for a finger width
 proc ::draw::row_span {row width} {
     if {$row eq "n"} {
         set bottom [rule ndiff_bottom]
@@ -171,7 +173,7 @@ proc ::draw::row_width {columns index row} {
     return $width
 }
 
-# Devices, contacts and gates of both rows
+# Draw the devices, contacts and gates of both rows
 proc ::draw::devices {columns} {
     set half_contact [expr {[rule contact] / 2.0}]
     set extension [rule poly_extension]
@@ -234,7 +236,7 @@ proc ::draw::devices {columns} {
     }
 }
 
-# Diffusion contacts stacked in one column from its inner edge, with their li1 strip
+# Stack diffusion contacts from the row's inner edge, with their li1 strip
 proc ::draw::contact_stack {layer x bottom top} {
     set size [rule contact]
     set step [expr {2 * $size}]
@@ -242,7 +244,7 @@ proc ::draw::contact_stack {layer x bottom top} {
     set count [expr {max(1, int(floor(($room + $size) / $step + 1e-6)))}]
     set half [expr {$size / 2.0}]
 
-    # Keep the li1 strip its spacing away from the li1 rail beyond the row
+    # Keep the li1 strip clear of the li1 rail beyond the row
     set end [expr {$half + [rule li_enclosure_end]}]
     set rail [expr {[rule li_rail_width] / 2.0 + [rule li_space]}]
     if {$layer eq "ndiffc"} {
@@ -267,7 +269,7 @@ proc ::draw::contact_stack {layer x bottom top} {
     li [list $x [expr {$low + $half_li}] $x [expr {$high - $half_li}]]
 }
 
-# Contact y range of one row at a column, for routing
+# Give the middle y of a row's contacts at a column
 proc ::draw::contact_y {columns name row} {
     set index [lsearch -exact [column_names $columns] $name]
     set width [row_width $columns $index $row]
@@ -283,7 +285,7 @@ proc ::draw::column_names {columns} {
     return $names
 }
 
-# Poly contact on a gate line at a level, bridged from the row's poly
+# Place a poly contact on a gate at a level, bridged to the row's poly
 proc ::draw::gate_contact {gate_name level {row np}} {
     set x [x $gate_name]
     set y [rule poly_${level}_y]
@@ -303,7 +305,7 @@ proc ::draw::gate_contact {gate_name level {row np}} {
     return [list $x $y]
 }
 
-# Rails, wells, implant hints and supply ties
+# Draw the rails, wells and implant hints
 proc ::draw::frame {cell width} {
     set height [rule row_height]
     set rail [expr {[rule rail_width] / 2.0}]
@@ -336,7 +338,7 @@ proc ::draw::frame {cell width} {
     property generator "cells/$cell/layout.tcl"
 }
 
-# Supply contacts joined to the li1 rails
+# Join the supply contacts to the li1 rails
 proc ::draw::supply_ties {columns} {
     set height [rule row_height]
     foreach item $columns {
@@ -352,7 +354,7 @@ proc ::draw::supply_ties {columns} {
     }
 }
 
-# Port label on a rectangle of a layer
+# Label a port on a rectangle of a layer
 proc ::draw::pin_label {name layer x0 y0 x1 y1 class use} {
     variable cell
     set order [dict get [rule ports] $cell]
@@ -379,7 +381,7 @@ proc ::draw::supply_ports {width} {
     pin_label VNB pwell [expr {$site / 2.0 - $half}] [expr {-$half}] [expr {$site / 2.0 + $half}] $half bidirectional ground
 }
 
-# Start a new cell for drawing
+# Start a new cell, refusing a table with problems
 proc ::draw::begin {name} {
     variable cell
     set cell $name
@@ -392,18 +394,24 @@ proc ::draw::begin {name} {
     erase *
 }
 
+# Save the cell with a fixed timestamp
 proc ::draw::finish {cell} {
+    variable timestamp
     select top cell
+
+    # Magic stamps a saved cell with the time, so a rebuild of an unchanged
+    # cell would differ from the committed file. A fixed stamp keeps it equal.
+    cellname timestamp $cell $timestamp
     save mag/$cell.mag
 }
 
-# Inverter output joined from the nfet contact to the pfet contact
+# Join an inverter output from the nfet contact to the pfet contact
 proc ::draw::cross {columns name} {
     set x [x $name]
     li [list $x [contact_y $columns $name n] $x [contact_y $columns $name p]]
 }
 
-# Signal pin: a horizontal met1 bar at a table position, over the met1 pad of a contact of its net
+# Draw a signal pin as a met1 bar over the met1 pad of a contact of its net
 proc ::draw::signal_pin {name x y anchor {class input}} {
     lassign $anchor anchor_x anchor_y
     set half [expr {[rule met1_width] / 2.0}]
@@ -417,7 +425,7 @@ proc ::draw::signal_pin {name x y anchor {class input}} {
     pin_label $name metal1 {*}$box $class signal
 }
 
-# fire pin on the fire track
+# Draw a fire pin on the fire track
 proc ::draw::fire_pin {name x {class input}} {
     set y [rule fire_y]
     set half [expr {[rule met1_width] / 2.0}]
@@ -427,7 +435,7 @@ proc ::draw::fire_pin {name x {class input}} {
     pin_label $name metal1 {*}$box $class signal
 }
 
-# Pin position from the rule table
+# Look up a pin position in the rule table
 proc ::draw::pin {cell name} {
     set pins [dict get [rule pins] $cell]
     if {![dict exists $pins $name]} {

@@ -1,7 +1,10 @@
 # Cell views through Magic in batch
 
-namespace eval ::views {}
+namespace eval ::views {
+    variable tap_rules {nwell.4 LU.2 LU.3}
+}
 
+# List the drawn cells, one for each layout script
 proc ::views::cells {root} {
     set names {}
     foreach script [lsort [glob -nocomplain -directory [file join $root cells] */layout.tcl]] {
@@ -10,6 +13,7 @@ proc ::views::cells {root} {
     return $names
 }
 
+# Find the kit's Magic startup file
 proc ::views::magicrc {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; point it at the folder that holds sky130A"
@@ -21,7 +25,7 @@ proc ::views::magicrc {} {
     return $rc
 }
 
-# Magic batch script for one cell
+# Write the Magic batch script for one cell
 proc ::views::script {root cell folder} {
     return [string map [list @ROOT@ $root @CELL@ $cell @DIR@ $folder] {
 cd @ROOT@
@@ -94,19 +98,20 @@ proc ::views::build {root cell} {
     foreach line $lines {
         puts "  DRC: $line"
     }
-    puts "views $cell: DRC count $count, outside the tap rules: $others; views in build/, mag/$cell.mag rewritten"
+    puts "views $cell: DRC count $others, leaving out the tap rules [join [lrange $::views::tap_rules 0 end-1] {, }] and [lindex $::views::tap_rules end]\
+          (the cell carries no taps, and signoff checks it between taps); views in build/, mag/$cell.mag written"
     return $others
 }
 
-# DRC lines from the Magic log, and the error count outside the tap rules
-# that a cell without its end taps breaks alone
+# Sum the DRC errors of the Magic log outside the tap rules, which a cell
+# without its end taps breaks alone
 proc ::views::drc_summary {text} {
     set others 0
     set lines {}
     foreach line [split $text \n] {
         if {![regexp {^drc_rule = (\d+) (.*)$} $line -> boxes rule]} continue
-        if {[regexp {\((nwell\.4|LU\.2|LU\.3)\)$} $rule]} {
-            lappend lines "$boxes $rule (tap rule; signoff judges the cell between taps)"
+        if {[regexp {\(([^()]+)\)$} $rule -> name] && $name in $::views::tap_rules} {
+            lappend lines "$boxes $rule (tap rule, left out of the count)"
         } else {
             lappend lines "$boxes $rule"
             incr others $boxes

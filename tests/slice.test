@@ -42,6 +42,34 @@ test grid-off {an entry off the 5 nm grid is refused} -body {
     problems_about [with ndiff_top 0.657] ndiff_top
 } -result 1
 
+test new-entry-off-grid {an entry added only to the table is held to the grid} -body {
+    problems_about [with tap_offset 0.123] {tap_offset 0.123 is off}
+} -result 1
+
+test new-entry-on-grid {an entry added on the grid passes} -body {
+    problems_about [with tap_offset 0.125] tap_offset
+} -result 0
+
+test new-entry-garbled {an entry added only to the table must be a number} -body {
+    problems_about [with tap_offset 0.1x5] {tap_offset is not a number}
+} -result 1
+
+test new-area-entry {an area is not held to the length grid} -body {
+    problems_about [with via_min_area 0.0123] via_min_area
+} -result 0
+
+test table-missing-list {a missing list entry is refused} -body {
+    set table $::slice::table
+    dict unset table tracks
+    problems_about $table {tracks is missing}
+} -result 1
+
+test table-missing-met2 {a missing met2 pitch is refused, not a crash} -body {
+    set table $::slice::table
+    dict unset table met2_pitch
+    problems_about $table {met2_pitch is missing}
+} -result 1
+
 test pitch-gate-at-limit {gate pitch at the poly spacing of the longest gates passes} -body {
     problems_about [with pitch_gate_gate 0.46] pitch_gate_gate
 } -result 0

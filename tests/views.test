@@ -39,16 +39,47 @@ test views-magic-stops {a Magic that stops early is reported} -body {
     run [list PATH=[file join $cases magic_stops]:$::env(PATH)] views gasp_and
 } -match glob -result {1 {*stopped before the end*}}
 
+test views-drc-error {one DRC error outside the tap rules fails the command} -body {
+    set copy [makeDirectory project]
+    foreach name {orderchain.tcl tcl cells rules sizing mag} {
+        file copy [file join $::root $name] $copy
+    }
+    set stand_in [file join $cases magic_drc]
+    set code [catch {exec env PATH=$stand_in:$::env(PATH) [info nameofexecutable] [file join $copy orderchain.tcl] views gasp_and 2>@1} output]
+    list $code [regexp {DRC count 1,} $output] [regexp {DRC errors outside the tap rules: 1} $output]
+} -cleanup {
+    removeDirectory project
+} -result {1 1 1}
+
 test views-unknown-command {an unknown command is refused} -body {
     run {} drawall
 } -match glob -result {1 {*unknown command 'drawall'*}}
 
-test views-real {views gasp_and runs as a user types it} -body {
+test views-real {views gasp_and runs as a user types it, with no DRC error outside the tap rules} -body {
     lassign [run {} views gasp_and] code output
-    list $code [regexp {views gasp_and: DRC count \d+} $output] [regexp {outside the tap rules: 0} $output]
-} -result {0 1 1}
+    list $code [regexp {views gasp_and: DRC count 0, leaving out the tap rules nwell.4, LU.2 and LU.3 } $output]
+} -result {0 1}
 
 source [file join $root tcl views.tcl]
+
+# Run one layout script in Magic and return the bytes of the cell it saves
+proc layout_bytes {cell} {
+    set script [makeFile "cd $::root\nsource cells/$cell/layout.tcl\nquit -noprompt" layout_once.tcl]
+    exec magic -dnull -noconsole -rcfile [views::magicrc] $script < /dev/null > /dev/null 2>@1
+    set handle [open [file join $::root mag $cell.mag] rb]
+    set bytes [read $handle]
+    close $handle
+    return $bytes
+}
+
+test layout-repeat {a layout script run twice, a second apart, writes the same file byte for byte} -body {
+    set first [layout_bytes gasp_and]
+    after 1100
+    set second [layout_bytes gasp_and]
+    list [expr {[string length $first] > 0}] [string equal $first $second]
+} -cleanup {
+    removeFile layout_once.tcl
+} -result {1 1}
 
 test drc-summary-taps {tap rules alone leave no other error} -body {
     lindex [views::drc_summary "drc_rule = 3 N-diff distance to P-tap must be < 15.0um (LU.2)\ndrc_rule = 1 All nwells must contain metal-connected N+ taps (nwell.4)"] 0

@@ -4,7 +4,7 @@ set cell gasp_and
 source tcl/draw.tcl
 namespace import ::draw::*
 
-
+# List the columns from left to right
 set columns [list \
     [dict create name pred_n_out kind c n pred_n p pred_n] \
     [dict create name pred_gate kind g n [device $cell inv_pred_n pred] p [device $cell inv_pred_p pred]] \
@@ -22,6 +22,7 @@ set columns [list \
     [dict create name fire_out kind c n fire p fire] \
 ]
 
+# Draw the frame, the devices and the supply ties
 begin $cell
 set width [place_columns $columns]
 frame $cell $width
@@ -33,11 +34,11 @@ foreach name {pred_n_out nor_out fire_b_out fire_out} {
     cross $columns $name
 }
 
-# pred_n to the NOR's last input
+# Route pred_n to the NOR's last input
 gate_contact pred_n_gate low
 li [list [x pred_n_out] $low [x pred_n_gate] $low]
 
-# Inputs to their pins
+# Route the inputs to their pins
 foreach name {pred mc succ} {
     gate_contact ${name}_gate high
     lassign [pin $cell $name] pin_x pin_y
@@ -46,7 +47,7 @@ foreach name {pred mc succ} {
     signal_pin $name $pin_x $pin_y [list [x ${name}_gate] $pin_y]
 }
 
-# NOR output halves and the first inverter
+# Join the NOR output halves to the first inverter
 set track [rule nor_track_y]
 gate_contact nor_gate low
 mcon [x nor_left] $track h
@@ -54,14 +55,15 @@ mcon [x nor_out] $track h
 mcon [x nor_gate] $low
 m1 [list [x nor_left] $track [x nor_gate] $track [x nor_gate] $low]
 
-# fire_b to the second inverter
+# Route fire_b to the second inverter
 gate_contact fire_b_gate high
 li [list [x fire_b_out] $high [x fire_b_gate] $high]
 
-# fire output on the fire track
+# Bring fire out on the fire track
 set fire_y [rule fire_y]
 mcon [x fire_out] $fire_y h
 fire_pin fire [x fire_out] output
 
+# Label the supplies and save
 supply_ports $width
 finish $cell

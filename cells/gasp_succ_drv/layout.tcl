@@ -12,6 +12,7 @@ if {$fingers != 3} {
 }
 set finger [device $cell pull_up fire_n $fingers]
 
+# List the columns from left to right
 set columns [list \
     [dict create name fire_n_out kind c n fire_n p fire_n] \
     [dict create name fire_gate kind g n [device $cell inv_fire_n fire] p [device $cell inv_fire_p fire]] \
@@ -27,6 +28,7 @@ set columns [list \
     [dict create name supply_b kind c n VGND p VPWR] \
 ]
 
+# Draw the frame, the devices and the supply ties
 begin $cell
 set width [place_columns $columns]
 frame $cell $width
@@ -37,13 +39,13 @@ set high [rule poly_high_y]
 cross $columns fire_n_out
 cross $columns succ_n_out
 
-# fire input up to the fire track
+# Bring the fire input up to the fire track
 gate_contact fire_gate high
 mcon [x fire_gate] $high
 m1 [list [x fire_gate] $high [x fire_gate] [rule fire_y]]
 fire_pin fire [x fire_gate]
 
-# fire_n to the keeper and the three pull-up fingers
+# Route fire_n to the keeper and the three pull-up fingers
 gate_contact finger_a low
 li [list [x fire_n_out] $low [x finger_a] $low]
 gate_contact finger_b high p
@@ -53,11 +55,11 @@ mcon [x finger_a] $low
 mcon [x finger_b] $high
 m1 [list [x finger_a] $low [x finger_a] $high [x finger_b] $high]
 
-# succ_n back to the keeper
+# Route succ_n back to the keeper
 gate_contact finger_b low n
 li [list [x finger_b] $low [x succ_n_out] $low]
 
-# succ joins the pull-up drains, the keeper drain and its own inverter
+# Join succ to the pull-up drains, the keeper drain and its own inverter
 set track [rule succ_track_y]
 gate_contact succ_gate high
 foreach name {succ_a succ_b} {
@@ -71,5 +73,6 @@ m1 [list [x succ_a] $track [x succ_gate] $track [x succ_gate] $high]
 lassign [pin $cell succ] pin_x pin_y
 signal_pin succ $pin_x $pin_y [list [x succ_b] $track] inout
 
+# Label the supplies and save
 supply_ports $width
 finish $cell
