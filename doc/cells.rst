@@ -3,8 +3,7 @@ GasP stage cells
 
 A 6-4 GasP stage of the column is three cells in one row, ``gasp_pred_drv``,
 ``gasp_and`` and ``gasp_succ_drv``, placed left to right and abutted. They are
-joined by the fire strap, which the tiler draws on the fire track at
-y = 2.21 um. ``gasp_and`` raises ``fire`` when the predecessor state wire
+joined by the fire strap, which the tiler draws on the fire track. ``gasp_and`` raises ``fire`` when the predecessor state wire
 ``pred`` is FULL, the successor state wire ``succ`` is EMPTY and ``mc`` is LO.
 A state wire HI means FULL and LO means EMPTY. While ``fire`` is HI, the
 stage's latch is transparent, ``gasp_pred_drv`` drives ``pred`` LO and
@@ -29,26 +28,46 @@ model states them. The stage as a whole is judged in the column.
 Pins and conventions
 --------------------
 
-Positions are in um from the cell origin, the lower left corner of the cell,
-and give the centre of each pin. Every signal pin is a met1 bar 0.60 um long
-and 0.14 um tall. The pins ``pred``, ``succ`` and ``mc`` are centred on met2
-grid lines (x = 0.23 + 0.46 k) at the positions in the ``pins`` entry of the
-slice rule table, so that the tiler can reach them on met2. The ``fire`` pins
-lie on the fire track at y = 2.21, above the gate or drain that they connect,
-and the fire strap joins them on met1. The nets ``pred``, ``succ`` and
-``mc`` each have a pin on two cells of the stage, and the tiler joins them.
+Each number of the cells is stated in one place, and this guide points at it:
 
-``VPWR`` and ``VGND`` are met1 rails 0.48 um wide, centred on y = 2.72 and
-y = 0 over the full cell width, with li1 rails under them. ``VPB`` is the
-nwell (y = 1.305 to 2.91, 0.19 um beyond both cell sides) and ``VNB`` the
-pwell (up to y = 1.015), both labelled at x = 0.23. The cells have no taps of
+.. list-table::
+   :header-rows: 1
+
+   * - What
+     - Where it is stated
+   * - width of each cell, in sites
+     - ``cell_sites`` entry of ``rules/slice.tcl``
+   * - schematic port order
+     - ``ports`` entry of ``rules/slice.tcl``
+   * - position of ``pred``, ``succ`` and ``mc``
+     - ``pins`` entry of ``rules/slice.tcl``
+   * - y of the ``fire`` pins
+     - ``fire_y`` entry of ``rules/slice.tcl``
+   * - x of the ``fire`` pins, and every pin shape
+     - the committed LEF, ``lef/NAME.lef``
+   * - rails, wells and implants
+     - ``rules/slice.tcl`` (see "The slice rule table")
+   * - W and L of every device
+     - ``sizing/sizes.tcl``, which the sizing study writes
+
+The signal pins ``pred``, ``succ`` and ``mc`` are met1 bars centred on met2
+grid lines, so that the tiler can reach them on met2. The ``fire`` pins lie
+on the fire track, above the gate or drain that they connect, and the fire
+strap joins them on met1. The nets ``pred``, ``succ`` and ``mc`` each have a
+pin on two cells of the stage, and the tiler joins them.
+
+``VPWR`` and ``VGND`` are the met1 rails on the top and bottom edges, over
+the full cell width, with li1 rails under them. ``VPB`` is the nwell and
+``VNB`` the pwell, each labelled in the first site. The cells have no taps of
 their own. You must place ``end_tap`` or the kit's tap cells so that no point
-of the row is farther than 15 um from a tap of the same well.
+of the row is farther from a tap of the same well than the ``tap_distance``
+entry of the rule table allows.
 
 The device names below are those of ``sizing/sizes.tcl``. In the schematic
 each device is the instance of the same name with an ``X`` prefix
-(``Xpull_down``). Type nfet is ``sky130_fd_pr__nfet_01v8`` and pfet is
-``sky130_fd_pr__pfet_01v8_hvt``. The widths come from the sizing study (see
+(``Xpull_down``), and ``tests/schematic.test`` holds each schematic to the
+W and L of the table. Type nfet is ``sky130_fd_pr__nfet_01v8`` and pfet is
+``sky130_fd_pr__pfet_01v8_hvt``. The sizing study explains each size (see
 "Sizing study", section "Device table").
 
 gasp_pred_drv
@@ -58,51 +77,40 @@ gasp_pred_drv
 while ``fire`` or ``mc`` is HI, and its half keeper holds ``pred`` HI while
 neither is.
 
-The cell is 8 sites wide, 3.68 um × 2.72 um. The schematic port order is
-``fire mc VGND VNB VPB VPWR pred``.
-
 .. list-table:: Pins of ``gasp_pred_drv``
    :header-rows: 1
 
    * - Pin
      - Direction
      - Layer
-     - x, y (um)
      - Meaning
    * - ``pred``
      - inout
      - met1
-     - 1.61, 1.47
      - predecessor state wire, three-state (see below)
    * - ``mc``
      - input
      - met1
-     - 2.07, 0.93
      - master clear, HI drives ``pred`` LO
    * - ``fire``
      - input
      - met1
-     - 2.675, 2.21
      - fire pulse from ``gasp_and``, on the fire track
    * - ``VPWR``
      - inout
      - met1
-     - 0 to 3.68, 2.72
      - supply rail
    * - ``VGND``
      - inout
      - met1
-     - 0 to 3.68, 0
      - ground rail
    * - ``VPB``
      - inout
      - nwell
-     - 0.23, 2.72
      - pfet body
    * - ``VNB``
      - inout
      - pwell
-     - 0.23, 0
      - nfet body
 
 .. list-table:: Devices of ``gasp_pred_drv``
@@ -110,57 +118,41 @@ The cell is 8 sites wide, 3.68 um × 2.72 um. The schematic port order is
 
    * - Device
      - Type
-     - W (um)
-     - L (um)
      - Fingers
      - Gate
      - Role
    * - ``pull_down``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``fire``
      - pull-down X, drives ``pred`` LO while ``fire`` is HI
    * - ``master_clear``
      - nfet
-     - 0.42
-     - 0.17
      - 1
      - ``mc``
      - drives ``pred`` LO while ``mc`` is HI
    * - ``inv_pred_n``
      - nfet
-     - 0.42
-     - 0.17
      - 1
      - ``pred``
      - keeper inverter, ``pred_k`` is the inverse of ``pred``
    * - ``inv_pred_p``
      - pfet
-     - 0.42
-     - 0.25
      - 1
      - ``pred``
      - keeper inverter
    * - ``keep_pred_k``
      - pfet
-     - 0.42
-     - 0.25
      - 1
      - ``pred_k``
      - keeper stack at ``VPWR``, on while ``pred`` is HI
    * - ``keep_mc``
      - pfet
-     - 0.42
-     - 0.25
      - 1
      - ``mc``
      - keeper stack, middle, off while ``mc`` is HI
    * - ``keep_fire``
      - pfet
-     - 0.42
-     - 0.25
      - 1
      - ``fire``
      - keeper stack at ``pred``, off while ``fire`` is HI
@@ -174,56 +166,44 @@ of the inverted ``pred``, ``succ`` and ``mc``, and amplifies the result
 through two inverters. ``fire`` drives the latch, both drivers and their
 keepers.
 
-The cell is 12 sites wide, 5.52 um × 2.72 um. The schematic port order is
-``mc pred succ VGND VNB VPB VPWR fire``.
-
 .. list-table:: Pins of ``gasp_and``
    :header-rows: 1
 
    * - Pin
      - Direction
      - Layer
-     - x, y (um)
      - Meaning
    * - ``pred``
      - input
      - met1
-     - 0.69, 1.47
      - predecessor state wire
    * - ``mc``
      - input
      - met1
-     - 1.15, 1.87
      - master clear, HI holds ``fire`` LO
    * - ``succ``
      - input
      - met1
-     - 2.07, 1.47
      - successor state wire
    * - ``fire``
      - output
      - met1
-     - 4.92, 2.21
      - fire pulse, on the fire track
    * - ``VPWR``
      - inout
      - met1
-     - 0 to 5.52, 2.72
      - supply rail
    * - ``VGND``
      - inout
      - met1
-     - 0 to 5.52, 0
      - ground rail
    * - ``VPB``
      - inout
      - nwell
-     - 0.23, 2.72
      - pfet body
    * - ``VNB``
      - inout
      - pwell
-     - 0.23, 0
      - nfet body
 
 .. list-table:: Devices of ``gasp_and``
@@ -231,92 +211,66 @@ The cell is 12 sites wide, 5.52 um × 2.72 um. The schematic port order is
 
    * - Device
      - Type
-     - W (um)
-     - L (um)
      - Fingers
      - Gate
      - Role
    * - ``inv_pred_n``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``pred``
      - ``pred`` inverter, pulls ``pred_n`` LO (forward edge)
    * - ``inv_pred_p``
      - pfet
-     - 0.42
-     - 0.15
      - 1
      - ``pred``
      - ``pred`` inverter, raises ``pred_n`` (reset edge)
    * - ``nor_pred_n``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``pred_n``
      - NOR, pulls ``nor`` LO when ``pred`` empties
    * - ``nor_succ_n``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``succ``
      - NOR, pulls ``nor`` LO when ``succ`` fills
    * - ``nor_mc_n``
      - nfet
-     - 0.42
-     - 0.17
      - 1
      - ``mc``
      - NOR, holds ``nor`` LO while ``mc`` is HI
    * - ``nor_mc_p``
      - pfet
-     - 0.69
-     - 0.15
      - 1
      - ``mc``
      - NOR pfet stack at ``VPWR``
    * - ``nor_succ_p``
      - pfet
-     - 0.69
-     - 0.15
      - 1
      - ``succ``
      - NOR pfet stack, middle
    * - ``nor_pred_p``
      - pfet
-     - 0.69
-     - 0.15
      - 1
      - ``pred_n``
      - NOR pfet stack at ``nor``
    * - ``inv1_n``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``nor``
      - first inverter, ``nor`` to ``fire_b``
    * - ``inv1_p``
      - pfet
-     - 0.42
-     - 0.15
      - 1
      - ``nor``
      - first inverter
    * - ``inv2_n``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``fire_b``
      - second inverter, ``fire_b`` to ``fire``
    * - ``inv2_p``
      - pfet
-     - 0.69
-     - 0.15
      - 1
      - ``fire_b``
      - second inverter, raises ``fire``
@@ -328,46 +282,36 @@ gasp_succ_drv
 the duration of ``fire``, and its half keeper holds ``succ`` LO while
 ``fire`` is LO.
 
-The cell is 10 sites wide, 4.60 um × 2.72 um. The schematic port order is
-``fire VGND VNB VPB VPWR succ``.
-
 .. list-table:: Pins of ``gasp_succ_drv``
    :header-rows: 1
 
    * - Pin
      - Direction
      - Layer
-     - x, y (um)
      - Meaning
    * - ``succ``
      - inout
      - met1
-     - 2.99, 1.87
      - successor state wire, three-state (see below)
    * - ``fire``
      - input
      - met1
-     - 0.605, 2.21
      - fire pulse from ``gasp_and``, on the fire track
    * - ``VPWR``
      - inout
      - met1
-     - 0 to 4.60, 2.72
      - supply rail
    * - ``VGND``
      - inout
      - met1
-     - 0 to 4.60, 0
      - ground rail
    * - ``VPB``
      - inout
      - nwell
-     - 0.23, 2.72
      - pfet body
    * - ``VNB``
      - inout
      - pwell
-     - 0.23, 0
      - nfet body
 
 .. list-table:: Devices of ``gasp_succ_drv``
@@ -375,64 +319,49 @@ The cell is 10 sites wide, 4.60 um × 2.72 um. The schematic port order is
 
    * - Device
      - Type
-     - W (um)
-     - L (um)
      - Fingers
      - Gate
      - Role
    * - ``inv_fire_n``
      - nfet
-     - 0.42
-     - 0.15
      - 1
      - ``fire``
      - ``fire`` inverter, pulls ``fire_n`` LO (forward edge)
    * - ``inv_fire_p``
      - pfet
-     - 0.61
-     - 0.15
      - 1
      - ``fire``
      - ``fire`` inverter, raises ``fire_n`` (reset edge)
    * - ``pull_up``
      - pfet
-     - 1.89
-     - 0.15
      - 3
      - ``fire_n``
      - pull-up E, drives ``succ`` HI while ``fire`` is HI
    * - ``inv_succ_n``
      - nfet
-     - 0.42
-     - 0.17
      - 1
      - ``succ``
      - keeper inverter, ``succ_n`` is the inverse of ``succ``
    * - ``inv_succ_p``
      - pfet
-     - 0.42
-     - 0.25
      - 1
      - ``succ``
      - keeper inverter
    * - ``keep_succ_n``
      - nfet
-     - 0.42
-     - 0.17
      - 1
      - ``succ_n``
      - keeper stack at ``succ``, on while ``succ`` is LO
    * - ``keep_fire_n``
      - nfet
-     - 0.42
-     - 0.17
      - 1
      - ``fire_n``
      - keeper stack at ``VGND``, off while ``fire`` is HI
 
-``pull_up`` is drawn in three fingers of 0.63 um, and W is their total. The
-schematic carries it as one device with w=1.89, and signoff's LVS merges the
-three parallel fingers of the layout into it.
+``pull_up`` is drawn in three equal fingers, and its W in
+``sizing/sizes.tcl`` is their total. The schematic carries it as one device of
+that W, and signoff's LVS merges the three parallel fingers of the layout into
+it.
 
 Three-state pins
 ----------------
@@ -482,70 +411,48 @@ device is either on or off with both ends at the same rail (``pull_up``, with
    * - Cell
      - Device
      - Type
-     - W (um)
-     - L (um)
      - State in sleep
    * - ``gasp_pred_drv``
      - ``pull_down``
      - nfet
-     - 0.42
-     - 0.15
      - gate ``fire`` LO, drain ``pred`` HI
    * - ``gasp_pred_drv``
      - ``master_clear``
      - nfet
-     - 0.42
-     - 0.17
      - gate ``mc`` LO, drain ``pred`` HI
    * - ``gasp_pred_drv``
      - ``inv_pred_p``
      - pfet
-     - 0.42
-     - 0.25
      - gate ``pred`` HI, drain ``pred_k`` LO
    * - ``gasp_and``
      - ``inv_pred_p``
      - pfet
-     - 0.42
-     - 0.15
      - gate ``pred`` HI, drain ``pred_n`` LO
    * - ``gasp_and``
      - ``nor_succ_p``
      - pfet
-     - 0.69
-     - 0.15
      - gate ``succ`` HI, the only device of the NOR stack that is off,
        between ``VPWR`` (through ``nor_mc_p``) and ``nor`` LO (through
        ``nor_pred_p``)
    * - ``gasp_and``
      - ``inv1_n``
      - nfet
-     - 0.42
-     - 0.15
      - gate ``nor`` LO, drain ``fire_b`` HI
    * - ``gasp_and``
      - ``inv2_p``
      - pfet
-     - 0.69
-     - 0.15
      - gate ``fire_b`` HI, drain ``fire`` LO
    * - ``gasp_succ_drv``
      - ``inv_fire_n``
      - nfet
-     - 0.42
-     - 0.15
      - gate ``fire`` LO, drain ``fire_n`` HI
    * - ``gasp_succ_drv``
      - ``inv_succ_p``
      - pfet
-     - 0.42
-     - 0.25
      - gate ``succ`` HI, drain ``succ_n`` LO
    * - ``gasp_succ_drv``
      - ``keep_succ_n``
      - nfet
-     - 0.42
-     - 0.17
      - gate ``succ_n`` LO, between ``succ`` HI and ``VGND`` (through
        ``keep_fire_n``, which is on)
 

@@ -145,8 +145,9 @@ check that will cover it. Every such item has its own row in
      - ``mc`` clears the source and ``load_ack``, and ``load_req`` HI at
        release offers bit N-1 of a new frame. After each ``start`` case a
        frame is loaded and its bits are checked.
-     - Not built yet. The ``start`` bench will cover it, and is listed in
-       ``signoff/pending``.
+     - Not built yet. The ``start`` bench will cover it, judged by the locked
+       rows ``mc_full_wires`` and ``start_bit_errors``, and both rows are
+       listed in ``signoff/pending``.
    * - 12
      - The race margin depends on traffic. On a restart from full, fire
        pulses of neighbouring stages overlap by one gate delay, but with a

@@ -2,15 +2,13 @@ Sizing study
 ============
 
 Draw the three GasP parts with one finger per device, except ``pull_up`` of
-``gasp_succ_drv``, which is drawn in three fingers of 0.63 um (1.89 um in
-all). Every nfet is 0.42 um wide. Of the other pfets, ``inv_fire_p`` is
-0.61 um wide, ``inv2_p`` and the three series pfets of the NOR are 0.69 um
-wide, and the rest are 0.42 um wide. Devices on the forward and reverse
-paths, and the halves of their gates that act on the reset edge, are drawn
-at L = 0.15 um. Every other device is drawn at the off L that the
-off-current study chose, 0.17 um for ``nfet_01v8`` and 0.25 um for
-``pfet_01v8_hvt``. ``sizing/sizes.tcl`` holds every size, and the layout
-scripts source it. The schematics must carry the same numbers.
+``gasp_succ_drv``, which is drawn in three equal fingers. Devices on the
+forward and reverse paths, and the halves of their gates that act on the
+reset edge, are drawn at the least L. Every other device is drawn at the off
+L that the off-current study chose for its type (``sizing/lengths.tcl``).
+``sizing/sizes.tcl`` holds every size, and the layout scripts source it. The
+schematics must carry the same numbers, and ``tests/schematic.test`` compares
+them. The tables below record the run that wrote the committed sizes.
 
 At a step-up of 3 against the stated loads, only two devices that are sized
 by logical effort fit the drawing limits at their ideal widths: ``pull_up`` in
@@ -726,12 +724,17 @@ Reproducing the figures
 -----------------------
 
 The figures above come from runs of 2026-12-19, made from the project root
-with ngspice 45 and the combined sky130A models under ``$PDK_ROOT``.
+with ngspice 45 and the combined sky130A models under ``$PDK_ROOT``. Run the
+study with:
 
 .. code-block:: sh
 
-   tclsh sizing/leakage.tcl -check
-   tclsh sizing/size.tcl
+   make sizing
+
+It runs ``sizing/leakage.tcl -check`` and then ``sizing/size.tcl``, which
+rewrite ``sizing/lengths.tcl`` and ``sizing/sizes.tcl``. ``make check`` runs
+the same study and fails when either table then differs from the committed
+one, so commit both tables with the change that moves them.
 
 ``sizing/leakage.tcl`` writes one deck per corner into ``build/sizing``, runs
 the two corners side by side, and takes about 10 s, or about 20 s with

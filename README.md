@@ -13,7 +13,9 @@ The cells are hand-placed Magic layouts on one slice rule table (`rules/slice.tc
 
 `.ci/run` installs what is missing from Debian's packages and then calls `make check`, printing each step's time.
 
-To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's name). It rewrites `mag/gasp_and.mag`, prints the DRC count and writes the other views under `build/`. After a layout change, `make lef` copies the rebuilt LEF files into `lef/`, where they are committed.
+To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's name). It rewrites `mag/gasp_and.mag`, prints the DRC count and writes the other views under `build/`. The count leaves out the kit's tap rules (nwell.4, LU.2 and LU.3), because a slice cell carries no taps and signoff checks each cell between taps, and the command fails when the count is not 0. An unchanged layout script writes the committed `.mag` file again byte for byte, so `make` and `make check` leave `git status` clean. After a layout change, `make lef` copies the rebuilt LEF files into `lef/`, where they are committed. `doc/slice.rst` shows how a cell is drawn.
+
+`make sizing` runs the sizing study and rewrites the two tables under `sizing/` (see `doc/sizing.rst`).
 
 ## Tools the project needs
 
