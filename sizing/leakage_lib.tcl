@@ -1,10 +1,9 @@
 # Off-current study procedures
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] rules corners.tcl]
+
 namespace eval ::leakage {
-    variable corners {
-        tt {process tt vdd 1.80 temp 25}
-        ss {process ss vdd 1.60 temp 100}
-    }
+    variable corners $::corners::table
 
     # Negate the n device readings. ngspice counts current into the positive
     # terminal of a source, and an n drain draws its current out of it.
