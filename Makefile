@@ -12,7 +12,9 @@ define timed
 	echo "== step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all views views-current lef sizing sizing-current tests signoff pending check clean
+STUDY_CORNERS := tt ss
+
+.PHONY: all views views-current lef sizing sizing-current ring leak tests signoff pending check clean
 
 all: views
 
@@ -37,6 +39,18 @@ views-current: views
 	    && echo "layouts: mag/ is what the layout scripts write" \
 	    || { echo "layouts: a layout script wrote another mag/ file than the committed one"; exit 1; }
 
+# Ring study and sleep leakage of the extracted stage
+ring: $(addprefix ring-,$(STUDY_CORNERS))
+leak: $(addprefix leak-,$(STUDY_CORNERS))
+
+ring-%:
+	@mkdir -p build
+	$(call timed,ring $*,$(TCLSH) orderchain.tcl sim ring -corner $* | tee build/ring_$*.txt)
+
+leak-%:
+	@mkdir -p build
+	$(call timed,leak $*,$(TCLSH) orderchain.tcl leak -corner $* | tee build/leak_$*.txt)
+
 tests:
 	@mkdir -p build
 	$(call timed,tests,$(TCLSH) tests/all.tcl | tee build/tests.txt)
@@ -53,10 +67,13 @@ check:
 	@tests=0; $(MAKE) --no-print-directory views-current || tests=1; \
 	$(MAKE) --no-print-directory sizing-current || tests=1; \
 	$(MAKE) --no-print-directory tests || tests=1; \
+	studies=0; $(MAKE) --no-print-directory ring-tt || studies=1; \
+	$(MAKE) --no-print-directory leak-tt || studies=1; \
 	signed=0; $(MAKE) --no-print-directory signoff || signed=1; \
 	$(MAKE) --no-print-directory pending; \
+	grep -h -E '^(ring|leak) tt:|^(sim ring|leak) -corner tt:' build/ring_tt.txt build/leak_tt.txt || studies=1; \
 	tail -n 1 build/tests.txt; \
-	exit $$(( tests | signed ))
+	exit $$(( tests | studies | signed ))
 
 clean:
 	rm -rf build

@@ -3,10 +3,30 @@
 
 set root [file dirname [file normalize [info script]]]
 source [file join $root tcl views.tcl]
+source [file join $root sim study.tcl]
 
 proc usage {} {
     return "usage: tclsh orderchain.tcl views NAME|all
+       tclsh orderchain.tcl sim ring -corner CORNER
+       tclsh orderchain.tcl leak -corner CORNER
        tclsh orderchain.tcl help"
+}
+
+# Read the one -corner option of a study
+proc corner_option {arguments} {
+    if {[llength $arguments] != 2 || [lindex $arguments 0] ne "-corner"} {
+        error "give the corner as -corner CORNER\n[usage]"
+    }
+    set corner [lindex $arguments 1]
+    ::corners::get $corner
+    return $corner
+}
+
+# Run a study and print its wall time
+proc timed {name script} {
+    set started [clock milliseconds]
+    uplevel 1 $script
+    say [format "%s: %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 proc main {root arguments} {
@@ -28,6 +48,19 @@ proc main {root arguments} {
             if {$total > 0} {
                 error "DRC errors outside the tap rules: $total"
             }
+            return 0
+        }
+        sim {
+            if {[lindex $rest 0] ne "ring"} {
+                error "sim takes the study 'ring'\n[usage]"
+            }
+            set corner [corner_option [lrange $rest 1 end]]
+            timed "sim ring -corner $corner" {::study::ring $root $corner}
+            return 0
+        }
+        leak {
+            set corner [corner_option $rest]
+            timed "leak -corner $corner" {::study::leak $root $corner}
             return 0
         }
         help - "" {

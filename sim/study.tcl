@@ -1,0 +1,831 @@
+# Ring study and sleep leakage of the extracted GasP stage
+
+namespace eval ::study {
+    variable here [file dirname [file normalize [info script]]]
+}
+source [file join $::study::here table.tcl]
+source [file join $::study::here measure.tcl]
+source [file join $::study::here state.tcl]
+source [file join [file dirname $::study::here] rules corners.tcl]
+source [file join [file dirname $::study::here] tcl ngspice.tcl]
+
+# Extract the parts and the kit cells with signoff
+proc ::study::extract {root dir} {
+    set names [concat [get parts] [get kit_cells]]
+    file mkdir $dir
+    say "extract: signoff extract [join $names { }]"
+    if {[catch {exec signoff extract [file join $root signoff orderchain.toml] {*}$names \
+            --to $dir 2>@1} output]} {
+        error "signoff extract failed: $output"
+    }
+    set text ""
+    foreach name $names {
+        set path [file join $dir $name.spice]
+        if {![file readable $path]} {
+            error "signoff extract wrote no $path"
+        }
+        set channel [open $path r]
+        append text [read $channel] \n
+        close $channel
+    }
+    return [dict create paths [lmap name $names {file join $dir $name.spice}] \
+        cells [::state::read_netlist $text]]
+}
+
+# Nets of one part of a stage, in its port order
+proc ::study::part_nets {cells part nets supplies} {
+    set pins [dict get [get stage_pins] $part]
+    set result {}
+    foreach port [dict get $cells [string tolower $part] ports] {
+        set key [string toupper $port]
+        if {[dict exists $supplies $key]} {
+            lappend result [dict get $supplies $key]
+            continue
+        }
+        set pin [string tolower $port]
+        if {![dict exists $pins $pin]} {
+            error "$part has a port $port that the study table does not connect"
+        }
+        lappend result [dict get $nets [dict get $pins $pin]]
+    }
+    return $result
+}
+
+# Instances and devices of one stage
+proc ::study::stage {cells prefix index nets supplies} {
+    set lines {}
+    set devices {}
+    foreach part [get parts] letter {p a s} {
+        set instance "x${prefix}${letter}$index"
+        set connections [part_nets $cells $part $nets $supplies]
+        lappend lines "$instance [join $connections { }] $part"
+        lappend devices {*}[::state::flatten $cells $part $instance $connections]
+    }
+    return [list $lines $devices]
+}
+
+# Supply sources of one circuit
+proc ::study::supply_sources {prefix vdd} {
+    set nets {}
+    set sources {}
+    dict for {name level} [get supplies] {
+        set net [string tolower "${prefix}$name"]
+        dict set nets $name $net
+        dict set sources "v$net" [list $net [expr {$level ? $vdd : 0}]]
+    }
+    return [list $nets $sources]
+}
+
+# Deck head shared by every run
+proc ::study::head {title corner paths} {
+    set conditions [::corners::get $corner]
+    set lines [list "* $title, corner $corner"]
+    lappend lines ".lib \"[::corners::library]\" [dict get $conditions process]"
+    foreach path $paths {
+        lappend lines ".include \"$path\""
+    }
+    lappend lines ".temp [dict get $conditions temp]"
+    return $lines
+}
+
+proc ::study::source_lines {sources} {
+    set lines {}
+    dict for {name source} $sources {
+        lassign $source net voltage
+        lappend lines "$name $net 0 $voltage"
+    }
+    return $lines
+}
+
+# A ring of stages or a chain with a head and a tail stage
+proc ::study::pipeline {cells vdd stages ring} {
+    lassign [supply_sources "" $vdd] supplies sources
+    dict set sources vmc [list mc 0]
+    set indices {}
+    set wires {}
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend indices $stage
+        lappend wires wire$stage
+    }
+    if {$ring} {
+        set ends [concat $wires [lindex $wires 0]]
+    } else {
+        set indices [list h {*}$indices t]
+        set wires [list wireh {*}$wires wire$stages wiret]
+        set ends $wires
+    }
+
+    set lines {}
+    foreach index $indices pred [lrange $ends 0 end-1] succ [lrange $ends 1 end] {
+        set nets [dict create pred $pred succ $succ fire fire$index mc mc]
+        lassign [stage $cells "" $index $nets $supplies] stage_lines
+        lappend lines {*}$stage_lines
+    }
+    foreach wire $wires {
+        lappend lines "c$wire $wire 0 [get wire_load_ff]f"
+    }
+    foreach index $indices {
+        lappend lines "cfire$index fire$index 0 [get fire_load_ff]f"
+    }
+    return [list [concat [source_lines $sources] $lines] $wires]
+}
+
+# Transient control block that writes the waveforms
+proc ::study::transient {stop nodes file} {
+    set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+    lappend lines [format "tran 1p %.0fp 0 %sp" [expr {$stop * 1e12}] [get max_step_ps]]
+    lappend lines "wrdata $file [join [lmap node $nodes {format v(%s) $node}] { }]"
+    lappend lines ".endc" ".end" ""
+    return $lines
+}
+
+# Deck of one ring run
+proc ::study::ring_deck {cells paths corner items stop} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set stages [get ring_stages]
+    lassign [pipeline $cells $vdd $stages 1] lines wires
+
+    # Spread the items evenly round the ring
+    set full {}
+    for {set item 0} {$item < $items} {incr item} {
+        lappend full [expr {$item * $stages / $items}]
+    }
+    set levels {}
+    for {set wire 0} {$wire < $stages} {incr wire} {
+        lappend levels "v(wire$wire)=[expr {$wire in $full ? $vdd : 0}]"
+    }
+
+    set deck [head "orderchain ring of $stages stages with $items items" $corner $paths]
+    lappend deck {*}$lines ".ic [join $levels { }]"
+    set nodes {}
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend nodes fire$stage
+    }
+    lappend nodes {*}$wires
+    lappend deck {*}[transient $stop $nodes ring_$items.txt]
+    return [join $deck \n]
+}
+
+# Deck of one latency chain, forward for an item and reverse for a bubble
+proc ::study::chain_deck {cells paths corner direction} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set stages [get chain_stages]
+    lassign [pipeline $cells $vdd $stages 0] lines wires
+
+    # Forward: one item at the head. Reverse: every wire full but the last.
+    set levels {}
+    foreach wire $wires {
+        if {$direction eq "forward"} {
+            set full [expr {$wire in {wireh wiret}}]
+        } else {
+            set full [expr {$wire ne "wiret"}]
+        }
+        lappend levels "v($wire)=[expr {$full ? $vdd : 0}]"
+    }
+    set deck [head "orderchain $direction latency of $stages stages" $corner $paths]
+    lappend deck {*}$lines ".ic [join $levels { }]"
+    set nodes [list fireh]
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend nodes fire$stage
+    }
+    lappend nodes firet {*}$wires
+    set stop [expr {($stages + 2) * [get stage_limit_ps] * 1e-12}]
+    lappend deck {*}[transient $stop $nodes chain_$direction.txt]
+    return [join $deck \n]
+}
+
+# Run decks side by side, as many at once as there are cores
+proc ::study::run_decks {dir jobs} {
+    set cores [exec nproc]
+    set waiting $jobs
+    set running {}
+    set outputs {}
+    set ::study::finished {}
+    set started [clock milliseconds]
+    set total [dict size $jobs]
+    set done 0
+    while {[dict size $waiting] > 0 || [dict size $running] > 0} {
+        while {[dict size $running] < $cores && [dict size $waiting] > 0} {
+            set name [lindex [dict keys $waiting] 0]
+            set deck [dict get $waiting $name]
+            dict unset waiting $name
+            set channel [start_ngspice $deck]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::study::collect $name $channel]
+            dict set running $name [list $channel [clock milliseconds]]
+            set ::study::text($name) ""
+        }
+        vwait ::study::finished
+        foreach name $::study::finished {
+            lassign [dict get $running $name] channel begun
+            dict unset running $name
+            fconfigure $channel -blocking 1
+            set log [file join $dir $name.log]
+            set text $::study::text($name)
+            unset ::study::text($name)
+            write_file $log $text
+
+            # Stop every other run when one fails
+            if {[catch {close $channel} message]} {
+                foreach other [dict keys $running] {
+                    set other_channel [lindex [dict get $running $other] 0]
+                    catch {exec kill {*}[pid $other_channel]}
+                    catch {close $other_channel}
+                }
+                set first [lsearch -inline -regexp [split $text \n] {(?i)error|could not}]
+                error "$name: ngspice failed (see $log)[expr {$first eq "" ? "" : ": [string trim $first]"}]"
+            }
+            dict set outputs $name $text
+            incr done
+            say [format "  %s done in %.1f s (%d of %d, %.1f s since the start)" $name \
+                [expr {([clock milliseconds] - $begun) / 1000.0}] $done $total \
+                [expr {([clock milliseconds] - $started) / 1000.0}]]
+        }
+        set ::study::finished {}
+    }
+    return $outputs
+}
+
+# Gather output of a running deck until its end
+proc ::study::collect {name channel} {
+    append ::study::text($name) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ::study::finished $name
+    }
+}
+
+# Working folder with the kit's ngspice settings
+proc ::study::folder {root corner kind} {
+    set dir [file join $root build sim $corner $kind]
+    file delete -force $dir
+    file mkdir $dir
+    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    return $dir
+}
+
+proc ::study::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path" {} {MEASURE INPUT}
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::study::ps {seconds} {
+    return [format %.1f [expr {$seconds * 1e12}]]
+}
+
+# Ring and latency study at one corner
+proc ::study::ring {root corner} {
+    set conditions [::corners::get $corner]
+    set vdd [dict get $conditions vdd]
+    set dir [folder $root $corner ring]
+    set netlists [extract $root [file join $dir extracted]]
+    set cells [dict get $netlists cells]
+    set paths [dict get $netlists paths]
+    set stages [get chain_stages]
+    set here [pwd]
+    cd $dir
+
+    # Latency chains first, since they set the length of each ring run
+    say "ring $corner: latency chains of $stages stages, forward and reverse"
+    set jobs {}
+    foreach direction {forward reverse} {
+        set deck [file join $dir chain_$direction.spice]
+        write_file $deck [chain_deck $cells $paths $corner $direction]
+        dict set jobs chain_$direction $deck
+    }
+    set outputs [run_decks $dir $jobs]
+    set names {}
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        lappend names fire$stage
+    }
+    for {set wire 0} {$wire <= $stages} {incr wire} {
+        lappend names wire$wire
+    }
+    set latency {}
+    foreach direction {forward reverse} {
+        ::measure::check_log [dict get $outputs chain_$direction]
+        set waves [::measure::waves [read_text chain_$direction.txt] $names]
+        dict set latency $direction [::measure::latency $waves $stages $vdd $direction]
+    }
+    set forward [lindex [dict get $latency forward stage] 0]
+    set reverse [lindex [dict get $latency reverse stage] 0]
+
+    # Ring runs, each long enough for the periods it needs
+    set ring_stages [get ring_stages]
+    set needed [expr {[get settle_periods] + [get window_periods] + 1}]
+    say "ring $corner: $ring_stages-stage ring at [llength [get occupancies]] occupancies,\
+        $needed rises of fire0 each, on [exec nproc] cores"
+    set jobs {}
+    set stops {}
+    set order {}
+    foreach items [get occupancies] {
+        set period [expr {max($ring_stages * $forward / $items,
+            $ring_stages * $reverse / ($ring_stages - $items))}]
+        set stop [expr {[get run_margin] * $needed * $period}]
+        dict set stops $items $stop
+        set deck [file join $dir ring_$items.spice]
+        write_file $deck [ring_deck $cells $paths $corner $items $stop]
+        lappend order [list $stop ring_$items $deck]
+    }
+
+    # Start the longest runs first
+    foreach run [lsort -real -decreasing -index 0 $order] {
+        dict set jobs [lindex $run 1] [lindex $run 2]
+    }
+    set outputs [run_decks $dir $jobs]
+    set names {}
+    for {set stage 0} {$stage < $ring_stages} {incr stage} {
+        lappend names fire$stage wire$stage
+    }
+    set results {}
+    set stalled {}
+    foreach items [get occupancies] {
+        ::measure::check_log [dict get $outputs ring_$items]
+        set waves [::measure::waves [read_text ring_$items.txt] $names]
+        if {[catch {::measure::ring $waves $ring_stages $vdd [dict get $stops $items] \
+                [get settle_periods] [get window_periods] [get stall_gap_cycles]} result options]} {
+            if {[lindex [dict get $options -errorcode] 1] ne "STALL"} {
+                return -options $options $result
+            }
+            lappend stalled "$items items: $result"
+            set result [dict create throughput 0.0]
+        }
+        dict set results $items $result
+    }
+    cd $here
+    set report [ring_report $corner $vdd $results $latency $stops]
+    write_file [file join $dir report.txt] $report
+    say $report
+    if {[llength $stalled] > 0} {
+        error "ring $corner: [join $stalled {; }]"
+    }
+    return $results
+}
+
+# Tables of the ring study
+proc ::study::ring_report {corner vdd results latency stops} {
+    set lines {}
+    lappend lines "" "Ring of [get ring_stages] stages at $corner (VDD $vdd V),\
+        [get wire_load_ff] fF on each state wire and [get fire_load_ff] fF on each fire"
+    lappend lines [format "%5s %8s %9s %9s %9s %9s %8s %10s %10s %9s %9s" \
+        items run_ns rises cycle_ps steady_ps spread_ps GDI/s width_ps overlap_ps wire_max wire_min]
+    lappend lines "  width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative)"
+    dict for {items result} $results {
+        if {[dict get $result throughput] == 0} {
+            lappend lines [format "%5d %8.2f %9s %9s %9s %9s %8.3f %10s %10s %9s %9s" $items \
+                [expr {[dict get $stops $items] * 1e9}] - - - - 0 - - - -]
+            continue
+        }
+        set high -1e9
+        set low 1e9
+        dict for {wire pair} [dict get $result levels] {
+            set high [expr {max($high, [lindex $pair 0])}]
+            set low [expr {min($low, [lindex $pair 1])}]
+        }
+        lappend lines [format "%5d %8.2f %9d %9s %9s %9s %8.3f %10s %10s %9.3f %9.3f" $items \
+            [expr {[dict get $stops $items] * 1e9}] [dict get $result rises] \
+            [ps [dict get $result cycle]] [ps [dict get $result steady_cycle]] \
+            [ps [expr {[dict get $result longest] - [dict get $result shortest]}]] \
+            [dict get $result throughput] \
+            [ps [lindex [dict get $result width] 0]] [ps [lindex [dict get $result overlap] 2]] \
+            $high $low]
+    }
+
+    # Raw numbers of the best occupancy
+    set best [::measure::best $results]
+    set result [dict get $results $best]
+    lappend lines "" "Highest and lowest level of each state wire in steady state, V"
+    lappend lines [format "%5s %s" items [join [lmap wire [dict keys [dict get [dict get $results $best] levels]] {format %13s wire$wire}] {}]]
+    dict for {items each} $results {
+        if {[dict get $each throughput] == 0} {
+            continue
+        }
+        lappend lines [format "%5d %s" $items [join [lmap {wire pair} [dict get $each levels] {
+            format %13s [format "%.3f/%.3f" {*}$pair]
+        }] {}]]
+    }
+
+    lappend lines "" "Latency per stage over [get chain_stages] stages, ps (mean, least, greatest)"
+    lappend lines [format "%-8s %-22s %-22s %-22s" direction input_to_fire fire_to_wire stage]
+    foreach direction {forward reverse} {
+        set row [dict get $latency $direction]
+        lappend lines [format "%-8s %-22s %-22s %-22s" $direction \
+            {*}[lmap key {input output stage} {
+                join [lmap value [dict get $row $key] {ps $value}] /
+            }]]
+    }
+    lappend lines "  forward input is pred rising, reverse input is succ falling"
+
+    if {[dict get $result throughput] > 0} {
+        lappend lines "" [format "fire0 rises %s ps and %s ps, %d periods apart" \
+            [ps [dict get $result first_counted]] [ps [dict get $result window_end]] \
+            [get window_periods]]
+    }
+    lappend lines [format "ring %s: best occupancy %d items, cycle %s ps, %.3f GDI/s" \
+        $corner $best [ps [dict get $result cycle]] [dict get $result throughput]]
+    return [join $lines \n]
+}
+
+# One stalled chain: nets, sources, devices and the levels meant
+proc ::study::leak_chain {cells vdd prefix stages full} {
+    lassign [supply_sources $prefix $vdd] supplies sources
+    set fixed {}
+    dict for {name source} $sources {
+        dict set fixed [lindex $source 0] [expr {[lindex $source 1] > 0}]
+    }
+    dict set sources v${prefix}mc [list ${prefix}mc 0]
+    dict set fixed ${prefix}mc 0
+
+    # Head EMPTY, then every wire FULL for a full chain, the ends on sources
+    set meant {}
+    for {set wire 0} {$wire <= $stages} {incr wire} {
+        dict set meant ${prefix}wire$wire [expr {$full && $wire > 0}]
+    }
+    foreach wire [list 0 $stages] name {head tail} {
+        set net ${prefix}wire$wire
+        dict set sources v${prefix}$name [list $net [expr {[dict get $meant $net] ? $vdd : 0}]]
+        dict set fixed $net [dict get $meant $net]
+    }
+
+    set lines {}
+    set devices {}
+    for {set stage 0} {$stage < $stages} {incr stage} {
+        set nets [dict create pred ${prefix}wire$stage succ ${prefix}wire[expr {$stage + 1}] \
+            fire ${prefix}fire$stage mc ${prefix}mc]
+        lassign [stage $cells $prefix $stage $nets $supplies] stage_lines stage_devices
+        lappend lines {*}$stage_lines
+        lappend devices {*}$stage_devices
+        dict set meant ${prefix}fire$stage 0
+    }
+    set inner [dict filter $meant script {net level} {expr {![dict exists $fixed $net]}}]
+    set values [::state::resolve $devices [dict merge $fixed $inner]]
+    return [dict create lines $lines sources $sources devices $devices values $values \
+        fixed $fixed checked $meant]
+}
+
+# One kit cell in one data and stored state
+proc ::study::leak_kit {cells vdd prefix cell data stored} {
+    lassign [supply_sources $prefix $vdd] supplies sources
+    set fixed {}
+    dict for {name source} $sources {
+        dict set fixed [lindex $source 0] [expr {[lindex $source 1] > 0}]
+    }
+    set pins [dict get [get kit_pins] $cell]
+    set connections {}
+    foreach port [dict get $cells [string tolower $cell] ports] {
+        set key [string toupper $port]
+        if {[dict exists $supplies $key]} {
+            lappend connections [dict get $supplies $key]
+        } elseif {[dict exists $pins $key]} {
+            lappend connections ${prefix}[dict get $pins $key]
+        } else {
+            error "$cell has a port $port that the study table does not connect"
+        }
+    }
+    dict set sources v${prefix}data [list ${prefix}data [expr {$data ? $vdd : 0}]]
+    dict set sources v${prefix}clock [list ${prefix}clock 0]
+    dict set fixed ${prefix}data $data
+    dict set fixed ${prefix}clock 0
+    set instance x${prefix}cell
+    set devices [::state::flatten $cells $cell $instance $connections]
+    set values [::state::resolve $devices $fixed [list ${prefix}q $stored]]
+    return [dict create lines [list "$instance [join $connections { }] $cell"] \
+        sources $sources devices $devices values $values fixed $fixed \
+        checked [dict create ${prefix}q $stored]]
+}
+
+# Every circuit of the leakage deck
+proc ::study::leak_circuits {cells vdd} {
+    set circuits {}
+    foreach stages [get leak_chains] {
+        foreach state {full empty} {
+            dict set circuits "chain $stages $state" \
+                [leak_chain $cells $vdd c$stages[string index $state 0]_ $stages [expr {$state eq "full"}]]
+        }
+    }
+    foreach cell [get kit_cells] {
+        set short [lindex [split $cell _] end-1]
+        foreach data {0 1} {
+            foreach stored {0 1} {
+                dict set circuits "$short D$data Q$stored" \
+                    [leak_kit $cells $vdd ${short}_d${data}q${stored}_ $cell $data $stored]
+            }
+        }
+    }
+    return $circuits
+}
+
+# Devices of the stage whose breakdown is printed
+proc ::study::breakdown_devices {circuits} {
+    set stage [get breakdown_stage]
+    set long [tcl::mathfunc::max {*}[get leak_chains]]
+    set prefix c${long}f_
+    set result {}
+    foreach device [dict get $circuits "chain $long full" devices] {
+        if {[regexp "^x${prefix}\[pas\]$stage\\." [lindex $device 0]]} {
+            lappend result $device
+        }
+    }
+    if {[llength $result] == 0} {
+        error "stage $stage of the $long-stage chain has no devices"
+    }
+    return $result
+}
+
+proc ::study::model_vector {device parameter} {
+    lassign $device name type drain gate source body model
+    return "@m.$name.m$model\[$parameter\]"
+}
+
+# Operating-point deck at one gmin
+proc ::study::leak_deck {circuits paths corner gmin} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set deck [head "orderchain sleep leakage at gmin $gmin" $corner $paths]
+    lappend deck ".option gmin=$gmin abstol=[get abstol]"
+    set sets {}
+    set floating {}
+    dict for {name circuit} $circuits {
+        lappend deck "" "* $name"
+        lappend deck {*}[source_lines [dict get $circuit sources]]
+        lappend deck {*}[dict get $circuit lines]
+
+        # Set every node that no source holds, mid-rail where no device drives it
+        set values [dict get $circuit values]
+        foreach node [::state::nodes [dict get $circuit devices] [dict get $circuit fixed]] {
+            if {[dict exists $values $node]} {
+                lappend sets "v($node)=[expr {[dict get $values $node] ? $vdd : 0}]"
+            } else {
+                lappend sets "v($node)=[expr {$vdd / 2.0}]"
+                lappend floating $node
+            }
+        }
+    }
+    foreach group [lmap start [lsearch -all $sets *] {
+        if {$start % 8} continue
+        lrange $sets $start [expr {$start + 7}]
+    }] {
+        lappend deck ".nodeset [join $group { }]"
+    }
+
+    lappend deck "" .control "set num_threads=1" "set numdgt=8" op
+    set printed {}
+    dict for {name circuit} $circuits {
+        foreach source [dict keys [dict get $circuit sources]] {
+            lappend printed "i($source)"
+        }
+        foreach node [dict keys [dict get $circuit checked]] {
+            lappend printed "v($node)"
+        }
+    }
+    foreach device [breakdown_devices $circuits] {
+        foreach parameter {id vds vgs vbs igidl igisl ibd ibs isub igs igd igb} {
+            lappend printed [model_vector $device $parameter]
+        }
+    }
+    foreach vector $printed {
+        lappend deck "print $vector"
+    }
+    lappend deck .endc .end ""
+    return [list [join $deck \n] $printed $floating]
+}
+
+proc ::study::pa {amperes} {
+    return [format %.3f [expr {$amperes * 1e12}]]
+}
+
+# Sleep leakage at one corner
+proc ::study::leak {root corner} {
+    set conditions [::corners::get $corner]
+    set vdd [dict get $conditions vdd]
+    set dir [folder $root $corner leak]
+    set netlists [extract $root [file join $dir extracted]]
+    set circuits [leak_circuits [dict get $netlists cells] $vdd]
+    set gmins [get gmins]
+    set here [pwd]
+    cd $dir
+
+    say "leak $corner: chains of [join [get leak_chains] { and }] stages full and empty,\
+        [join [get kit_cells] { and }] in four states each, op at gmin [join $gmins { and }]"
+    set jobs {}
+    set printed {}
+    foreach gmin $gmins {
+        set deck [file join $dir leak_$gmin.spice]
+        lassign [leak_deck $circuits [dict get $netlists paths] $corner $gmin] text printed floating
+        write_file $deck $text
+        dict set jobs leak_$gmin $deck
+    }
+    if {[llength $floating] > 0} {
+        say "  [llength $floating] nodes sit between off devices and start at VDD/2:\
+            [join $floating {, }]"
+    }
+    set outputs [run_decks $dir $jobs]
+    cd $here
+
+    set figures {}
+    set problems {}
+    foreach gmin $gmins {
+        set values [::measure::printed [dict get $outputs leak_$gmin] $printed]
+        dict set figures $gmin values $values
+        dict for {name circuit} $circuits {
+            set voltages {}
+            set currents {}
+            set sources {}
+            foreach node [dict keys [dict get $circuit checked]] {
+                dict set voltages $node [dict get $values "v($node)"]
+            }
+            dict for {source pair} [dict get $circuit sources] {
+                dict set currents $source [dict get $values "i($source)"]
+                dict set sources $source [lindex $pair 1]
+            }
+            foreach problem [::measure::off_rail $voltages [dict get $circuit checked] \
+                    $vdd [get rail_tolerance]] {
+                lappend problems "gmin $gmin, $name: $problem"
+            }
+            dict set figures $gmin circuits $name [dict create voltages $voltages \
+                currents $currents power [::measure::power $sources $currents]]
+        }
+
+        # Per stage from the long and the short chain
+        lassign [lsort -integer [get leak_chains]] short long
+        foreach state {full empty} {
+            dict set figures $gmin stage $state [::measure::per_stage \
+                [dict get $figures $gmin circuits "chain $long $state" power] $long \
+                [dict get $figures $gmin circuits "chain $short $state" power] $short $vdd]
+        }
+        foreach cell [get kit_cells] {
+            set short_name [lindex [split $cell _] end-1]
+            set sum 0.0
+            foreach state {D0\ Q0 D0\ Q1 D1\ Q0 D1\ Q1} {
+                set sum [expr {$sum + [dict get $figures $gmin circuits "$short_name $state" power] / $vdd}]
+            }
+            dict set figures $gmin kit $short_name [expr {$sum / 4}]
+        }
+    }
+
+    # Kit cells in the kit's own Liberty, as a second source
+    set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
+        sky130_fd_sc_hd__[dict get [get kit_liberty] $corner].lib]
+    set text [read_text $liberty]
+    foreach cell [get kit_cells] {
+        set pins [dict get [get kit_pins] $cell]
+        set clock [lindex $pins [expr {[lsearch -exact $pins clock] - 1}]]
+        lassign [::measure::liberty_leakage $text $cell $clock] power count
+        dict set figures liberty [lindex [split $cell _] end-1] \
+            [list [expr {$power / $vdd}] $count $clock [file tail $liberty]]
+    }
+
+    # Device breakdown at the first gmin
+    set first [lindex $gmins 0]
+    set rows {}
+    set values [dict get $figures $first values]
+    foreach device [breakdown_devices $circuits] {
+        set parameters {}
+        foreach parameter {id vds vgs vbs igidl igisl ibd ibs isub igs igd igb} {
+            dict set parameters $parameter [dict get $values [model_vector $device $parameter]]
+        }
+        set parts [::measure::device_power $parameters]
+        set total 0.0
+        dict for {part power} $parts {
+            set total [expr {$total + $power}]
+        }
+        lappend rows [list $device $parts $total]
+    }
+    set rows [lsort -real -decreasing -index 2 $rows]
+
+    set report [leak_report $corner $vdd $circuits $figures $rows]
+    write_file [file join $dir report.txt] $report
+    say $report
+
+    # Checks that fail the command
+    set failures $problems
+    foreach pair [list [list stage full] [list stage empty] {*}[lmap cell [get kit_cells] {
+            list kit [lindex [split $cell _] end-1]}]] {
+        set a [dict get $figures $first {*}$pair]
+        set b [dict get $figures [lindex $gmins 1] {*}$pair]
+        if {[::measure::disagreement $a $b] > [get gmin_agreement]} {
+            lappend failures "[join $pair { }] reads [pa $a] pA at gmin $first and [pa $b] pA\
+                at gmin [lindex $gmins 1], more than [expr {[get gmin_agreement] * 100}]% apart"
+        }
+    }
+    set sum 0.0
+    foreach row $rows {
+        set sum [expr {$sum + [lindex $row 2]}]
+    }
+    set sum [expr {$sum / $vdd}]
+    set stage [dict get $figures $first stage full]
+    if {[::measure::disagreement $sum $stage] > [get breakdown_agreement]} {
+        lappend failures "the devices of one stage sum to [pa $sum] pA and the chains give\
+            [pa $stage] pA, more than [expr {[get breakdown_agreement] * 100}]% apart"
+    }
+    if {[llength $failures] > 0} {
+        error "leak $corner: [join $failures {; }]"
+    }
+    return $figures
+}
+
+# Tables of the leakage study
+proc ::study::leak_report {corner vdd circuits figures rows} {
+    set gmins [get gmins]
+    set first [lindex $gmins 0]
+    set lines {}
+
+    # Levels of every checked node
+    lappend lines "" "Levels at gmin $first, V, from the first node"
+    dict for {name circuit} $circuits {
+        set voltages [dict get $figures $first circuits $name voltages]
+        foreach kind {wire fire q} {
+            set nodes [lsort -dictionary [lsearch -all -inline -regexp [dict keys $voltages] "_$kind\\d*\$"]]
+            if {[llength $nodes] == 0} {
+                continue
+            }
+            lappend lines [format "%-16s %-5s %s" $name $kind [join [lmap node $nodes {
+                format %.3f [dict get $voltages $node]}] { }]]
+        }
+    }
+
+    # Raw source currents
+    foreach gmin $gmins {
+        lappend lines "" "Source currents at gmin $gmin, pA (into the positive terminal)"
+        dict for {name circuit} $circuits {
+            set currents [dict get $figures $gmin circuits $name currents]
+            lappend lines [format "%-16s %s" $name [join [lmap {source current} $currents {
+                format "%s %s" [regsub {^v.*_} $source {}] [pa $current]}] {, }]]
+        }
+    }
+
+    # Power of each circuit over VDD
+    lappend lines "" "Power of every source over VDD, pA"
+    lappend lines [format "%-16s %s" circuit [join [lmap gmin $gmins {format "%12s" "gmin $gmin"}] { }]]
+    dict for {name circuit} $circuits {
+        lappend lines [format "%-16s %s" $name [join [lmap gmin $gmins {
+            format %12s [pa [expr {[dict get $figures $gmin circuits $name power] / $vdd}]]}] { }]]
+    }
+
+    # Per stage and per kit cell
+    lassign [lsort -integer [get leak_chains]] short long
+    lappend lines "" "Leakage per stage, ($long-stage chain - $short-stage chain) / [expr {$long - $short}], pA"
+    foreach state {full empty} {
+        lappend lines [format "%-16s %s" "stage $state" [join [lmap gmin $gmins {
+            format %12s [pa [dict get $figures $gmin stage $state]]}] { }]]
+    }
+    foreach cell [dict keys [dict get $figures $first kit]] {
+        lappend lines [format "%-16s %s" "$cell mean" [join [lmap gmin $gmins {
+            format %12s [pa [dict get $figures $gmin kit $cell]]}] { }]]
+    }
+
+    dict for {cell entry} [dict get $figures liberty] {
+        lassign $entry current count clock file
+        lappend lines [format "%-16s %12s   mean of the %d states with %s LO in %s" \
+            "$cell Liberty" [pa $current] $count $clock $file]
+    }
+
+    # Split of the full stage by source
+    set split {}
+    set long_currents [dict get $figures $first circuits "chain $long full" currents]
+    set short_currents [dict get $figures $first circuits "chain $short full" currents]
+    foreach source [dict keys $long_currents] {
+        set kind [regsub {^v[a-z0-9]+_} $source {}]
+        set other [regsub {^(v[a-z]+)[0-9]+} $source "\\1$short"]
+        set voltage [lindex [dict get $circuits "chain $long full" sources $source] 1]
+        set difference [expr {-([dict get $long_currents $source] - [dict get $short_currents $other]) / ($long - $short)}]
+        lappend split [format "%s %s pA (%s V)" $kind [pa $difference] $voltage]
+    }
+    lappend lines "Current out of each source per full stage at gmin $first: [join $split {, }]"
+
+    # Device breakdown
+    lappend lines "" "Devices of stage [get breakdown_stage] of the full $long-stage chain at gmin $first,\
+        power over VDD in pA"
+    lappend lines [format "%-22s %-26s %-28s %9s %9s %9s %9s %9s" device model nets \
+        channel gidl junction gate total]
+    set sum 0.0
+    foreach row $rows {
+        lassign $row device parts total
+        lassign $device name type drain gate source body model sizes
+        set sum [expr {$sum + $total}]
+        regexp {^x[^_]+_([pas])[0-9]+\.(.*)$} $name -> letter local
+        set part [lindex [get parts] [string first $letter pas]]
+        set nets [lmap node [list $gate $drain $source] {regsub {^[^.]*\.|^c[0-9]+[fe]_} $node {}}]
+        lappend lines [format "%-22s %-26s %-28s %9s %9s %9s %9s %9s" "$part [string toupper $local]" \
+            "[regsub {sky130_fd_pr__} $model {}] [dict get $sizes w]/[dict get $sizes l]" \
+            [format "g=%s d=%s s=%s" {*}$nets] \
+            {*}[lmap part {channel gidl junction gate} {pa [expr {[dict get $parts $part] / $vdd}]}] \
+            [pa [expr {$total / $vdd}]]]
+    }
+    set stage [dict get $figures $first stage full]
+    lappend lines [format "sum of devices %s pA against %s pA from the chains (%.2f%% apart)" \
+        [pa [expr {$sum / $vdd}]] [pa $stage] [expr {100 * [::measure::disagreement [expr {$sum / $vdd}] $stage]}]]
+
+    set ratios {}
+    foreach cell [dict keys [dict get $figures $first kit]] {
+        lappend ratios [format "%.2f x %s (%s pA)" \
+            [expr {$stage / [dict get $figures $first kit $cell]}] $cell [pa [dict get $figures $first kit $cell]]]
+    }
+    lappend lines [format "leak %s: stage %s pA full, %s pA empty, %s" $corner [pa $stage] \
+        [pa [dict get $figures $first stage empty]] [join $ratios {, }]]
+    return [join $lines \n]
+}

@@ -1,0 +1,55 @@
+# Ring and leakage study table
+
+# max_step_ps bounds the transient step. Left free, ngspice took steps so long
+# that a ring ran several times slower, and halving it to 5 ps moved the cycle
+# by 0.05%.
+namespace eval ::study {
+    variable table {
+        parts             {gasp_pred_drv gasp_and gasp_succ_drv}
+        kit_cells         {sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1}
+        supplies          {VPWR 1 VGND 0 VPB 1 VNB 0}
+
+        stage_pins {
+            gasp_pred_drv {fire fire mc mc pred pred}
+            gasp_and      {mc mc pred pred succ succ fire fire}
+            gasp_succ_drv {fire fire succ succ}
+        }
+        kit_liberty       {tt tt_025C_1v80 ss ss_100C_1v60}
+        kit_pins {
+            sky130_fd_sc_hd__dlxtp_1 {D data GATE clock Q q}
+            sky130_fd_sc_hd__dfxtp_1 {D data CLK clock Q q}
+        }
+
+        wire_load_ff      1
+        fire_load_ff      3
+        max_step_ps       10
+
+        ring_stages       8
+        occupancies       {1 2 3 4 5 6 7}
+        settle_periods    2
+        window_periods    10
+        run_margin        1.2
+        stall_gap_cycles  2
+
+        chain_stages      8
+        stage_limit_ps    1500
+        stop_fraction     0.75
+
+        leak_chains       {4 8}
+        gmins             {1e-15 1e-14}
+        abstol            1e-18
+        rail_tolerance    0.10
+        gmin_agreement    0.05
+        breakdown_stage   4
+        breakdown_agreement 0.02
+    }
+}
+
+# Read one entry of the table
+proc ::study::get {name} {
+    variable table
+    if {![dict exists $table $name]} {
+        error "the study table has no entry $name" {} {STUDY MISSING}
+    }
+    return [dict get $table $name]
+}
