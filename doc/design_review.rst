@@ -3,8 +3,9 @@ Design review
 
 This table keeps every fault that was found in the plan before design work,
 one row per failing case, with its severity, its fix and the test or run that
-covers it. Rows 1 to 9 come from the first design review and rows 10 to 13
-from the second, which adds rules to benches that are not built yet.
+covers it. Rows 1 to 9 come from the first design review, rows 10 to 13
+from the second, which adds rules to benches that are not built yet, and rows
+14 to 18 from the first measurement of the three drawn GasP parts.
 
 Where a covering test is not built yet, the row says so and names the bench or
 check that will cover it. Every such item has its own row in
@@ -171,3 +172,51 @@ check that will cover it. Every such item has its own row in
        printed and its row fails.
      - Not built yet. The ``rate``, ``load``, ``start`` and ``latch_margin``
        benches will cover it, and are listed in ``signoff/pending``.
+   * - 14
+     - The best occupancy of an 8-stage ring of the extracted parts is below
+       the column's throughput floor at ``tt`` before any latch is added. The
+       NOR's pull-up is three hvt pfets in series with ``mc`` among them, and
+       most devices sit at the least width.
+     - high
+     - The stage revision takes ``mc`` out of the NOR's pull-up, sizes both
+       paths by logical effort and draws fingers where a band is too short.
+     - The ring study (``doc/ring.rst``) measures the stage as drawn. The
+       revision is not drawn, and ``release1:stage_revision`` in
+       ``signoff/pending`` holds it.
+   * - 15
+     - One stage leaks about one and a half kit ``dlxtp_1`` in the same
+       bench, almost all of it gate-induced drain leakage of pfets with gate
+       HI and drain LO, and three inverters sit on every state wire.
+     - high
+     - One inverter per state wire, and every device chosen from a table of
+       off leakage against W and L.
+     - ``tclsh orderchain.tcl leak`` (``doc/leakage.rst``) measures the stage
+       as drawn and prints its breakdown by device. The revision is listed
+       as ``release1:stage_revision``.
+   * - 16
+     - A leakage figure read from VPWR alone reads a small part of the total,
+       because gate-induced drain and junction currents flow from the wells.
+     - high
+     - Every figure is the power of all sources over VDD, with VPWR, VGND,
+       VPB and VNB on sources of their own, and it is compared once with the
+       sum of the devices' own currents.
+     - ``leak`` prints every source's current and fails where the sum over
+       the devices of one stage is more than 2% from the chain figure.
+   * - 17
+     - ngspice 45 ignores ``.ic`` in ``.op``, and with ``.nodeset`` on the
+       state wires only, a stalled full chain converged with every wire
+       EMPTY.
+     - medium
+     - Every node gets a ``.nodeset`` for the state meant, and the run fails
+       where a state wire, ``fire`` or ``Q`` is not within 10% of its rail.
+     - ``leak`` sets every node from a switch-level solution of the state
+       and checks the levels. ``tests/study.test`` holds the rail check just
+       past its limit.
+   * - 18
+     - HI state wires overshoot the supply in the ring, and the keepers bleed
+       the charge off slowly.
+     - low
+     - The ring study and the column study report the highest and lowest
+       level of every state wire.
+     - The ring study prints both levels of every wire at every occupancy.
+       The column study is not written (``release1:sim_fifo``).

@@ -411,10 +411,10 @@ proc ::study::ring_report {corner vdd results latency stops} {
     }
 
     lappend lines "" "Latency per stage over [get chain_stages] stages, ps (mean, least, greatest)"
-    lappend lines [format "%-8s %-22s %-22s %-22s" direction input_to_fire fire_to_wire stage]
+    lappend lines [format "%-8s %-22s %-22s %s" direction input_to_fire fire_to_wire stage]
     foreach direction {forward reverse} {
         set row [dict get $latency $direction]
-        lappend lines [format "%-8s %-22s %-22s %-22s" $direction \
+        lappend lines [format "%-8s %-22s %-22s %s" $direction \
             {*}[lmap key {input output stage} {
                 join [lmap value [dict get $row $key] {ps $value}] /
             }]]

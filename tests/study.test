@@ -293,14 +293,14 @@ test study-stage-3 {the full stage at tt, checked by hand from the printed sourc
 
 test study-throughput-1 {the tt headline, checked by hand from the printed rises} -body {
 
-    # By hand: (15717.7 - 5179.3) ps / 10 = 1053.84 ps, 1 / 1.05384 ns = 0.949 GDI/s
+    # By hand: (15724.7 - 5181.6) ps / 10 = 1054.31 ps, 1 / 1.05431 ns = 0.9485 GDI/s
     set times {}
     for {set rise 0} {$rise <= 10} {incr rise} {
-        lappend times [expr {(5179.3 + $rise * (15717.7 - 5179.3) / 10) * 1e-12}]
+        lappend times [expr {(5181.6 + $rise * (15724.7 - 5181.6) / 10) * 1e-12}]
     }
     set times [concat 3.0e-9 4.1e-9 $times]
-    format %.3f [expr {1e-9 / [dict get [measure::cycle $times 16.06e-9 2 10 2] cycle]}]
-} -result 0.949
+    format %.4f [expr {1e-9 / [dict get [measure::cycle $times 16.07e-9 2 10 2] cycle]}]
+} -result 0.9485
 
 # Rail check
 test study-rail-1 {levels just inside ten percent of the rail pass} -body {

@@ -9,13 +9,15 @@ The cells are hand-placed Magic layouts on one slice rule table (`rules/slice.tc
 | command | what it does |
 |---|---|
 | `make` | the main job: runs every layout script and Magic in batch for the DRC count, extraction, CDL, LEF and GDS of each drawn cell |
-| `make check` | the tests: rebuilds every view, runs the project's own tests, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending`, and ends with the line `tests: N passed, N failed` |
+| `make check` | the tests: rebuilds every view, runs the project's own tests, runs the ring study and the leakage study at `tt`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the two studies' headline lines, and ends with the line `tests: N passed, N failed` |
 
 `.ci/run` installs what is missing from Debian's packages and then calls `make check`, printing each step's time.
 
 To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's name). It rewrites `mag/gasp_and.mag`, prints the DRC count and writes the other views under `build/`. The count leaves out the kit's tap rules (nwell.4, LU.2 and LU.3), because a slice cell carries no taps and signoff checks each cell between taps, and the command fails when the count is not 0. An unchanged layout script writes the committed `.mag` file again byte for byte, so `make` and `make check` leave `git status` clean. After a layout change, `make lef` copies the rebuilt LEF files into `lef/`, where they are committed. `doc/slice.rst` shows how a cell is drawn.
 
 `make sizing` runs the sizing study and rewrites the two tables under `sizing/` (see `doc/sizing.rst`).
+
+`make ring` and `make leak` run the ring study (`tclsh orderchain.tcl sim ring -corner C`) and the sleep-leakage study (`tclsh orderchain.tcl leak -corner C`) of the extracted GasP stage at `tt` and `ss`, each beside the kit's `dlxtp_1` and `dfxtp_1` where it applies (see `doc/ring.rst` and `doc/leakage.rst`). Each prints its tables, ends with a headline line and its wall time, and fails on a stalled ring, a missing measure, a node off its rail, or figures that disagree.
 
 ## Tools the project needs
 
@@ -25,4 +27,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn and pass signoff's drawn checks. Every other cell, the column, the benches, the characteriser and the routed block are listed in `signoff/pending` with their reasons.
+The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn and pass signoff's drawn checks. The ring and leakage studies measure them as drawn, and the stage revision that must raise their throughput and cut their leakage is not drawn yet. Every other cell, the column, the benches, the characteriser and the routed block are listed in `signoff/pending` with their reasons.
