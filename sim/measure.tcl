@@ -4,59 +4,6 @@ namespace eval ::measure {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# Fail on an ngspice log that reports an error
-proc ::measure::check_log {text} {
-    if {[string trim $text] eq ""} {
-        error "ngspice output is empty" {} {MEASURE INPUT}
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
-                || [regexp -nocase {could not find a valid modelname|simulation interrupted|no simulations run|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
-            error "ngspice reported a failure: [string trim $line]" {} {MEASURE INPUT}
-        }
-    }
-}
-
-# Read the name = value lines that ngspice prints
-proc ::measure::printed {text names} {
-    variable number
-    check_log $text
-    set wanted {}
-    foreach name $names {
-        dict set wanted [string tolower $name] $name
-    }
-
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            continue
-        }
-        set key [string tolower $key]
-        if {![dict exists $wanted $key]} {
-            continue
-        }
-        set name [dict get $wanted $key]
-        if {[dict exists $found $name]} {
-            error "ngspice printed $key more than once" {} {MEASURE INPUT}
-        }
-        if {![regexp $number $value]} {
-            error "ngspice printed a non-numeric value for $key: \"$value\"" {} {MEASURE INPUT}
-        }
-        dict set found $name [expr {double($value)}]
-    }
-
-    set missing {}
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            lappend missing $name
-        }
-    }
-    if {[llength $missing] > 0} {
-        error "ngspice output has no line for [join $missing {, }]" {} {MEASURE INPUT}
-    }
-    return $found
-}
-
 # Read a wrdata file written with one time column and vector names
 proc ::measure::waves {text names} {
     variable number

@@ -88,6 +88,15 @@ proc ::study::head {title corner paths} {
     return $lines
 }
 
+# Logic level of every net that a source holds
+proc ::study::source_levels {sources} {
+    set levels {}
+    dict for {name source} $sources {
+        dict set levels [lindex $source 0] [expr {[lindex $source 1] > 0}]
+    }
+    return $levels
+}
+
 proc ::study::source_lines {sources} {
     set lines {}
     dict for {name source} $sources {
@@ -308,7 +317,7 @@ proc ::study::ring {root corner} {
     }
     set latency {}
     foreach direction {forward reverse} {
-        ::measure::check_log [dict get $outputs chain_$direction]
+        ngspice_check [dict get $outputs chain_$direction]
         set waves [::measure::waves [read_text chain_$direction.txt] $names]
         dict set latency $direction [::measure::latency $waves $stages $vdd $direction]
     }
@@ -345,7 +354,7 @@ proc ::study::ring {root corner} {
     set results {}
     set stalled {}
     foreach items [get occupancies] {
-        ::measure::check_log [dict get $outputs ring_$items]
+        ngspice_check [dict get $outputs ring_$items]
         set waves [::measure::waves [read_text ring_$items.txt] $names]
         if {[catch {::measure::ring $waves $ring_stages $vdd [dict get $stops $items] \
                 [get settle_periods] [get window_periods] [get stall_gap_cycles]} result options]} {
@@ -434,10 +443,7 @@ proc ::study::ring_report {corner vdd results latency stops} {
 # One stalled chain: nets, sources, devices and the levels meant
 proc ::study::leak_chain {cells vdd prefix stages full} {
     lassign [supply_sources $prefix $vdd] supplies sources
-    set fixed {}
-    dict for {name source} $sources {
-        dict set fixed [lindex $source 0] [expr {[lindex $source 1] > 0}]
-    }
+    set fixed [source_levels $sources]
     dict set sources v${prefix}mc [list ${prefix}mc 0]
     dict set fixed ${prefix}mc 0
 
@@ -471,10 +477,7 @@ proc ::study::leak_chain {cells vdd prefix stages full} {
 # One kit cell in one data and stored state
 proc ::study::leak_kit {cells vdd prefix cell data stored} {
     lassign [supply_sources $prefix $vdd] supplies sources
-    set fixed {}
-    dict for {name source} $sources {
-        dict set fixed [lindex $source 0] [expr {[lindex $source 1] > 0}]
-    }
+    set fixed [source_levels $sources]
     set pins [dict get [get kit_pins] $cell]
     set connections {}
     foreach port [dict get $cells [string tolower $cell] ports] {
@@ -629,7 +632,7 @@ proc ::study::leak {root corner} {
     set figures {}
     set problems {}
     foreach gmin $gmins {
-        set values [::measure::printed [dict get $outputs leak_$gmin] $printed]
+        set values [ngspice_values [dict get $outputs leak_$gmin] $printed]
         dict set figures $gmin values $values
         dict for {name circuit} $circuits {
             set voltages {}

@@ -14,7 +14,7 @@ set usage "usage: tclsh sizing/leakage.tcl ?-corner tt|ss? ?-dir DIR? ?-check?"
 # Collect the output of one run and check its log
 proc finish_study {channel log} {
     set output [finish_ngspice $channel $log]
-    if {[catch {::leakage::check_log $output} message]} {
+    if {[catch {ngspice_check $output} message]} {
         error "$message (see $log)"
     }
     return $output
@@ -173,7 +173,7 @@ proc main {argv} {
         if {[catch {finish_study [start_ngspice $deck] $log} output]} {
             error "check: $output"
         }
-        if {[catch {::leakage::parse_values $output check_current} values]} {
+        if {[catch {ngspice_values $output check_current} values]} {
             error "check: $values (see $log)"
         }
         set swept [dict get $values check_current]

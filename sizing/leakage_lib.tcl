@@ -1,6 +1,7 @@
 # Off-current study procedures
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] rules corners.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl ngspice.tcl]
 
 namespace eval ::leakage {
     variable corners $::corners::table
@@ -173,57 +174,6 @@ proc ::leakage::check_deck {library length} {
         ""] \n]
 }
 
-# Reject an ngspice log that reports an error
-proc ::leakage::check_log {text} {
-    if {[string trim $text] eq ""} {
-        error "ngspice output is empty"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
-                || [regexp -nocase {could not find a valid modelname|simulation interrupted|no simulations run|simulation\(s\) aborted} $line]} {
-            error "ngspice reported a failure: [string trim $line]"
-        }
-    }
-}
-
-# Read printed values by name
-proc ::leakage::parse_values {text names} {
-    check_log $text
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            continue
-        }
-        set key [string tolower $key]
-        if {[regexp {^i\((.+)\)$} $key -> inner]} {
-            set key $inner
-        }
-        if {$key ni $names} {
-            continue
-        }
-        if {[dict exists $found $key]} {
-            error "ngspice printed $key more than once"
-        }
-        if {![regexp $number $value]} {
-            error "ngspice printed a non-numeric value for $key: \"$value\""
-        }
-        dict set found $key [expr {double($value)}]
-    }
-
-    set missing {}
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            lappend missing $name
-        }
-    }
-    if {[llength $missing] > 0} {
-        error "ngspice output has no line for [join $missing {, }]"
-    }
-    return $found
-}
-
 # Turn one corner's output into drain currents
 proc ::leakage::parse_sweep {text lengths} {
     variable devices
@@ -235,7 +185,7 @@ proc ::leakage::parse_sweep {text lengths} {
             }
         }
     }
-    set values [parse_values $text $names]
+    set values [ngspice_values $text $names]
 
     set result {}
     foreach device [dict keys $lengths] {

@@ -181,7 +181,7 @@ proc ::sizing::deck {library lengths extents} {
 # Turn the printed figures into fF, fF per um and uA
 proc ::sizing::parse_measurements {text lengths} {
     variable probe_widths
-    set values [::leakage::parse_values $text [probe_names $lengths]]
+    set values [ngspice_values $text [probe_names $lengths]]
     dict for {name value} $values {
         if {$value <= 0} {
             error "ngspice gave $name = $value, expected a positive figure"

@@ -36,3 +36,59 @@ proc finish_ngspice {channel log} {
 proc run_ngspice {deck log} {
     return [finish_ngspice [start_ngspice $deck] $log]
 }
+
+# Fail on ngspice output that is empty or reports a failure
+proc ngspice_check {text} {
+    if {[string trim $text] eq ""} {
+        error "ngspice output is empty" {} {NGSPICE OUTPUT}
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
+                || [regexp -nocase {could not find a valid modelname|simulation interrupted|no simulations run|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+            error "ngspice reported a failure: [string trim $line]" {} {NGSPICE OUTPUT}
+        }
+    }
+}
+
+# Read the name = value lines of ngspice, a name also matching as i(name)
+proc ngspice_values {text names} {
+    ngspice_check $text
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set wanted {}
+    foreach name $names {
+        dict set wanted [string tolower $name] $name
+    }
+
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\S+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            continue
+        }
+        set key [string tolower $key]
+        if {![dict exists $wanted $key] && [regexp {^i\((.+)\)$} $key -> inner]} {
+            set key $inner
+        }
+        if {![dict exists $wanted $key]} {
+            continue
+        }
+        set name [dict get $wanted $key]
+        if {[dict exists $found $name]} {
+            error "ngspice printed $name more than once" {} {NGSPICE OUTPUT}
+        }
+        if {![regexp $number $value]} {
+            error "ngspice printed a non-numeric value for $name: \"$value\"" {} {NGSPICE OUTPUT}
+        }
+        dict set found $name [expr {double($value)}]
+    }
+
+    set missing {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "ngspice output has no line for [join $missing {, }]" {} {NGSPICE OUTPUT}
+    }
+    return $found
+}

@@ -74,7 +74,7 @@ test leakage-parse-8 {repeated line raises an error} -body {
 } -returnCodes error -result {ngspice printed vnoff_0p18 more than once}
 
 test leakage-parse-9 {not-a-number value raises an error} -body {
-    leakage::parse_values "i(vnoff_0p18) = nan\n" vnoff_0p18
+    ngspice_values "i(vnoff_0p18) = nan\n" vnoff_0p18
 } -returnCodes error -match glob -result {*non-numeric value for vnoff_0p18*}
 
 test leakage-parse-10 {current of the wrong sign raises an error} -body {

@@ -209,24 +209,24 @@ test study-latency-3 {a wire that never rises fails} -body {
 
 # Printed values and waveform files
 test study-printed-1 {every printed value is read} -body {
-    set values [measure::printed [read_case leak_tt_printed.txt] {i(vc4f_vpwr) i(vc8f_vpb)}]
+    set values [ngspice_values [read_case leak_tt_printed.txt] {i(vc4f_vpwr) i(vc8f_vpb)}]
     lmap name {i(vc4f_vpwr) i(vc8f_vpb)} {dict get $values $name}
 } -result {-4.95e-13 -5.6212e-11}
 
 test study-printed-2 {a missing value fails} -body {
-    measure::printed [read_case printed_missing.txt] {i(va) i(vb)}
+    ngspice_values [read_case printed_missing.txt] {i(va) i(vb)}
 } -returnCodes error -result {ngspice output has no line for i(vb)}
 
 test study-printed-3 {a garbled value fails} -body {
-    measure::printed [read_case printed_garbled.txt] {i(va) i(vb)}
+    ngspice_values [read_case printed_garbled.txt] {i(va) i(vb)}
 } -returnCodes error -result {ngspice printed a non-numeric value for i(vb): "2.0e-1x2"}
 
 test study-printed-4 {an error line fails} -body {
-    measure::printed [read_case printed_error.txt] {i(va) i(vb)}
+    ngspice_values [read_case printed_error.txt] {i(va) i(vb)}
 } -returnCodes error -result {ngspice reported a failure: Error: could not find a valid modelname}
 
 test study-printed-5 {empty output fails} -body {
-    measure::printed "" {i(va)}
+    ngspice_values "" {i(va)}
 } -returnCodes error -result {ngspice output is empty}
 
 test study-waves-1 {a waveform file is read by column name} -body {
@@ -274,7 +274,7 @@ test study-stage-3 {the full stage at tt, checked by hand from the printed sourc
             lappend names i(v${chain}_$source)
         }
     }
-    set values [measure::printed [read_case leak_tt_printed.txt] $names]
+    set values [ngspice_values [read_case leak_tt_printed.txt] $names]
     set powers {}
     foreach chain {c4f c8f} {
         set sources {}
