@@ -568,11 +568,8 @@ proc ::study::leak_deck {circuits paths corner gmin} {
             }
         }
     }
-    foreach group [lmap start [lsearch -all $sets *] {
-        if {$start % 8} continue
-        lrange $sets $start [expr {$start + 7}]
-    }] {
-        lappend deck ".nodeset [join $group { }]"
+    for {set start 0} {$start < [llength $sets]} {incr start 8} {
+        lappend deck ".nodeset [join [lrange $sets $start [expr {$start + 7}]] { }]"
     }
 
     lappend deck "" .control "set num_threads=1" "set numdgt=8" op
