@@ -71,7 +71,7 @@ check:
 	$(MAKE) --no-print-directory leak-tt || studies=1; \
 	signed=0; $(MAKE) --no-print-directory signoff || signed=1; \
 	$(MAKE) --no-print-directory pending; \
-	grep -h -E '^(ring|leak) tt:|^(sim ring|leak) -corner tt:' build/ring_tt.txt build/leak_tt.txt || studies=1; \
+	grep -h -E '^ring tt: best|^leak tt: stage|^(sim ring|leak) -corner tt:' build/ring_tt.txt build/leak_tt.txt || studies=1; \
 	tail -n 1 build/tests.txt; \
 	exit $$(( tests | studies | signed ))
 
