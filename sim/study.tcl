@@ -405,11 +405,15 @@ proc ::study::ring_report {corner vdd results latency stops} {
             $high $low]
     }
 
-    # Raw numbers of the best occupancy
+    # Levels of every wire at every occupancy that ran
     set best [::measure::best $results]
     set result [dict get $results $best]
+    set wires {}
+    for {set wire 0} {$wire < [get ring_stages]} {incr wire} {
+        lappend wires [format %13s wire$wire]
+    }
     lappend lines "" "Highest and lowest level of each state wire in steady state, V"
-    lappend lines [format "%5s %s" items [join [lmap wire [dict keys [dict get [dict get $results $best] levels]] {format %13s wire$wire}] {}]]
+    lappend lines [format "%5s %s" items [join $wires {}]]
     dict for {items each} $results {
         if {[dict get $each throughput] == 0} {
             continue
@@ -430,11 +434,14 @@ proc ::study::ring_report {corner vdd results latency stops} {
     }
     lappend lines "  forward input is pred rising, reverse input is succ falling"
 
-    if {[dict get $result throughput] > 0} {
-        lappend lines "" [format "fire0 rises %s ps and %s ps, %d periods apart" \
-            [ps [dict get $result first_counted]] [ps [dict get $result window_end]] \
-            [get window_periods]]
+    # Headline, with the raw rises that give it
+    if {[dict get $result throughput] == 0} {
+        lappend lines "" [format "ring %s: every occupancy stalled, 0.000 GDI/s" $corner]
+        return [join $lines \n]
     }
+    lappend lines "" [format "fire0 rises %s ps and %s ps, %d periods apart" \
+        [ps [dict get $result first_counted]] [ps [dict get $result window_end]] \
+        [get window_periods]]
     lappend lines [format "ring %s: best occupancy %d items, cycle %s ps, %.3f GDI/s" \
         $corner $best [ps [dict get $result cycle]] [dict get $result throughput]]
     return [join $lines \n]

@@ -157,6 +157,15 @@ test study-report-1 {a stalled occupancy prints zero throughput and the best of 
         [lindex [split $report \n] end]
 } -result {{    1    20.00         -         -         -         -    0.000          -          -         -         -} {ring tt: best occupancy 2 items, cycle 1000.0 ps, 1.000 GDI/s}}
 
+test study-report-2 {a ring that stalls at every occupancy still prints its tables} -body {
+    set latency {}
+    foreach direction {forward reverse} {
+        dict set latency $direction {input {3e-10 3e-10 3e-10} output {1e-10 1e-10 1e-10} stage {4e-10 4e-10 4e-10}}
+    }
+    set report [study::ring_report tt 1.8 {3 {throughput 0.0} 4 {throughput 0.0}} $latency {3 6e-9 4 5e-9}]
+    lindex [split $report \n] end
+} -result {ring tt: every occupancy stalled, 0.000 GDI/s}
+
 # Best occupancy
 test study-best-1 {the higher throughput wins when it comes second} -body {
     measure::best {3 {throughput 0.7} 4 {throughput 0.9}}
