@@ -20,13 +20,7 @@ proc ::study::extract {root dir} {
     }
     set text ""
     foreach name $names {
-        set path [file join $dir $name.spice]
-        if {![file readable $path]} {
-            error "signoff extract wrote no $path"
-        }
-        set channel [open $path r]
-        append text [read $channel] \n
-        close $channel
+        append text [read_file [file join $dir $name.spice]] \n
     }
     return [dict create paths [lmap name $names {file join $dir $name.spice}] \
         cells [::state::read_netlist $text]]
@@ -205,6 +199,18 @@ proc ::study::chain_deck {cells paths corner direction} {
 
 # Run decks side by side, as many at once as there are cores
 proc ::study::run_decks {dir jobs} {
+
+    # Run in the folder, whose .spiceinit ngspice reads and where wrdata writes
+    set here [pwd]
+    cd $dir
+    try {
+        return [run_in_folder $dir $jobs]
+    } finally {
+        cd $here
+    }
+}
+
+proc ::study::run_in_folder {dir jobs} {
     set cores [exec nproc]
     set waiting $jobs
     set running {}
@@ -273,16 +279,6 @@ proc ::study::folder {root corner kind} {
     return $dir
 }
 
-proc ::study::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path" {} {MEASURE INPUT}
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ::study::ps {seconds} {
     return [format %.1f [expr {$seconds * 1e12}]]
 }
@@ -296,8 +292,6 @@ proc ::study::ring {root corner} {
     set cells [dict get $netlists cells]
     set paths [dict get $netlists paths]
     set stages [get chain_stages]
-    set here [pwd]
-    cd $dir
 
     # Latency chains first, since they set the length of each ring run
     say "ring $corner: latency chains of $stages stages, forward and reverse"
@@ -318,7 +312,7 @@ proc ::study::ring {root corner} {
     set latency {}
     foreach direction {forward reverse} {
         ngspice_check [dict get $outputs chain_$direction]
-        set waves [::measure::waves [read_text chain_$direction.txt] $names]
+        set waves [::measure::waves [read_file [file join $dir chain_$direction.txt]] $names]
         dict set latency $direction [::measure::latency $waves $stages $vdd $direction]
     }
     set forward [lindex [dict get $latency forward stage] 0]
@@ -355,7 +349,7 @@ proc ::study::ring {root corner} {
     set stalled {}
     foreach items [get occupancies] {
         ngspice_check [dict get $outputs ring_$items]
-        set waves [::measure::waves [read_text ring_$items.txt] $names]
+        set waves [::measure::waves [read_file [file join $dir ring_$items.txt]] $names]
         if {[catch {::measure::ring $waves $ring_stages $vdd [dict get $stops $items] \
                 [get settle_periods] [get window_periods] [get stall_gap_cycles]} result options]} {
             if {[lindex [dict get $options -errorcode] 1] ne "STALL"} {
@@ -366,7 +360,6 @@ proc ::study::ring {root corner} {
         }
         dict set results $items $result
     }
-    cd $here
     set report [ring_report $corner $vdd $results $latency $stops]
     write_file [file join $dir report.txt] $report
     say $report
@@ -613,8 +606,6 @@ proc ::study::leak {root corner} {
     set netlists [extract $root [file join $dir extracted]]
     set circuits [leak_circuits [dict get $netlists cells] $vdd]
     set gmins [get gmins]
-    set here [pwd]
-    cd $dir
 
     say "leak $corner: chains of [join [get leak_chains] { and }] stages full and empty,\
         [join [get kit_cells] { and }] in four states each, op at gmin [join $gmins { and }]"
@@ -631,7 +622,6 @@ proc ::study::leak {root corner} {
             [join $floating {, }]"
     }
     set outputs [run_decks $dir $jobs]
-    cd $here
 
     set figures {}
     set problems {}
@@ -677,7 +667,7 @@ proc ::study::leak {root corner} {
     # Kit cells in the kit's own Liberty, as a second source
     set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
         sky130_fd_sc_hd__[dict get [get kit_liberty] $corner].lib]
-    set text [read_text $liberty]
+    set text [read_file $liberty]
     foreach cell [get kit_cells] {
         set pins [dict get [get kit_pins] $cell]
         set clock [lindex $pins [expr {[lsearch -exact $pins clock] - 1}]]

@@ -28,12 +28,7 @@ proc ::sizing::check_load {load {name load}} {
 
 # Read the off lengths that the off-current study chose
 proc ::sizing::read_lengths {path types} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path]
 
     # Evaluate the generated file in a safe interpreter
     set reader [interp create -safe]

@@ -5,6 +5,16 @@ proc say {text} {
     flush stdout
 }
 
+proc read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -10,7 +10,7 @@ set casedir [file join $testdir cases study]
 source [file join $root sim study.tcl]
 
 proc read_case {name} {
-    return [::study::read_text [file join $::casedir $name]]
+    return [read_file [file join $::casedir $name]]
 }
 
 # Build a waveform dict from pulse lists, square edges of 1 ps
