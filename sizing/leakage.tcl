@@ -1,15 +1,19 @@
-# Off current against channel length
+# Off current against W and L
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here size_lib.tcl]
 source [file join $here leakage_lib.tcl]
-source [file join [file dirname $here] tcl ngspice.tcl]
+source [file join $root tcl ngspice.tcl]
+source [file join $root rules slice.tcl]
 
 set sweep_lengths {0.15 0.16 0.17 0.18 0.20 0.22 0.25 0.30 0.35 0.40 0.50 0.60 0.80 1.00}
 set sweep_width 1
+set table_widths {0.42 0.50 0.55 0.60 0.65 0.70 0.75 0.84 0.90 1.00}
+set table_lengths {0.15 0.16 0.17 0.18 0.20 0.22 0.25 0.30 0.35 0.40 0.50}
 set check_length 0.18
 set check_limit 0.10
-set usage "usage: tclsh sizing/leakage.tcl ?-corner tt|ss? ?-dir DIR? ?-check?"
+set usage "usage: tclsh sizing/leakage.tcl ?-corner NAME? ?-dir DIR? ?-check?"
 
 # Collect the output of one run and check its log
 proc finish_study {channel log} {
@@ -20,12 +24,23 @@ proc finish_study {channel log} {
     return $output
 }
 
+# List the wanted corners that did not run
+proc absent {wanted corners} {
+    set missing {}
+    foreach corner $wanted {
+        if {$corner ni $corners} {
+            lappend missing $corner
+        }
+    }
+    return $missing
+}
+
 proc main {argv} {
-    global root sweep_lengths sweep_width check_length check_limit usage
+    global root sweep_lengths sweep_width table_widths table_lengths check_length check_limit usage
     set started [clock milliseconds]
 
     # Read the options
-    set corners {tt ss}
+    set corners $::leakage::table_corners
     set dir [file join $root build sizing]
     set check 0
     while {[llength $argv] > 0} {
@@ -36,9 +51,7 @@ proc main {argv} {
                     error $usage
                 }
                 set argv [lassign $argv corner]
-                if {$corner ni [dict keys $::leakage::corners]} {
-                    error "unknown corner \"$corner\", expected tt or ss"
-                }
+                ::leakage::corner_conditions $corner
                 set corners [list $corner]
             }
             -dir {
@@ -100,31 +113,78 @@ proc main {argv} {
         dict set lengths $device $kept
     }
 
+    # Drop table points the model has no bin for
+    set points {}
+    set extents {}
+    foreach length $table_lengths {
+        set extent [::sizing::drain_extent $::slice::table $length]
+        if {$extent <= 0} {
+            error "the drain extent at L = $length um is $extent um, expected a positive length"
+        }
+        dict set extents [format %.2f $length] $extent
+    }
+    dict for {device properties} $::leakage::devices {
+        set bins [::leakage::model_bins $model_text [dict get $properties subckt]]
+        lassign [::leakage::binned_points $bins $table_widths $table_lengths] kept dropped
+        if {[llength $dropped] > 0} {
+            say "$device: dropped [llength $dropped] table points without a model bin (W L in um):\
+                [join [lmap key $dropped {string cat "($key)"}] { }]"
+        } else {
+            say "$device: every table point of [llength $table_widths] W by [llength $table_lengths] L has a model bin"
+        }
+        if {[llength $kept] == 0} {
+            error "$device has no table point left to simulate"
+        }
+        foreach key $kept {
+            lassign $key width length
+            dict set points $device $key [::leakage::drain_geometry $width [dict get $extents $length]]
+        }
+    }
+    say "drain extent e from the slice rule table, ad = W e and pd = 2 (W + e), the same for as and ps"
+    say "  L (um)  [join [lmap length [dict keys $extents] {format %6s $length}] {}]"
+    say "  e (um)  [join [lmap extent [dict values $extents] {format %6.3f $extent}] {}]"
+
     # Run ngspice from the build directory so that it reads the .spiceinit
     # written there, which selects the hsa compatibility mode the kit asks for
     file mkdir $dir
     cd $dir
     write_file .spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
-    # Write one deck per corner and run the corners side by side
+    # Write one deck per corner and run the corners side by side. The drain
+    # sweep of the check runs at the end of the tt session to load the models
+    # once per corner.
+    if {$check && $check_length ni [dict get $lengths nfet_01v8]} {
+        error "the sweep has no nfet_01v8 length of $check_length um to check"
+    }
     set runs {}
     foreach corner $corners {
         set deck [file join $dir offcurrent_$corner.spice]
-        write_file $deck [::leakage::deck $corner $library $lengths]
+        set swept [expr {$check && $corner eq "tt" ? $check_length : ""}]
+        write_file $deck [::leakage::deck $corner $library $lengths $points $swept]
         say "corner $corner: wrote $deck, running ngspice"
         dict set runs $corner [start_ngspice $deck]
     }
 
+    # Collect the sweep and the table of every corner
     set table {}
+    set off_table {}
+    set outputs {}
     foreach corner $corners {
         set log [file join $dir offcurrent_$corner.log]
         if {[catch {finish_study [dict get $runs $corner] $log} output]} {
             error "corner $corner: $output"
         }
+        dict set outputs $corner $output
         if {[catch {::leakage::parse_sweep $output $lengths} result]} {
             error "corner $corner: $result (see $log)"
         }
         dict set table $corner $result
+        if {[catch {::leakage::parse_table $output $points $corner} result]} {
+            error "corner $corner: $result (see $log)"
+        }
+        dict for {device entries} $result {
+            dict set off_table $device $corner $entries
+        }
         say "corner $corner: done after [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     }
 
@@ -137,9 +197,55 @@ proc main {argv} {
         say "wrote $csv"
     }
 
+    # Report the table of every type and corner
+    foreach device [dict keys $off_table] {
+        foreach corner $corners {
+            say ""
+            say [::leakage::format_grid $off_table $device $corner total]
+            lassign [::leakage::outliers $off_table $device $corner] median found
+            foreach {key total} $found {
+                lassign $key width length
+                say "outlier: W = $width um, L = $length um leaks [format %.3g [expr {$total * 1e12}]] pA,\
+                    more than 100 times the median of this table ([::leakage::significant [expr {$median * 1e12}]] pA)"
+            }
+            if {$corner ne "tt"} {
+                continue
+            }
+            foreach part {gidl junction} {
+                say ""
+                say [::leakage::format_grid $off_table $device $corner $part]
+            }
+            set floor [expr {$::leakage::gmin * [dict get [::leakage::corner_conditions tt] vdd] * 1e12}]
+            say "the junction part includes gmin x VDD = [::leakage::significant $floor] pA of simulator conductance"
+            say ""
+            say [::leakage::format_grid $off_table $device $corner on 1e6 uA]
+        }
+    }
+
+    # Compare the drain current with the sum of the model's parts
+    lassign $::leakage::check_entry entry_device entry_width entry_length
+    say ""
+    say "parts: drain source current against channel + gidl + junction + gate of the model,\
+        $entry_device at W = $entry_width um, L = $entry_length um,\
+        tolerance [expr {$::leakage::part_tolerance * 100}] %"
+    foreach corner $corners {
+        set entry [::leakage::entry $off_table $entry_device $corner $entry_width $entry_length]
+        if {[catch {::leakage::check_parts $entry} result]} {
+            error "parts at $corner: $result"
+        }
+        lassign $result total sum difference
+        say [format "  %-7s drain source %.6e A, sum of parts %.6e A, difference %.5f %%" \
+            $corner $total $sum [expr {$difference * 100}]]
+        say [format "  %-7s source %.6e A against channel %.6e A, body %.6e A against gidl + junction %.6e A" \
+            "" [dict get $entry source] [dict get $entry channel] [dict get $entry body] \
+            [expr {[dict get $entry gidl] + [dict get $entry junction]}]]
+    }
+    say "parts: agree within [expr {$::leakage::part_tolerance * 100}] % at [join $corners {, }]"
+
     # Choose the off length per device type
     say ""
-    if {[llength $corners] < [llength $::leakage::choice_corners]} {
+    set missing [absent $::leakage::choice_corners $corners]
+    if {[llength $missing] > 0} {
         say "chosen L needs corners [join $::leakage::choice_corners { and }], so sizing/lengths.tcl is left as it is"
     } else {
         say "rule: per device type, the L with the least off current summed over\
@@ -160,20 +266,20 @@ proc main {argv} {
         say "wrote sizing/lengths.tcl"
     }
 
+    # Write the off table when every table corner ran
+    set missing [absent $::leakage::table_corners $corners]
+    if {[llength $missing] > 0} {
+        say "the off table needs corners [join $::leakage::table_corners {, }], so sizing/off_table.tcl is left as it is"
+    } else {
+        write_file [file join $root sizing off_table.tcl] [::leakage::format_off_table $off_table $extents]
+        say "wrote sizing/off_table.tcl"
+    }
+
     # Cross-check one figure with a drain sweep
     if {$check} {
         say ""
-        if {![dict exists $table tt nfet_01v8 $check_length]} {
-            error "the tt sweep has no nfet_01v8 figure at L = $check_length um to check"
-        }
-        set deck [file join $dir offcurrent_check.spice]
-        set log [file join $dir offcurrent_check.log]
-        write_file $deck [::leakage::check_deck $library $check_length]
-        say "check: wrote $deck, running ngspice"
-        if {[catch {finish_study [start_ngspice $deck] $log} output]} {
-            error "check: $output"
-        }
-        if {[catch {ngspice_values $output check_current} values]} {
+        set log [file join $dir offcurrent_tt.log]
+        if {[catch {ngspice_values [dict get $outputs tt] check_current} values]} {
             error "check: $values (see $log)"
         }
         set swept [dict get $values check_current]

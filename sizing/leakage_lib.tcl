@@ -21,6 +21,25 @@ namespace eval ::leakage {
     # here it still adds gmin times VDD (1.8 fA at tt) to every off figure.
     variable gmin 1e-15
     variable abstol 1e-18
+
+    # Table of off leakage against W and L
+    variable table_corners {tt ss ff_hot}
+    variable parts {channel gidl junction gate}
+    variable check_entry {pfet_01v8_hvt 0.42 0.15}
+
+    # Compare the drain current with the sum of the model's parts within
+    # 0.01 %. The smallest part of the check entry is near 0.1 % of its total
+    # at tt, so a dropped part or a part of the wrong sign fails.
+    variable part_tolerance 1e-4
+}
+
+# Look up one corner's conditions
+proc ::leakage::corner_conditions {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "unknown corner \"$corner\": the corner table holds [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $corner]
 }
 
 # Name one probe
@@ -96,16 +115,17 @@ proc ::leakage::has_bin {bins length width} {
     return 0
 }
 
-# Build the sweep deck for one corner
-proc ::leakage::deck {corner library lengths} {
-    variable corners
+# Build the sweep deck for one corner, with the table points and the drain
+# sweep check if given
+proc ::leakage::deck {corner library lengths {points {}} {check_length {}}} {
     variable devices
     variable gmin
     variable abstol
-    set conditions [dict get $corners $corner]
+    set conditions [corner_conditions $corner]
     set vdd [dict get $conditions vdd]
 
-    set lines [list "* orderchain off and on current against L, corner $corner"]
+    set title [expr {[dict size $points] > 0 ? "against L and the W and L table" : "against L"}]
+    set lines [list "* orderchain off and on current $title, corner $corner"]
     lappend lines ".lib \"$library\" [dict get $conditions process]"
     lappend lines ".option gmin=$gmin abstol=$abstol"
     lappend lines ".temp [dict get $conditions temp]"
@@ -133,6 +153,9 @@ proc ::leakage::deck {corner library lengths} {
         }
     }
 
+    lassign [table_lines $corner $points] table_netlist table_control
+    lappend lines {*}$table_netlist
+
     lappend lines "" ".control" "set num_threads=1" "set numdgt=8" "op"
     foreach device [dict keys $devices] {
         foreach length [dict get $lengths $device] {
@@ -141,37 +164,18 @@ proc ::leakage::deck {corner library lengths} {
             }
         }
     }
+    lappend lines {*}$table_control
+
+    # Sweep the drain of one off nfet after the operating point
+    if {$check_length ne ""} {
+        set name v[probe_name nfet_01v8 off $check_length]
+        lappend lines "dc $name 0 $vdd [expr {$vdd / 36.0}]"
+        lappend lines "meas dc sweep_end find i($name) at=$vdd"
+        lappend lines "let check_current = -sweep_end"
+        lappend lines "print check_current"
+    }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
-}
-
-# Build the drain sweep deck for the cross-check
-proc ::leakage::check_deck {library length} {
-    variable corners
-    variable gmin
-    variable abstol
-    set conditions [dict get $corners tt]
-    set vdd [dict get $conditions vdd]
-    set step [expr {$vdd / 36.0}]
-
-    return [join [list \
-        "* orderchain nfet off current by drain sweep, corner tt" \
-        ".lib \"$library\" [dict get $conditions process]" \
-        ".option gmin=$gmin abstol=$abstol" \
-        ".temp [dict get $conditions temp]" \
-        "Vcheck dcheck 0 $vdd" \
-        "Xcheck dcheck 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=$length" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set numdgt=8" \
-        "dc Vcheck 0 $vdd $step" \
-        "meas dc sweep_end find i(vcheck) at=$vdd" \
-        "let check_current = -sweep_end" \
-        "print check_current" \
-        ".endc" \
-        ".end" \
-        ""] \n]
 }
 
 # Turn one corner's output into drain currents
@@ -332,4 +336,373 @@ proc ::leakage::format_lengths {table choices} {
         lappend lines ""
     }
     return [join $lines \n]
+}
+
+# Key one table point as "W L" in um
+proc ::leakage::point_key {width length} {
+    foreach {name value} [list W $width L $length] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name = \"$value\" is not a size in um"
+        }
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            error "$name = $value um is not on the 0.01 um grid of the off table"
+        }
+    }
+    return [format "%.2f %.2f" $width $length]
+}
+
+# Name the probes of one table point
+proc ::leakage::point_tag {device kind key} {
+    variable devices
+    lassign $key width length
+    return "[dict get $devices $device prefix]${kind}_w[length_token $width]_l[length_token $length]"
+}
+
+# Name the terminal sources and model figures of one probe
+proc ::leakage::point_names {device kind key} {
+    variable devices
+    set tag [point_tag $device $kind $key]
+    if {$kind eq "on"} {
+        return [list vd_$tag]
+    }
+    set model "@m.x$tag.m[dict get $devices $device subckt]"
+    return [list vd_$tag vg_$tag vs_$tag vb_$tag \
+        $model\[id\] $model\[igidl\] $model\[ibd\] $model\[igd\] $model\[igcd\]]
+}
+
+# Split the table points into those with a model bin and those without
+proc ::leakage::binned_points {bins widths lengths} {
+    set kept {}
+    set dropped {}
+    foreach width $widths {
+        foreach length $lengths {
+            set key [point_key $width $length]
+            if {[has_bin $bins $length $width]} {
+                lappend kept $key
+            } else {
+                lappend dropped $key
+            }
+        }
+    }
+    return [list $kept $dropped]
+}
+
+# Drain area and perimeter of one finger with a contacted drain
+proc ::leakage::drain_geometry {width extent} {
+    return [list \
+        ad [format %.6g [expr {$width * $extent}]] \
+        pd [format %.6g [expr {2 * ($width + $extent)}]]]
+}
+
+# Build the netlist and control lines of the table at one corner
+proc ::leakage::table_lines {corner points} {
+    variable devices
+    set kinds [expr {$corner eq "tt" ? {off on} : {off}}]
+
+    # Save the model figures during the analysis. Reading them afterwards
+    # with let costs about a second per hundred devices.
+    set netlist {}
+    set control {}
+    if {[dict size $points] > 0} {
+        lappend netlist "" ".save all"
+    }
+    dict for {device geometry} $points {
+        set subckt [dict get $devices $device subckt]
+        set polarity [dict get $devices $device prefix]
+        if {$polarity eq "n"} {
+            set rail 0
+            set supply vdd
+        } else {
+            set rail vdd
+            set supply 0
+        }
+        lappend netlist "" "* $device off leakage against W and L"
+        dict for {key sizes} $geometry {
+            lassign $key width length
+            set ad [dict get $sizes ad]
+            set pd [dict get $sizes pd]
+            set size "w=$width l=$length ad=$ad pd=$pd as=$ad ps=$pd"
+            foreach kind $kinds {
+                set tag [point_tag $device $kind $key]
+                if {$kind eq "on"} {
+                    lappend netlist "Vd_$tag d_$tag $supply 0"
+                    lappend netlist "X$tag d_$tag $supply $rail $rail $subckt $size"
+                    lappend control "print i(vd_$tag)"
+                    continue
+                }
+
+                # Give every terminal of an off device its own source
+                lappend netlist "Vd_$tag d_$tag $supply 0"
+                foreach terminal {g s b} {
+                    lappend netlist "V${terminal}_$tag ${terminal}_$tag $rail 0"
+                }
+                lappend netlist "X$tag d_$tag g_$tag s_$tag b_$tag $subckt $size"
+
+                # Print the terminal currents and the model's parts
+                set names [point_names $device off $key]
+                set sources [lmap name [lrange $names 0 3] {string cat i( $name )}]
+                set figures [lrange $names 4 end]
+                lappend netlist ".save [join $figures { }]"
+                lappend control "print [join $sources { }]" "print [join $figures { }]"
+            }
+        }
+    }
+    return [list $netlist $control]
+}
+
+# Turn one corner's table output into leakage in amperes
+proc ::leakage::parse_table {text points corner} {
+    variable devices
+    set kinds [expr {$corner eq "tt" ? {off on} : {off}}]
+    set names {}
+    dict for {device geometry} $points {
+        foreach key [dict keys $geometry] {
+            foreach kind $kinds {
+                lappend names {*}[point_names $device $kind $key]
+            }
+        }
+    }
+    set values [ngspice_values $text $names]
+
+    set result {}
+    dict for {device geometry} $points {
+        set sign [dict get $devices $device sign]
+        dict for {key sizes} $geometry {
+            lassign [point_names $device off $key] drain gate source body id igidl ibd igd igcd
+            set point "$device at W L = $key um, $corner"
+
+            # Turn the n-channel frame of the model into leakage out of the
+            # drain: id and igidl flow in at an n drain, ibd and igd out of it
+            set total [expr {$sign * [dict get $values $drain]}]
+            set entry [dict create \
+                total $total \
+                channel [dict get $values $id] \
+                gidl [dict get $values $igidl] \
+                junction [expr {0.0 - [dict get $values $ibd]}] \
+                gate [expr {0.0 - ([dict get $values $igd] + [dict get $values $igcd])}]]
+            if {$total <= 0} {
+                error "$point: the drain source carries $total A, expected leakage into the device"
+            }
+            foreach part {channel junction} {
+                if {[dict get $entry $part] <= 0} {
+                    error "$point: the $part part is [dict get $entry $part] A, expected a positive leakage"
+                }
+            }
+            foreach part {gidl gate} {
+                if {[dict get $entry $part] < 0} {
+                    error "$point: the $part part is [dict get $entry $part] A, expected none or a positive leakage"
+                }
+            }
+
+            # Keep the other terminal currents as leakage out of the device
+            dict set entry source [expr {-$sign * [dict get $values $source]}]
+            dict set entry body [expr {-$sign * [dict get $values $body]}]
+            dict set entry gate_terminal [expr {-$sign * [dict get $values $gate]}]
+
+            if {$corner eq "tt"} {
+                set on [expr {$sign * [dict get $values [point_names $device on $key]]}]
+                if {$on <= 0} {
+                    error "$point: the on current is $on A, expected a positive drain current"
+                }
+                dict set entry on $on
+            }
+            dict set entry ad [dict get $sizes ad]
+            dict set entry pd [dict get $sizes pd]
+            dict set result $device $key $entry
+        }
+    }
+    return $result
+}
+
+# Compare the drain current of one entry with the sum of its parts
+proc ::leakage::check_parts {entry {tolerance {}}} {
+    variable parts
+    variable part_tolerance
+    if {$tolerance eq ""} {
+        set tolerance $part_tolerance
+    }
+    foreach name [list total {*}$parts] {
+        if {![dict exists $entry $name]} {
+            error "the entry has no $name figure to compare"
+        }
+    }
+    set sum 0.0
+    foreach part $parts {
+        set sum [expr {$sum + [dict get $entry $part]}]
+    }
+    set total [dict get $entry total]
+    set difference [expr {abs($total - $sum) / $total}]
+    if {$difference > $tolerance} {
+        error [format "drain current %.6e A and the sum of its parts %.6e A differ by %.4f %%, more than %.4f %%" \
+            $total $sum [expr {$difference * 100}] [expr {$tolerance * 100}]]
+    }
+    return [list $total $sum $difference]
+}
+
+# Sort point keys by W, then L
+proc ::leakage::sort_keys {keys} {
+    return [lsort -real -index 0 [lsort -real -index 1 $keys]]
+}
+
+# Format the off table as a Tcl file
+proc ::leakage::format_off_table {table extents} {
+    variable parts
+    set lines [list \
+        "# Generated by sizing/leakage.tcl, do not edit by hand" \
+        "# Off leakage in A of one finger with a contacted drain, keyed by device type, corner and \"W L\" in um" \
+        "# Drain extent e in um at each L: [join [lmap {length extent} $extents {format "%s %.4f" $length $extent}] {, }]" \
+        "set off_table \{"]
+    dict for {device corners} $table {
+        lappend lines "    $device \{"
+        dict for {corner entries} $corners {
+            lappend lines "        $corner \{"
+            foreach key [sort_keys [dict keys $entries]] {
+                set entry [dict get $entries $key]
+                set fields {}
+                foreach name [list total {*}$parts] {
+                    lappend fields $name [format %.5e [dict get $entry $name]]
+                }
+                if {[dict exists $entry on]} {
+                    lappend fields on [format %.5e [dict get $entry on]]
+                }
+                lappend fields ad [dict get $entry ad] pd [dict get $entry pd]
+                lappend lines "            {$key} {$fields}"
+            }
+            lappend lines "        \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" ""
+    return [join $lines \n]
+}
+
+# Read a generated off table
+proc ::leakage::read_table {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Evaluate the file in a safe interpreter
+    set reader [interp create -safe]
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        error "[file tail $path] does not evaluate: $message"
+    }
+    if {![$reader eval {info exists off_table}]} {
+        interp delete $reader
+        error "[file tail $path] sets no off_table"
+    }
+    set table [$reader eval {set off_table}]
+    interp delete $reader
+    if {[catch {dict size $table}]} {
+        error "off_table in [file tail $path] is not a dict"
+    }
+    return $table
+}
+
+# Look up the entry of one point, never a neighbour
+proc ::leakage::entry {table type corner width length} {
+    if {![dict exists $table $type]} {
+        error "the off table has no device type $type"
+    }
+    if {![dict exists $table $type $corner]} {
+        error "the off table has no corner $corner for $type"
+    }
+    set key [point_key $width $length]
+    if {![dict exists $table $type $corner $key]} {
+        error "the off table has no entry for $type at W = [lindex $key 0] um, L = [lindex $key 1] um, $corner"
+    }
+    return [dict get $table $type $corner $key]
+}
+
+# List the widths and lengths of one device type
+proc ::leakage::table_points {table type} {
+    if {![dict exists $table $type]} {
+        error "the off table has no device type $type"
+    }
+    set widths {}
+    set lengths {}
+    set first {}
+    dict for {corner entries} [dict get $table $type] {
+        set keys [lsort [dict keys $entries]]
+        if {$first eq ""} {
+            set first $keys
+        } elseif {$keys ne $first} {
+            error "$type has other points at $corner than at [lindex [dict keys [dict get $table $type]] 0]"
+        }
+        foreach key $keys {
+            lassign $key width length
+            if {$width ni $widths} {
+                lappend widths $width
+            }
+            if {$length ni $lengths} {
+                lappend lengths $length
+            }
+        }
+    }
+    return [list [lsort -real $widths] [lsort -real $lengths]]
+}
+
+# Format one part of one corner as a grid in pA, rows L and columns W
+proc ::leakage::format_grid {table type corner part {scale 1e12} {unit pA}} {
+    lassign [table_points $table $type] widths lengths
+    set header [format %-8s "L \\ W"]
+    foreach width $widths {
+        append header [format %8s $width]
+    }
+    set lines [list "$type, $corner, $part ($unit)" $header]
+    set least {}
+    foreach length $lengths {
+        set row [format %-8s $length]
+        foreach width $widths {
+            set key [format "%s %s" $width $length]
+            if {![dict exists $table $type $corner $key $part]} {
+                append row [format %8s -]
+                continue
+            }
+            set value [dict get $table $type $corner $key $part]
+            append row [format %8s [grid_figure [expr {$value * $scale}]]]
+            if {$least eq "" || $value < [lindex $least 1]} {
+                set least [list $key $value]
+            }
+        }
+        lappend lines $row
+    }
+    if {$least ne ""} {
+        lassign $least key value
+        lassign $key width length
+        lappend lines "least: W = $width um, L = $length um, [significant [expr {$value * $scale}]] $unit"
+    }
+    return [join $lines \n]
+}
+
+# Fit a figure into a grid column
+proc ::leakage::grid_figure {value} {
+    if {abs($value) >= 1e5} {
+        return [format %.2e $value]
+    }
+    return [significant $value]
+}
+
+# Find the entries that leak far more than the median of their table
+proc ::leakage::outliers {table type corner {factor 100}} {
+    set totals [lsort -real [lmap entry [dict values [dict get $table $type $corner]] {dict get $entry total}]]
+    set count [llength $totals]
+    if {$count == 0} {
+        error "$type has no entries at $corner"
+    }
+    set median [expr {($count % 2)
+        ? [lindex $totals [expr {$count / 2}]]
+        : ([lindex $totals [expr {$count / 2 - 1}]] + [lindex $totals [expr {$count / 2}]]) / 2.0}]
+    set found {}
+    foreach key [sort_keys [dict keys [dict get $table $type $corner]]] {
+        set total [dict get $table $type $corner $key total]
+        if {$total > $factor * $median} {
+            lappend found $key $total
+        }
+    }
+    return [list $median $found]
 }
