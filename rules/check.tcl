@@ -92,29 +92,53 @@ proc ::slice::rules {table} {
 
     # Check the pitches that the device rules need
     set contact [get $table contact]
-    set longest [get $table gate_length_max]
-    set need [expr {$contact / 2.0 + [get $table contact_gate] + $longest / 2.0}]
+    set half [expr {$contact / 2.0}]
+    set shortest [get $table gate_length_min]
+    set pad_width [expr {$contact + 2 * [get $table poly_enclosure]}]
+    set pad_pitch [expr {$pad_width + [get $table poly_space]}]
+    set need [expr {$half + [get $table contact_gate] + $shortest / 2.0}]
     if {[get $table pitch_contact_gate] < $need - 1e-9} {
-        lappend problems "pitch_contact_gate is under $need um, the contact to gate spacing of the longest gate"
+        lappend problems "pitch_contact_gate is under $need um, the contact to gate spacing of the shortest gate"
     }
-    set need [expr {$longest + [get $table poly_space]}]
-    if {[get $table pitch_gate_gate] < $need - 1e-9} {
-        lappend problems "pitch_gate_gate is under $need um, the poly spacing of the longest gates"
+    if {2 * [get $table pitch_contact_gate] < $pad_pitch - 1e-9} {
+        lappend problems "pitch_contact_gate is under half of $pad_pitch um, so the poly pads of two gates round one contact would touch"
+    }
+    if {[get $table pitch_gate_gate] < $pad_pitch - 1e-9} {
+        lappend problems "pitch_gate_gate is under $pad_pitch um, the poly spacing of two gate pads at one level"
+    }
+    set need [expr {[get $table li_width] + [get $table li_space]}]
+    if {[get $table pitch_cross_gate] < $need - 1e-9} {
+        lappend problems "pitch_cross_gate is under $need um, the li1 spacing of a crossing strip and a gate pad"
     }
     set need [expr {$contact + 2 * [get $table diff_enclosure] + [get $table diff_space]}]
     if {[get $table pitch_break] < $need - 1e-9} {
         lappend problems "pitch_break is under $need um, the diffusion spacing between two strips"
     }
+    if {[get $table gate_length_max] < $shortest - 1e-9} {
+        lappend problems "gate_length_max is under gate_length_min"
+    }
 
     # Check the poly contact levels between the device rows
-    set half [expr {$contact / 2.0}]
+    set near_n [get $table poly_contact_diff]
+    set near_p [get $table poly_contact_pdiff]
+    set mid [get $table poly_mid_y]
     set low [get $table poly_low_y]
     set high [get $table poly_high_y]
-    if {$low - $half - [get $table ndiff_top] < [get $table poly_contact_diff] - 1e-9} {
-        lappend problems "poly_low_y is too close to the nfet row"
+    if {$mid - $half - [get $table ndiff_top] < $near_n - 1e-9} {
+        lappend problems "poly_mid_y is too close to the nfet row"
     }
-    if {[get $table pdiff_bottom] - $high - $half < [get $table poly_contact_pdiff] - 1e-9} {
-        lappend problems "poly_high_y is too close to the pfet row"
+    if {[get $table pdiff_bottom] - $mid - $half < $near_p - 1e-9} {
+        lappend problems "poly_mid_y is too close to the pfet row"
+    }
+    if {[get $table ndiff_narrow_top] > [get $table ndiff_top] + 1e-9
+        || [get $table pdiff_narrow_bottom] < [get $table pdiff_bottom] - 1e-9} {
+        lappend problems "a narrow band reaches beyond its full band"
+    }
+    if {$low - $half - [get $table ndiff_narrow_top] < $near_n - 1e-9} {
+        lappend problems "poly_low_y is too close to the narrow nfet row"
+    }
+    if {[get $table pdiff_narrow_bottom] - $high - $half < $near_p - 1e-9} {
+        lappend problems "poly_high_y is too close to the narrow pfet row"
     }
     set pad [expr {$half + [get $table poly_enclosure_end]}]
     if {($high - $pad) - ($low + $pad) < [get $table poly_space] - 1e-9} {
@@ -189,9 +213,11 @@ proc ::slice::rules {table} {
         }
     }
 
-    # Check the state-wire and data tracks
+    # Check the state-wire, complement and data tracks
     set tracks [get $table tracks]
-    foreach key {pred_in succ_out D_in Q_out} {
+    set keys {pred_in succ_out pred_n_out succ_n_in D_in Q_out}
+    set placed {}
+    foreach key $keys {
         if {![dict exists $tracks $key]} {
             lappend problems "the track $key is missing"
             continue
@@ -203,12 +229,26 @@ proc ::slice::rules {table} {
             lappend problems "the track $key at x $x is off the met2 grid"
         } elseif {$x <= 0 || $x >= $total} {
             lappend problems "the track $key at x $x is outside the slice"
+        } else {
+            dict set placed $key $x
         }
     }
-    foreach {in out} {pred_in succ_out D_in Q_out} {
-        if {[dict exists $tracks $in] && [dict exists $tracks $out]
-            && [dict get $tracks $in] == [dict get $tracks $out]} {
-            lappend problems "$in and $out share one x, so wires of adjacent rows would overlap"
+    set names [dict keys $placed]
+    foreach first $names {
+        foreach second [lrange $names [expr {[lsearch -exact $names $first] + 1}] end] {
+            if {abs([dict get $placed $first] - [dict get $placed $second]) < 1e-6} {
+                lappend problems "$first and $second share one x, so wires of adjacent rows would overlap"
+            }
+        }
+    }
+
+    # Keep the complement on the same side of the state wire in both rows,
+    # so that its drop never crosses the state wire's jog
+    if {[llength [dict keys [dict filter $placed key pred_in succ_out pred_n_out succ_n_in]]] == 4} {
+        set above [expr {[dict get $placed pred_n_out] > [dict get $placed pred_in]}]
+        set below [expr {[dict get $placed succ_n_in] > [dict get $placed succ_out]}]
+        if {$above != $below} {
+            lappend problems "the complement tracks pred_n_out and succ_n_in lie on opposite sides of the state-wire tracks, so the complement would cross the state wire's jog"
         }
     }
     return $problems

@@ -21,9 +21,12 @@ namespace eval ::slice {
 
         side_margin       0.135
         ndiff_bottom      0.235
-        ndiff_top         0.655
-        pdiff_bottom      1.79
+        ndiff_top         0.885
+        pdiff_bottom      1.485
         pdiff_top         2.485
+        poly_mid_y        1.16
+        ndiff_narrow_top  0.655
+        pdiff_narrow_bottom 1.79
         poly_low_y        0.93
         poly_high_y       1.47
 
@@ -34,6 +37,8 @@ namespace eval ::slice {
         diff_enclosure    0.04
         diff_enclosure_end 0.06
         poly_extension    0.13
+        poly_diff_space   0.075
+        diff_extension    0.25
         poly_enclosure    0.05
         poly_enclosure_end 0.08
         poly_contact_diff 0.19
@@ -46,12 +51,14 @@ namespace eval ::slice {
         mcon_enclosure    0.03
         mcon_enclosure_end 0.06
         met1_min_area     0.083
+        pin_box_height    0.24
 
-        pitch_contact_gate 0.345
-        pitch_gate_gate   0.46
+        pitch_contact_gate 0.24
+        pitch_gate_gate   0.48
+        pitch_cross_gate  0.34
         pitch_break       0.52
         gate_length_min   0.15
-        gate_length_max   0.25
+        gate_length_max   0.5
 
         met1_pitch        0.34
         met1_offset       0.17
@@ -60,6 +67,8 @@ namespace eval ::slice {
         fire_y            2.21
         nor_track_y       0.55
         succ_track_y      1.87
+        mc_n_track_y      1.53
+        low_track_y       0.62
 
         tap_distance      15.0
         layers            {locali viali metal1}
@@ -67,30 +76,32 @@ namespace eval ::slice {
         slice_order {end_tap gasp_pred_drv gasp_and gasp_succ_drv cfg_latch_hvt consumer end_tap}
         cell_sites {
             end_tap        2
-            gasp_pred_drv  8
-            gasp_and       12
-            gasp_succ_drv  10
+            gasp_pred_drv  7
+            gasp_and       21
+            gasp_succ_drv  9
             cfg_latch_hvt  12
             consumer       10
         }
 
         ports {
-            gasp_pred_drv {fire mc VGND VNB VPB VPWR pred}
-            gasp_and      {mc pred succ VGND VNB VPB VPWR fire}
-            gasp_succ_drv {fire VGND VNB VPB VPWR succ}
+            gasp_pred_drv {fire mc pred_n VGND VNB VPB VPWR pred}
+            gasp_and      {mc_n pred succ VGND VNB VPB VPWR fire pred_n}
+            gasp_succ_drv {fire succ_n VGND VNB VPB VPWR succ}
         }
 
         pins {
-            gasp_pred_drv {pred {1.61 1.53} mc {2.07 0.85}}
-            gasp_and      {pred {0.69 1.53} mc {1.15 1.87} succ {2.07 1.53}}
-            gasp_succ_drv {succ {2.99 1.87}}
+            gasp_pred_drv {pred {1.61 0.51} mc {1.61 1.53} pred_n {2.07 1.53}}
+            gasp_and      {mc_n {6.21 1.19} pred {1.61 1.19} succ {3.45 1.19} pred_n {2.53 1.19}}
+            gasp_succ_drv {succ {1.15 1.87} succ_n {1.61 0.85}}
         }
 
         tracks {
-            pred_in   2.53
-            succ_out  13.11
-            D_in      15.41
-            Q_out     17.25
+            pred_in     2.53
+            succ_out    14.95
+            pred_n_out  6.67
+            succ_n_in   15.41
+            D_in        19.55
+            Q_out       21.39
         }
     }
 }

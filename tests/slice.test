@@ -70,24 +70,52 @@ test table-missing-met2 {a missing met2 pitch is refused, not a crash} -body {
     problems_about $table {met2_pitch is missing}
 } -result 1
 
-test pitch-gate-at-limit {gate pitch at the poly spacing of the longest gates passes} -body {
-    problems_about [with pitch_gate_gate 0.46] pitch_gate_gate
+test pitch-gate-at-limit {gate pitch at the spacing of two poly pads passes} -body {
+    problems_about [with pitch_gate_gate 0.48] pitch_gate_gate
 } -result 0
 
-test pitch-gate-past-limit {gate pitch just under the limit is refused} -body {
-    problems_about [with pitch_gate_gate 0.455] pitch_gate_gate
+test pitch-gate-past-limit {gate pitch 5 nm under the pad spacing is refused} -body {
+    problems_about [with pitch_gate_gate 0.475] pitch_gate_gate
 } -result 1
 
 test pitch-break-past-limit {a diffusion break just under the spacing is refused} -body {
     problems_about [with pitch_break 0.515] pitch_break
 } -result 1
 
-test pitch-contact-at-limit {contact pitch exactly the longest gate's need passes} -body {
-    problems_about [with gate_length_max 0.41] pitch_contact_gate
+test pitch-contact-at-limit {contact pitch at half the pad spacing passes} -body {
+    problems_about [with pitch_contact_gate 0.24] pitch_contact_gate
 } -result 0
 
-test pitch-contact-past-limit {contact pitch 5 nm under the longest gate's need is refused} -body {
-    problems_about [with gate_length_max 0.415] pitch_contact_gate
+test pitch-contact-past-limit {contact pitch 5 nm under half the pad spacing is refused} -body {
+    problems_about [with pitch_contact_gate 0.235] {pads of two gates}
+} -result 1
+
+test pitch-contact-shortest-gate {contact pitch 5 nm under the need of a 0.21 um shortest gate is refused} -body {
+    problems_about [with gate_length_min 0.21] {shortest gate}
+} -result 1
+
+test pitch-cross-at-limit {crossing pitch at the li1 spacing passes} -body {
+    problems_about [with pitch_cross_gate 0.34] pitch_cross_gate
+} -result 0
+
+test pitch-cross-past-limit {crossing pitch 5 nm under the li1 spacing is refused} -body {
+    problems_about [with pitch_cross_gate 0.335] pitch_cross_gate
+} -result 1
+
+test poly-mid-at-limit {the middle contact level at its pdiff spacing passes} -body {
+    problems_about [with poly_mid_y 1.165] poly_mid_y
+} -result 0
+
+test poly-mid-past-limit {the middle contact level 5 nm too close to the pfets is refused} -body {
+    problems_about [with poly_mid_y 1.17] poly_mid_y
+} -result 1
+
+test poly-mid-past-low-limit {the middle contact level 5 nm too close to the nfets is refused} -body {
+    problems_about [with poly_mid_y 1.155] {poly_mid_y is too close to the nfet row}
+} -result 1
+
+test narrow-band-beyond {a narrow band taller than its full band is refused} -body {
+    problems_about [with ndiff_narrow_top 0.89] {narrow band}
 } -result 1
 
 test poly-high-at-limit {the high contact level at its pdiff spacing passes} -body {
@@ -99,7 +127,7 @@ test poly-high-past-limit {the high contact level 5 nm too close to the pfets is
 } -result 1
 
 test poly-levels-past-limit {contact levels too close to each other are refused} -body {
-    problems_about [with poly_high_y 1.21 pdiff_bottom 1.6] {two contact levels}
+    problems_about [with poly_high_y 1.21 pdiff_narrow_bottom 1.6] {two contact levels}
 } -result 1
 
 test fire-at-limit {the fire track exactly the met1 spacing below VPWR passes} -body {
@@ -111,11 +139,11 @@ test fire-past-limit {the fire track 5 nm closer to VPWR is refused} -body {
 } -result 1
 
 test fire-past-low-limit {the fire track too close to VGND is refused} -body {
-    problems_about [with fire_y 0.445] {fire track}
+    problems_about [with fire_y 0.445] {does not clear the rails}
 } -result 1
 
 test sites-whole {a width of half a site is refused} -body {
-    problems_about [with {cell_sites gasp_and} 12.5] gasp_and
+    problems_about [with {cell_sites gasp_and} 21.5] {not a whole number}
 } -result 1
 
 test sites-tap-distance {a slice too long for its end taps is refused} -body {
@@ -160,6 +188,33 @@ test tracks-off-grid {a track 10 nm off the met2 grid is refused} -body {
 
 test tracks-garbled {a garbled track is refused} -body {
     problems_about [with {tracks Q_out} 16.7q] {not a number}
+} -result 1
+
+test tracks-complement-missing {a missing complement track is refused} -body {
+    set table $::slice::table
+    dict unset table tracks succ_n_in
+    problems_about $table {succ_n_in is missing}
+} -result 1
+
+test tracks-complement-same {one x for pred_n and pred is refused} -body {
+    problems_about [with {tracks pred_n_out} [dict get $::slice::table tracks pred_in]] {share one x}
+} -result 1
+
+test tracks-complement-crossing {a complement that changes sides of the state wire is refused} -body {
+    set succ [dict get $::slice::table tracks succ_out]
+    problems_about [with {tracks succ_n_in} [format %.2f [expr {$succ - 0.46}]]] {cross the state wire}
+} -result 1
+
+test tracks-complement-both-left {a complement left of the state wire in both rows passes} -body {
+    set pred [dict get $::slice::table tracks pred_in]
+    set succ [dict get $::slice::table tracks succ_out]
+    set table [with {tracks pred_n_out} [format %.2f [expr {$pred - 0.46}]] {tracks succ_n_in} [format %.2f [expr {$succ - 0.46}]]]
+    problems_about $table {cross the state wire}
+} -result 0
+
+test tracks-complement-just-past {a complement one met2 pitch onto the other side in one row is refused} -body {
+    set pred [dict get $::slice::table tracks pred_in]
+    problems_about [with {tracks pred_n_out} [format %.2f [expr {$pred - 0.46}]]] {cross the state wire}
 } -result 1
 
 # Drawn cells against the table
@@ -208,12 +263,16 @@ test drawn-pins {every table pin is labelled at its place in the drawn cell} -bo
     set wrong
 } -result {}
 
-test drawn-tracks {the state-wire tracks meet the drawn pred and succ pins} -body {
+test drawn-tracks {the state-wire and complement tracks meet the drawn pins} -body {
     set table $::slice::table
-    set pred [expr {[slice::origin $table gasp_pred_drv] + [lindex [dict get $table pins gasp_pred_drv pred] 0]}]
-    set succ [expr {[slice::origin $table gasp_succ_drv] + [lindex [dict get $table pins gasp_succ_drv succ] 0]}]
-    list [expr {abs($pred - [dict get $table tracks pred_in]) < 1e-6}] [expr {abs($succ - [dict get $table tracks succ_out]) < 1e-6}]
-} -result {1 1}
+    set result {}
+    foreach {track cell pin} {pred_in gasp_pred_drv pred succ_out gasp_succ_drv succ
+                              pred_n_out gasp_and pred_n succ_n_in gasp_succ_drv succ_n} {
+        set x [expr {[slice::origin $table $cell] + [lindex [dict get $table pins $cell $pin] 0]}]
+        lappend result [expr {abs($x - [dict get $table tracks $track]) < 1e-6}]
+    }
+    set result
+} -result {1 1 1 1}
 
 test drawn-layers {drawn cells use li1 and met1 and nothing above} -body {
     set wrong {}
