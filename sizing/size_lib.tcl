@@ -9,6 +9,19 @@ namespace eval ::sizing {
     variable ramp_stop 2e-9
     variable tolerance 1e-9
     variable reference_types {nfet_01v8 pfet_01v8_hvt}
+
+    # Diffusion band of each device type in the slice rule table
+    variable bands {
+        nfet_01v8     {ndiff_bottom ndiff_top}
+        pfet_01v8_hvt {pdiff_bottom pdiff_top}
+    }
+
+    # Count leakage sums that agree within one part in a million as equal,
+    # as the off-current study does
+    variable tie_tolerance 1e-6
+
+    variable path_kinds {forward reverse forward+reverse reset weak off}
+    variable sleep_states {on full none}
 }
 
 # Check one capacitance in fF
@@ -26,42 +39,38 @@ proc ::sizing::check_load {load {name load}} {
     return $value
 }
 
-# Read the off lengths that the off-current study chose
-proc ::sizing::read_lengths {path types} {
-    set text [read_file $path]
-
-    # Evaluate the generated file in a safe interpreter
-    set reader [interp create -safe]
-    if {[catch {$reader eval $text} message]} {
-        interp delete $reader
-        error "[file tail $path] does not evaluate: $message"
-    }
-    set lengths {}
-    foreach type $types {
-        if {![$reader eval [list info exists off_length($type)]]} {
-            interp delete $reader
-            error "[file tail $path] has no off_length($type)"
-        }
-        set length [$reader eval [list set off_length($type)]]
-        if {![string is double -strict $length] || $length <= 0} {
-            interp delete $reader
-            error "[file tail $path] gives off_length($type) as \"$length\", not a length"
-        }
-        dict set lengths $type [format %.2f $length]
-    }
-    interp delete $reader
-    return $lengths
-}
-
-# Length of a contacted drain from the gate edge, as the slice draws it
+# Length of a contacted drain from the gate edge, as the slice draws it. A
+# contact sits at the least contact-to-gate pitch, or farther out beside a
+# gate long enough to need more.
 proc ::sizing::drain_extent {rules length} {
-    foreach name {pitch_contact_gate contact diff_enclosure} {
+    foreach name {pitch_contact_gate contact contact_gate diff_enclosure} {
         if {![dict exists $rules $name]} {
             error "the slice rule table has no $name"
         }
     }
-    return [expr {[dict get $rules pitch_contact_gate] - $length / 2.0
-        + [dict get $rules contact] / 2.0 + [dict get $rules diff_enclosure]}]
+    set half [expr {[dict get $rules contact] / 2.0}]
+    set pitch [expr {max([dict get $rules pitch_contact_gate], $half + [dict get $rules contact_gate] + $length / 2.0)}]
+    return [expr {$pitch - $length / 2.0 + $half + [dict get $rules diff_enclosure]}]
+}
+
+# Height of the diffusion band of each device type, the widest finger
+proc ::sizing::band_heights {rules} {
+    variable bands
+    set heights {}
+    dict for {type names} $bands {
+        lassign $names bottom top
+        foreach name $names {
+            if {![dict exists $rules $name]} {
+                error "the slice rule table has no $name"
+            }
+        }
+        set height [expr {[dict get $rules $top] - [dict get $rules $bottom]}]
+        if {$height <= 0} {
+            error "the $type band of the slice is $height um tall"
+        }
+        dict set heights $type $height
+    }
+    return $heights
 }
 
 # Name the probes of one device type at one length
@@ -141,9 +150,10 @@ proc ::sizing::deck {library lengths extents} {
         }
     }
 
-    lappend lines "" ".control" "set num_threads=1" "set numdgt=8"
-    lappend lines "tran 1p $ramp_stop"
-    set charges {}
+    # Integrate the ramp current into charge, then divide by the swing
+    set stop $ramp_stop
+    lappend lines "" ".control" "set num_threads=1" "set numdgt=8" "tran 1p $stop"
+    set capacitances {}
     dict for {type list} $lengths {
         foreach length $list {
             set names [list [probe cg $type $length]]
@@ -151,13 +161,15 @@ proc ::sizing::deck {library lengths extents} {
                 lappend names [probe cd $type $length $width]
             }
             foreach name $names {
-                lappend lines "meas tran q$name integ i(v$name) from=0 to=$ramp_stop"
+                lappend lines "meas tran q$name integ i(v$name) from=0 to=$stop"
                 lappend lines "let $name = -q$name / $vdd"
-                lappend charges $name
+                lappend capacitances $name
             }
         }
     }
-    lappend lines "print [join $charges { }]"
+    lappend lines "print [join $capacitances { }]"
+
+    # Read the on currents at the operating point
     lappend lines "op"
     set currents {}
     dict for {type list} $lengths {
@@ -203,6 +215,10 @@ proc ::sizing::parse_measurements {text lengths} {
 proc ::sizing::drain_capacitance {measured type length width} {
     variable probe_widths
     lassign $probe_widths narrow wide
+    if {![dict exists $measured drain $type $length $narrow]
+            || ![dict exists $measured drain $type $length $wide]} {
+        error "no drain capacitance measured for $type at L = $length um"
+    }
     set low [dict get $measured drain $type $length $narrow]
     set high [dict get $measured drain $type $length $wide]
     set slope [expr {($high - $low) / ($wide - $narrow)}]
@@ -216,13 +232,10 @@ proc ::sizing::gate_capacitance {measured type length width} {
     return [expr {$width * [dict get $measured gate $type $length]}]
 }
 
-# Look up an on current in uA
-proc ::sizing::on_current {table type length} {
-    set key [format %.2f $length]
-    if {![dict exists $table $type $key]} {
-        error "no on current for $type at L = $key um in the off-current study figures"
-    }
-    return [dict get $table $type $key]
+# Width of drain contact that a device's fingers share: fingers alternate
+# source and drain, so two neighbours share one drain strip
+proc ::sizing::drain_width {width fingers} {
+    return [expr {$width * int(ceil($fingers / 2.0))}]
 }
 
 # Input capacitance of the reference inverter per um of nfet width
@@ -243,8 +256,8 @@ proc ::sizing::unit_width {load step_up reference} {
 }
 
 # Width of one device per um of reference nfet width
-proc ::sizing::multiplier {polarity stack ratio {length_factor 1.0}} {
-    set factor [expr {$stack * $length_factor}]
+proc ::sizing::multiplier {polarity stack ratio} {
+    set factor $stack
     if {$polarity eq "p"} {
         set factor [expr {$factor * $ratio}]
     }
@@ -256,44 +269,112 @@ proc ::sizing::ideal_width {load step_up reference multiplier} {
     return [expr {[unit_width $load $step_up $reference] * $multiplier}]
 }
 
-# Finger count of a device, one unless its circuit entry gives more
-proc ::sizing::fingers {properties} {
-    if {![dict exists $properties fingers]} {
-        return 1
+# Read the wire capacitance of every net from one flat extracted netlist
+proc ::sizing::parse_extraction {text cell} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # Join continuation lines, keeping the number of the first
+    set lines {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "$cell extraction line $index continues no line"
+            }
+            lassign [lindex $lines end] first joined
+            lset lines end [list $first "$joined [string range $line 1 end]"]
+            continue
+        }
+        lappend lines [list $index $line]
     }
-    set count [dict get $properties fingers]
-    if {![string is integer -strict $count] || $count < 1} {
-        error "finger count \"$count\" must be a whole number of at least 1"
+
+    set nets {}
+    set wire {}
+    set state before
+    foreach pair $lines {
+        lassign $pair index line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
+            continue
+        }
+        set head [string tolower [lindex $fields 0]]
+        set where "$cell extraction line $index"
+
+        # Take the ports of the cell's own subcircuit
+        if {$head eq ".subckt"} {
+            if {$state ne "before"} {
+                error "$where opens a second subcircuit, expected one flat $cell"
+            }
+            if {[lindex $fields 1] ne $cell} {
+                error "$where opens subcircuit \"[lindex $fields 1]\", expected $cell"
+            }
+            foreach port [lrange $fields 2 end] {
+                dict set nets $port 1
+            }
+            set state inside
+            continue
+        }
+        if {$head eq ".ends"} {
+            if {$state ne "inside"} {
+                error "$where closes no subcircuit"
+            }
+            set state after
+            continue
+        }
+        if {$head eq ".end"} {
+            continue
+        }
+        if {$state ne "inside"} {
+            error "$where lies outside the $cell subcircuit: $line"
+        }
+
+        # Note the four terminals of a device
+        if {[string index $head 0] eq "x"} {
+            if {[llength $fields] < 6} {
+                error "$where is a device with fewer than four terminals and a model: $line"
+            }
+            foreach net [lrange $fields 1 4] {
+                dict set nets $net 1
+            }
+            continue
+        }
+
+        # Add a wire capacitor to both of its nets
+        if {[string match cw* $head]} {
+            if {[llength $fields] != 4 || ![regexp $number [lindex $fields 3]]} {
+                error "$where is not a wire capacitor \"Cw<n> net net farads\": $line"
+            }
+            lassign $fields name first second value
+            set value [expr {double($value) * 1e15}]
+            if {$value <= 0} {
+                error "$where gives $name as $value fF, expected a positive capacitance"
+            }
+            foreach net [list $first $second] {
+                dict set nets $net 1
+                dict set wire $net [expr {([dict exists $wire $net] ? [dict get $wire $net] : 0.0) + $value}]
+            }
+            continue
+        }
+        error "$where is neither a device nor a wire capacitor: $line"
     }
-    return $count
+    if {$state eq "before"} {
+        error "the $cell extraction holds no .subckt $cell"
+    }
+    if {$state eq "inside"} {
+        error "the $cell extraction ends before .ends"
+    }
+    return [dict create nets [dict keys $nets] wire $wire]
 }
 
-# Width of drain contact that a device's fingers share: fingers alternate
-# source and drain, so two neighbours share one drain strip
-proc ::sizing::drain_width {properties width} {
-    set count [fingers $properties]
-    return [expr {$width / $count * int(ceil($count / 2.0))}]
-}
-
-# Clamp a width to the drawing limits and the grid
-proc ::sizing::clamp {width low high grid} {
-    variable tolerance
-    if {![string is double -strict $width] || $width <= 0} {
-        error "width \"$width\" must be a positive number"
+# Read the extracted netlist of every cell from a folder
+proc ::sizing::read_extraction {dir cells} {
+    set extraction {}
+    foreach cell $cells {
+        set path [file join $dir $cell.spice]
+        dict set extraction $cell [parse_extraction [read_file $path] $cell]
     }
-    if {$low > $high} {
-        error "width limits $low to $high are the wrong way round"
-    }
-    set digits [expr {max(0, -int(floor(log10($grid) + $tolerance)))}]
-    if {$width < $low - $tolerance} {
-        return [list [format %.*f $digits $low] clamped]
-    }
-    if {$width > $high + $tolerance} {
-        return [list [format %.*f $digits $high] clamped]
-    }
-    set drawn [expr {round($width / $grid) * $grid}]
-    set drawn [expr {min($high, max($low, $drawn))}]
-    return [list [format %.*f $digits $drawn] {}]
+    return $extraction
 }
 
 # Map a cell's net to its column net
@@ -304,26 +385,71 @@ proc ::sizing::net_name {shared cell net} {
     return $cell/$net
 }
 
-# Load of every net from the drawn widths
-proc ::sizing::net_loads {circuits shared fixed drawn lengths measured} {
+# Nets of one cell that the circuits table names
+proc ::sizing::cell_nets {devices} {
+    set nets {}
+    dict for {device properties} $devices {
+        foreach key {gate drives drain} {
+            if {[dict exists $properties $key] && [dict get $properties $key] ni $nets} {
+                lappend nets [dict get $properties $key]
+            }
+        }
+    }
+    return $nets
+}
+
+# Wire capacitance of every circuits net, grouped by column net
+proc ::sizing::wire_loads {extraction circuits shared} {
+    set wires {}
+    dict for {cell devices} $circuits {
+        if {![dict exists $extraction $cell]} {
+            error "the extraction has no cell $cell"
+        }
+        set nets [dict get $extraction $cell nets]
+        set wire [dict get $extraction $cell wire]
+        set names [cell_nets $devices]
+        if {[dict exists $shared $cell]} {
+            foreach net [dict keys [dict get $shared $cell]] {
+                if {$net ni $names} {
+                    lappend names $net
+                }
+            }
+        }
+        foreach net $names {
+            if {$net ni $nets} {
+                error "net $net of $cell is not in the extraction"
+            }
+            set value [expr {[dict exists $wire $net] ? [dict get $wire $net] : 0.0}]
+            dict set wires [net_name $shared $cell $net] $cell/$net $value
+        }
+    }
+    return $wires
+}
+
+# Load of every net from the chosen sizes
+proc ::sizing::net_loads {circuits shared fixed wires chosen measured} {
     set loads {}
     dict for {net items} $fixed {
         dict for {item value} $items {
             dict set loads $net fixed $item [check_load $value "$net $item load"]
         }
     }
+    dict for {net items} $wires {
+        dict for {item value} $items {
+            dict set loads $net wire $item $value
+        }
+    }
     dict for {cell devices} $circuits {
         dict for {device properties} $devices {
             set type [dict get $properties type]
-            set width [dict get $drawn $cell $device]
-            set length [dict get $lengths $cell $device]
+            lassign [dict get $chosen $cell $device] width length fingers
             set net [net_name $shared $cell [dict get $properties gate]]
             dict set loads $net gates $cell/$device \
-                [gate_capacitance $measured $type $length $width]
+                [gate_capacitance $measured $type $length [expr {$fingers * $width}]]
             if {[dict exists $properties drain]} {
                 set net [net_name $shared $cell [dict get $properties drain]]
                 dict set loads $net drains $cell/$device \
-                    [drain_capacitance $measured $type $length [drain_width $properties $width]]
+                    [drain_capacitance $measured $type $length [drain_width $width $fingers]]
             }
         }
     }
@@ -331,7 +457,7 @@ proc ::sizing::net_loads {circuits shared fixed drawn lengths measured} {
     # Total each net
     dict for {net parts} $loads {
         set total 0.0
-        foreach kind {fixed gates drains} {
+        foreach kind {fixed wire gates drains} {
             set sum 0.0
             if {[dict exists $parts $kind]} {
                 foreach value [dict values [dict get $parts $kind]] {
@@ -346,91 +472,437 @@ proc ::sizing::net_loads {circuits shared fixed drawn lengths measured} {
     return $loads
 }
 
-# Drawn L of one device from its path
-proc ::sizing::device_length {properties path_length off_lengths} {
-    if {[dict get $properties path] eq "off"} {
-        return [dict get $off_lengths [dict get $properties type]]
+# On current of one finger in A, from the table's tt entry
+proc ::sizing::drive {table type width length} {
+    set entry [::leakage::entry $table $type tt $width $length]
+    if {![dict exists $entry on]} {
+        error "the off table gives no on current for $type at W = $width um, L = $length um"
     }
-    return [format %.2f $path_length]
+    set on [dict get $entry on]
+    if {![string is double -strict $on] || $on <= 0} {
+        error "the off table gives $type at W = $width um, L = $length um an on current of \"$on\""
+    }
+    return $on
 }
 
-# Size every device, repeating until no drawn width changes
-proc ::sizing::solve {circuits shared fixed settings measured} {
+# Off leakage of one finger in A at one corner
+proc ::sizing::finger_leakage {table type width length corner} {
+    set entry [::leakage::entry $table $type $corner $width $length]
+    if {![dict exists $entry total]} {
+        error "the off table gives no total for $type at W = $width um, L = $length um, $corner"
+    }
+    set total [dict get $entry total]
+    if {![string is double -strict $total] || $total <= 0} {
+        error "the off table gives $type at W = $width um, L = $length um, $corner a total of \"$total\""
+    }
+    return $total
+}
+
+# Sleep leakage in A of a device of several fingers at one corner. Two
+# neighbouring fingers share one drain, so the junction part counts once
+# for every two fingers while the channel and gate-induced parts count for
+# every finger.
+proc ::sizing::device_leakage {table type width length fingers corner} {
+    set total [finger_leakage $table $type $width $length $corner]
+    set entry [::leakage::entry $table $type $corner $width $length]
+    if {![dict exists $entry junction]} {
+        error "the off table gives no junction part for $type at W = $width um, L = $length um, $corner"
+    }
+    set junction [dict get $entry junction]
+    set drains [expr {($fingers + 1) / 2}]
+    return [expr {$fingers * ($total - $junction) + $drains * $junction}]
+}
+
+# Weighted cost of a device: its sleep leakage at each corner over that
+# corner's budget, plus its fingers over the site budget, since each finger
+# takes about one site of the stage's width
+proc ::sizing::device_cost {table type width length fingers leaks weights} {
+    set cost [expr {$fingers * [dict get $weights finger]}]
+    set leakage 0.0
+    if {$leaks} {
+        dict for {corner weight} $weights {
+            if {$corner eq "finger"} continue
+            set part [device_leakage $table $type $width $length $fingers $corner]
+            set leakage [expr {$leakage + $part}]
+            set cost [expr {$cost + $weight * $part}]
+        }
+    }
+    return [list $cost $leakage]
+}
+
+# Count the fingers that carry a required drive
+proc ::sizing::finger_count {required drive} {
+    variable tolerance
+    if {![string is double -strict $required] || $required < 0} {
+        error "required drive \"$required\" must be a number of at least 0"
+    }
+    return [expr {max(1, int(ceil($required / $drive - $tolerance)))}]
+}
+
+# Order two choices: least cost, then least gate area, then fewest
+# fingers, then the stronger drive, then the shorter L
+proc ::sizing::compare {first second} {
+    variable tie_tolerance
+    variable tolerance
+    set a [dict get $first cost]
+    set b [dict get $second cost]
+    if {abs($a - $b) > $tie_tolerance * max(abs($a), abs($b))} {
+        return [expr {$a < $b ? -1 : 1}]
+    }
+    set a [dict get $first area]
+    set b [dict get $second area]
+    if {abs($a - $b) > $tolerance} {
+        return [expr {$a < $b ? -1 : 1}]
+    }
+    foreach key {fingers drive length width} sense {1 -1 1 1} {
+        set a [expr {$sense * [dict get $first $key]}]
+        set b [expr {$sense * [dict get $second $key]}]
+        if {abs($a - $b) > $tolerance * max(abs($a), abs($b))} {
+            return [expr {$a < $b ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+proc ::sizing::best {choices} {
+    if {[llength $choices] == 0} {
+        error "no choice to pick from"
+    }
+    set best [lindex $choices 0]
+    foreach choice [lrange $choices 1 end] {
+        if {[compare $choice $best] < 0} {
+            set best $choice
+        }
+    }
+    return $best
+}
+
+# Describe one (W, L, F) choice
+proc ::sizing::choice {table type width length fingers leaks weights} {
+    lassign [device_cost $table $type $width $length $fingers $leaks $weights] cost leakage
+    return [dict create width $width length $length fingers $fingers leakage $leakage cost $cost \
+        area [expr {$fingers * $width * $length}] \
+        drive [expr {$fingers * [drive $table $type $width $length]}]]
+}
+
+# Table widths that fit a band and lengths that fit the slice pitch
+proc ::sizing::offered {table type band longest} {
+    variable tolerance
+    lassign [::leakage::table_points $table $type] widths lengths
+    set fitting {}
+    foreach width $widths {
+        if {$width <= $band + $tolerance} {
+            lappend fitting $width
+        }
+    }
+    if {[llength $fitting] == 0} {
+        error "no width of $type in the off table fits its [format %.3f $band] um band"
+    }
+    set short {}
+    foreach length $lengths {
+        if {$length <= $longest + $tolerance} {
+            lappend short $length
+        }
+    }
+    if {[llength $short] == 0} {
+        error "no length of $type in the off table is at most $longest um"
+    }
+    return [list $fitting $short]
+}
+
+# Choose the (W, L, F) of a path device that carries a required drive, in
+# at most as many fingers as its layout draws. Where no choice carries the
+# drive, the strongest one at the finger limit is taken and marked short.
+proc ::sizing::choose_path {table type band longest required leaks weights {limit {}}} {
+    lassign [offered $table $type $band $longest] widths lengths
+    set choices {}
+    set short {}
+    foreach width $widths {
+        foreach length $lengths {
+            set fingers [finger_count $required [drive $table $type $width $length]]
+            if {$limit ne "" && $fingers > $limit} {
+                lappend short [choice $table $type $width $length $limit $leaks $weights]
+                continue
+            }
+            lappend choices [choice $table $type $width $length $fingers $leaks $weights]
+        }
+    }
+    if {[llength $choices] > 0} {
+        return [dict replace [best $choices] short 0]
+    }
+    set strongest [lindex [lsort -real -decreasing [lmap choice $short {dict get $choice drive}]] 0]
+    set strong {}
+    foreach choice $short {
+        if {[dict get $choice drive] >= $strongest * (1 - 1e-9)} {
+            lappend strong $choice
+        }
+    }
+    return [dict replace [best $strong] short 1]
+}
+
+# Choose the (W, L) of a path device at a given finger count, or nothing
+# when no choice at that count carries the drive
+proc ::sizing::choose_at {table type band longest required leaks weights fingers} {
+    lassign [offered $table $type $band $longest] widths lengths
+    set choices {}
+    foreach width $widths {
+        foreach length $lengths {
+            set choice [choice $table $type $width $length $fingers $leaks $weights]
+            if {[dict get $choice drive] >= $required * (1 - 1e-9)} {
+                lappend choices $choice
+            }
+        }
+    }
+    if {[llength $choices] == 0} {
+        return {}
+    }
+    return [dict replace [best $choices] short 0]
+}
+
+# Choose two series partners at one common finger count, since their layout
+# draws them as stacked pairs; the count of least summed cost wins, and
+# where no count up to the limit carries both, each takes its strongest
+# choice at the limit and is marked short
+proc ::sizing::choose_pair {table first second limit} {
+    set best {}
+    for {set fingers 1} {$fingers <= $limit} {incr fingers} {
+        set picks {}
+        foreach device [list $first $second] {
+            lassign $device type band longest required leaks weights
+            set pick [choose_at $table $type $band $longest $required $leaks $weights $fingers]
+            if {$pick eq ""} break
+            lappend picks $pick
+        }
+        if {[llength $picks] < 2} continue
+        set cost [expr {[dict get [lindex $picks 0] cost] + [dict get [lindex $picks 1] cost]}]
+        if {$best eq "" || $cost < [lindex $best 0] * (1 - 1e-9)} {
+            set best [list $cost {*}$picks]
+        }
+    }
+    if {$best ne ""} {
+        return [lrange $best 1 2]
+    }
+
+    # Take the strongest of each at the limit where no count carries both
+    set picks {}
+    foreach device [list $first $second] {
+        lassign $device type band longest required leaks weights
+        set pick [choose_at $table $type $band $longest $required $leaks $weights $limit]
+        if {$pick eq ""} {
+            set pick [choose_path $table $type $band $longest 1e9 $leaks $weights $limit]
+        }
+        lappend picks $pick
+    }
+    return $picks
+}
+
+# Choose the L of a device held at the least width and one finger
+proc ::sizing::choose_minimum {table type width longest full empty weights} {
+    lassign [offered $table $type $width $longest] widths lengths
+    if {[lsearch -real $widths $width] < 0} {
+        error "the off table has no $type width of $width um"
+    }
+    if {$full eq "full"} {
+        set basis full
+    } elseif {$empty eq "full"} {
+        set basis empty
+    } else {
+        set basis none
+    }
+    set leaks [expr {$basis ne "none"}]
+    set choices [lmap length $lengths {choice $table $type $width $length 1 $leaks $weights}]
+    return [dict replace [best $choices] basis $basis]
+}
+
+# Choose the L of a weak device: the strongest drive not above a limit
+proc ::sizing::choose_weak {table type width longest limit} {
+    variable tolerance
+    lassign [offered $table $type $width $longest] widths lengths
+    set chosen {}
+    foreach length $lengths {
+        set drive [drive $table $type $width $length]
+        if {$drive > $limit * (1 + $tolerance)} {
+            continue
+        }
+        if {$chosen eq "" || $drive > [dict get $chosen drive]} {
+            set chosen [dict create width $width length $length fingers 1 leakage 0.0 \
+                area [expr {$width * $length}] drive $drive]
+        }
+    }
+    if {$chosen eq ""} {
+        error [format "no L of %s at W = %s um drives at most %.1f uA" $type $width [expr {$limit * 1e6}]]
+    }
+    return $chosen
+}
+
+# Check the entries of the circuits table
+proc ::sizing::check_circuits {circuits table} {
+    variable path_kinds
+    variable sleep_states
+    dict for {cell devices} $circuits {
+        dict for {device properties} $devices {
+            foreach key {type gate drives stack path full empty} {
+                if {![dict exists $properties $key]} {
+                    error "$cell $device has no $key"
+                }
+            }
+            set type [dict get $properties type]
+            if {![dict exists $::leakage::devices $type]} {
+                error "$cell $device has type $type, which the off-current study does not model"
+            }
+            if {![dict exists $table $type]} {
+                error "$cell $device has type $type, which the off table does not hold"
+            }
+            set stack [dict get $properties stack]
+            if {![string is integer -strict $stack] || $stack < 1} {
+                error "$cell $device has stack \"$stack\", expected a whole number of at least 1"
+            }
+            if {[dict get $properties path] ni $path_kinds} {
+                error "$cell $device has path \"[dict get $properties path]\", expected one of [join $path_kinds {, }]"
+            }
+            foreach key {full empty} {
+                if {[dict get $properties $key] ni $sleep_states} {
+                    error "$cell $device has $key state \"[dict get $properties $key]\", expected on, full or none"
+                }
+            }
+            if {[dict exists $properties fingers]} {
+                set limit [dict get $properties fingers]
+                if {![string is integer -strict $limit] || $limit < 1} {
+                    error "$cell $device has a finger limit of \"$limit\", expected a whole number of at least 1"
+                }
+            }
+            if {[dict exists $properties pair]} {
+                set partner [dict get $properties pair]
+                if {![dict exists $devices $partner] || [dict get $devices $partner pair] ne $device} {
+                    error "$cell $device names $partner as its pair, which does not name it back"
+                }
+                if {![dict exists $properties fingers]} {
+                    error "$cell $device has a pair but no finger limit"
+                }
+            }
+        }
+    }
+}
+
+# Size every device, repeating until no choice changes
+proc ::sizing::solve {circuits shared fixed wires settings measured table} {
     variable reference_types
     set step_up [dict get $settings step_up]
-    set grid [dict get $settings grid]
-    set limits [dict get $settings limits]
-    set on_table [dict get $settings on_current]
-    set path_length [dict get $settings path_length]
-    set off_lengths [dict get $settings off_lengths]
+    set path_length [format %.2f [dict get $settings path_length]]
+    set reference_width [dict get $settings reference_width]
+    set least_width [dict get $settings least_width]
+    set weak_fraction [dict get $settings weak_fraction]
+    set bands [dict get $settings bands]
+    set longest [dict get $settings longest]
+    set weights [dict get $settings weights]
     set passes_allowed [dict get $settings passes]
+    check_circuits $circuits $table
 
+    # Set the unit of drive from the reference inverter at the path L
+    set per_um {}
+    foreach type $reference_types {
+        dict set per_um $type [expr {[drive $table $type $reference_width $path_length] / $reference_width}]
+    }
     lassign $reference_types type_n type_p
-    set ratio [expr {double([on_current $on_table $type_n $path_length])
-        / [on_current $on_table $type_p $path_length]}]
+    set ratio [expr {[dict get $per_um $type_n] / [dict get $per_um $type_p]}]
     set reference [reference_capacitance \
-        [gate_capacitance $measured $type_n [format %.2f $path_length] 1.0] \
-        [gate_capacitance $measured $type_p [format %.2f $path_length] 1.0] $ratio]
+        [gate_capacitance $measured $type_n $path_length 1.0] \
+        [gate_capacitance $measured $type_p $path_length 1.0] $ratio]
 
-    # Set lengths and multipliers, and start every width at its lower limit
-    set lengths {}
-    set drawn {}
-    set factors {}
-    set held {}
+    # Start every device at the least width, one finger and the path L
+    set chosen {}
     dict for {cell devices} $circuits {
         dict for {device properties} $devices {
             set type [dict get $properties type]
-            if {![dict exists $limits $type]} {
-                error "$cell $device has type $type, which has no width limits"
+            if {![dict exists $bands $type]} {
+                error "$cell $device has type $type, which has no band in the slice"
             }
-            set length [device_length $properties $path_length $off_lengths]
-            dict set lengths $cell $device $length
-            dict set drawn $cell $device [format %.2f [lindex [dict get $limits $type] 0]]
-            if {[dict exists $properties sizing] && [dict get $properties sizing] eq "minimum"} {
-                dict set held $cell $device 1
+            if {![dict exists $per_um $type]} {
+                dict set per_um $type [expr {[drive $table $type $reference_width $path_length] / $reference_width}]
             }
-            set length_factor [expr {double([on_current $on_table $type $path_length])
-                / [on_current $on_table $type $length]}]
-            dict set factors $cell $device [multiplier \
-                [dict get $::leakage::devices $type prefix] \
-                [dict get $properties stack] $ratio $length_factor]
+            dict set chosen $cell $device [list [format %.2f $least_width] $path_length 1]
         }
     }
 
     for {set pass 1} {$pass <= $passes_allowed} {incr pass} {
-        set loads [net_loads $circuits $shared $fixed $drawn $lengths $measured]
+        set loads [net_loads $circuits $shared $fixed $wires $chosen $measured]
         set changed 0
         set rows {}
+        set paired {}
         dict for {cell devices} $circuits {
             dict for {device properties} $devices {
                 set type [dict get $properties type]
+                set path [dict get $properties path]
+                set full [dict get $properties full]
+                set empty [dict get $properties empty]
                 set net [net_name $shared $cell [dict get $properties drives]]
                 set load [dict get $loads $net total]
-                set row [dict create type $type net $net load $load \
-                    length [dict get $lengths $cell $device] path [dict get $properties path]]
-                if {[dict exists $held $cell $device]} {
-                    dict set row effort -
-                    dict set row ideal -
-                    dict set row drawn [dict get $drawn $cell $device]
-                    dict set row note minimum
-                    dict set row stage_effort -
-                    dict set rows $cell $device $row
-                    continue
+                set band [dict get $bands $type]
+                set row [dict create type $type net $net load $load path $path \
+                    full $full empty $empty ideal - required - stage_effort - note {}]
+
+                if {$path eq "off"} {
+                    set pick [choose_minimum $table $type $least_width $longest $full $empty $weights]
+                    dict set row note "minimum, L by [dict get $pick basis]"
+                } else {
+                    set polarity [dict get $::leakage::devices $type prefix]
+                    set factor [multiplier $polarity [dict get $properties stack] $ratio]
+                    set ideal [ideal_width $load $step_up $reference $factor]
+                    set required [expr {$ideal * [dict get $per_um $type]}]
+                    if {$path eq "weak"} {
+                        set pick [choose_weak $table $type $least_width $longest \
+                            [expr {$weak_fraction * $required}]]
+                        dict set row note "weak, at most $weak_fraction of the drive"
+                    } elseif {[dict exists $properties pair]} {
+                        set partner [dict get $properties pair]
+                        if {![dict exists $paired $cell $device]} {
+                            set other [dict get $devices $partner]
+                            set other_type [dict get $other type]
+                            set other_net [net_name $shared $cell [dict get $other drives]]
+                            set other_factor [multiplier [dict get $::leakage::devices $other_type prefix] \
+                                [dict get $other stack] $ratio]
+                            set other_required [expr {[ideal_width [dict get $loads $other_net total] \
+                                $step_up $reference $other_factor] * [dict get $per_um $other_type]}]
+                            lassign [choose_pair $table \
+                                [list $type $band $longest $required [expr {$full eq "full"}] $weights] \
+                                [list $other_type [dict get $bands $other_type] $longest $other_required \
+                                    [expr {[dict get $other full] eq "full"}] $weights] \
+                                [dict get $properties fingers]] mine theirs
+                            dict set paired $cell $device $mine
+                            dict set paired $cell $partner $theirs
+                        }
+                        set pick [dict get $paired $cell $device]
+                        dict set row note "least cost of the pair with $partner"
+                        if {[dict get $pick short]} {
+                            dict set row note "short of the drive at [dict get $properties fingers] stacks"
+                        }
+                    } else {
+                        set limit {}
+                        if {[dict exists $properties fingers]} {
+                            set limit [dict get $properties fingers]
+                        }
+                        set pick [choose_path $table $type $band $longest $required \
+                            [expr {$full eq "full"}] $weights $limit]
+                        dict set row note [expr {$full eq "full" ? "least cost" : "least cost, no leakage"}]
+                        if {[dict get $pick short]} {
+                            dict set row note "short of the drive at $limit fingers"
+                        }
+                    }
+                    dict set row ideal $ideal
+                    dict set row required $required
+                    dict set row stage_effort [expr {$step_up * $required / [dict get $pick drive]}]
                 }
-                set ideal [ideal_width $load $step_up $reference [dict get $factors $cell $device]]
-                set fingers [fingers $properties]
-                lassign [clamp [expr {$ideal / $fingers}] {*}[dict get $limits $type] $grid] width note
-                if {$fingers > 1} {
-                    set width [format %.2f [expr {$width * $fingers}]]
-                }
-                if {$width ne [dict get $drawn $cell $device]} {
+                set size [list [format %.2f [dict get $pick width]] \
+                    [format %.2f [dict get $pick length]] [dict get $pick fingers]]
+                if {$size ne [dict get $chosen $cell $device]} {
                     set changed 1
-                    dict set drawn $cell $device $width
+                    dict set chosen $cell $device $size
                 }
-                dict set row ideal $ideal
-                dict set row drawn $width
-                dict set row note $note
-                dict set row stage_effort [expr {$step_up * $ideal / $width}]
+                lassign $size width length fingers
+                dict set row width $width
+                dict set row length $length
+                dict set row fingers $fingers
+                dict set row drive [dict get $pick drive]
                 dict set rows $cell $device $row
             }
         }
@@ -439,29 +911,11 @@ proc ::sizing::solve {circuits shared fixed settings measured} {
         }
     }
     if {$changed} {
-        error "drawn widths still change after $passes_allowed passes"
+        error "device sizes still change after $passes_allowed passes"
     }
 
-    # Compute the logical effort of each input from its sized devices
-    dict for {cell devices} $circuits {
-        dict for {device properties} $devices {
-            if {[dict exists $held $cell $device]} {
-                continue
-            }
-            set input 0.0
-            dict for {other other_properties} $devices {
-                if {[dict exists $held $cell $other]} continue
-                if {[dict get $other_properties gate] ne [dict get $properties gate]} continue
-                if {[dict get $other_properties drives] ne [dict get $properties drives]} continue
-                set input [expr {$input + [dict get $factors $cell $other]
-                    * [gate_capacitance $measured [dict get $other_properties type] \
-                        [dict get $lengths $cell $other] 1.0]}]
-            }
-            dict set rows $cell $device effort [expr {$input / $reference}]
-        }
-    }
-
-    return [dict create rows $rows loads $loads passes $pass ratio $ratio reference $reference]
+    return [dict create rows $rows loads $loads passes $pass ratio $ratio \
+        reference $reference per_um $per_um]
 }
 
 # Sum the stage efforts of the devices along one path
@@ -473,11 +927,40 @@ proc ::sizing::path_effort {rows path} {
         }
         set effort [dict get $rows $cell $device stage_effort]
         if {$effort eq "-"} {
-            error "path names $cell $device, which is held at its minimum"
+            error "path names $cell $device, which is not sized by logical effort"
         }
         set sum [expr {$sum + $effort}]
     }
     return $sum
+}
+
+# Leakage of one device in A in one sleep state at one corner
+proc ::sizing::state_leakage {table row state corner} {
+    if {[dict get $row $state] ne "full"} {
+        return 0.0
+    }
+    return [expr {[dict get $row fingers] * [finger_leakage $table [dict get $row type] \
+        [dict get $row width] [dict get $row length] $corner]}]
+}
+
+# Sum the sleep leakage of every cell and of the stage
+proc ::sizing::sleep_sums {table rows corners} {
+    set sums {}
+    dict for {cell devices} $rows {
+        foreach state {full empty} {
+            foreach corner $corners {
+                set sum 0.0
+                dict for {device row} $devices {
+                    set sum [expr {$sum + [state_leakage $table $row $state $corner]}]
+                }
+                dict set sums $cell $state $corner $sum
+                set stage [expr {[dict exists $sums stage $state $corner]
+                    ? [dict get $sums stage $state $corner] : 0.0}]
+                dict set sums stage $state $corner [expr {$stage + $sum}]
+            }
+        }
+    }
+    return $sums
 }
 
 # Format a figure that may be absent
@@ -488,16 +971,65 @@ proc ::sizing::figure {value pattern} {
     return [format $pattern $value]
 }
 
-# Format the device table
-proc ::sizing::format_table {rows} {
-    set format "%-14s %-12s %-14s %-21s %8s %5s %8s %5s %5s %5s  %-16s %s"
-    set lines [list [format $format cell device type drives "load fF" g "ideal W" W L f path note]]
+# Format a leakage in pA to three significant figures
+proc ::sizing::picoamps {value} {
+    if {$value == 0} {
+        return -
+    }
+    return [::leakage::significant [expr {$value * 1e12}]]
+}
+
+# Format the sleep table, with the sums of every cell and of the stage
+proc ::sizing::format_sleep {table rows corners} {
+    set format "%-14s %-13s %5s %5s %2s %-5s %-5s"
+    set header [format $format cell device W L F full empty]
+    foreach state {full empty} {
+        foreach corner $corners {
+            append header [format " %11s" "$state $corner"]
+        }
+    }
+    set lines [list "sleep leakage in pA, - where the device does not leak" $header]
     dict for {cell devices} $rows {
         dict for {device row} $devices {
+            set line [format $format $cell $device [dict get $row width] [dict get $row length] \
+                [dict get $row fingers] [dict get $row full] [dict get $row empty]]
+            foreach state {full empty} {
+                foreach corner $corners {
+                    append line [format " %11s" [picoamps [state_leakage $table $row $state $corner]]]
+                }
+            }
+            lappend lines $line
+        }
+    }
+
+    # Sum the cells and the stage
+    set sums [sleep_sums $table $rows $corners]
+    foreach cell [list {*}[dict keys $rows] stage] {
+        set line [format $format $cell sum "" "" "" "" ""]
+        foreach state {full empty} {
+            foreach corner $corners {
+                append line [format " %11s" [picoamps [dict get $sums $cell $state $corner]]]
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Format the device table
+proc ::sizing::format_table {rows} {
+    set format "%-14s %-13s %-14s %-22s %8s %8s %9s %5s %5s %2s %9s %5s  %-16s %s"
+    set lines [list [format $format cell device type drives "load fF" "ideal W" "needed uA" \
+        W L F "drive uA" f path note]]
+    dict for {cell devices} $rows {
+        dict for {device row} $devices {
+            set required [dict get $row required]
             lappend lines [format $format $cell $device [dict get $row type] \
                 [dict get $row net] [format %.2f [dict get $row load]] \
-                [figure [dict get $row effort] %.2f] [figure [dict get $row ideal] %.3f] \
-                [dict get $row drawn] [dict get $row length] \
+                [figure [dict get $row ideal] %.3f] \
+                [expr {$required eq "-" ? "-" : [format %.1f [expr {$required * 1e6}]]}] \
+                [dict get $row width] [dict get $row length] [dict get $row fingers] \
+                [format %.1f [expr {[dict get $row drive] * 1e6}]] \
                 [figure [dict get $row stage_effort] %.2f] \
                 [dict get $row path] [dict get $row note]]
         }
@@ -507,13 +1039,14 @@ proc ::sizing::format_table {rows} {
 
 # Format the load of every net
 proc ::sizing::format_loads {loads} {
-    set format "%-21s %9s %9s %9s %9s"
-    set lines [list [format $format net "fixed fF" "gates fF" "drains fF" "total fF"]]
+    set format "%-22s %9s %9s %9s %9s %9s"
+    set lines [list [format $format net "stated fF" "wire fF" "gates fF" "drains fF" "total fF"]]
     foreach net [lsort [dict keys $loads]] {
         set parts [dict get $loads $net]
         lappend lines [format $format $net \
-            [format %.3f [dict get $parts sum_fixed]] [format %.3f [dict get $parts sum_gates]] \
-            [format %.3f [dict get $parts sum_drains]] [format %.3f [dict get $parts total]]]
+            [format %.3f [dict get $parts sum_fixed]] [format %.3f [dict get $parts sum_wire]] \
+            [format %.3f [dict get $parts sum_gates]] [format %.3f [dict get $parts sum_drains]] \
+            [format %.3f [dict get $parts total]]]
     }
     return [join $lines \n]
 }
@@ -523,17 +1056,13 @@ proc ::sizing::format_sizes {circuits rows generator} {
     set lines [list "# Generated by $generator, do not edit by hand" "set sizes \{"]
     dict for {cell devices} $circuits {
         lappend lines "    $cell \{"
-        foreach group {on off} {
-            set items {}
-            dict for {device properties} $devices {
-                set off [expr {[dict get $properties path] eq "off"}]
-                if {$off != ($group eq "off")} continue
-                set row [dict get $rows $cell $device]
-                lappend items "$device {[dict get $row drawn] [dict get $row length]}"
-            }
-            for {set index 0} {$index < [llength $items]} {incr index 4} {
-                lappend lines "        [join [lrange $items $index [expr {$index + 3}]] { }]"
-            }
+        set items {}
+        foreach device [dict keys $devices] {
+            set row [dict get $rows $cell $device]
+            lappend items "$device {[dict get $row width] [dict get $row length] [dict get $row fingers]}"
+        }
+        for {set index 0} {$index < [llength $items]} {incr index 4} {
+            lappend lines "        [join [lrange $items $index [expr {$index + 3}]] { }]"
         }
         lappend lines "    \}"
     }

@@ -2,10 +2,11 @@
 `timescale 1ns / 1ps
 `celldefine
 module gasp_and (
-    input  mc,
+    input  mc_n,
     input  pred,
     input  succ,
-    output fire
+    output fire,
+    output pred_n
 `ifdef USE_POWER_PINS
     ,
     inout  VPWR,
@@ -15,8 +16,9 @@ module gasp_and (
 `endif
 );
 
-    // fire while pred is FULL, succ is EMPTY and mc is LO
-    assign fire = pred & ~succ & ~mc;
+    // fire while pred is FULL, succ is EMPTY and mc_n is HI
+    assign pred_n = ~pred;
+    assign fire = pred & ~succ & mc_n;
 
 endmodule
 `endcelldefine

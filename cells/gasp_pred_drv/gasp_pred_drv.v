@@ -4,6 +4,7 @@
 module gasp_pred_drv (
     input  fire,
     input  mc,
+    input  pred_n,
     inout  pred
 `ifdef USE_POWER_PINS
     ,
@@ -14,9 +15,10 @@ module gasp_pred_drv (
 `endif
 );
 
-    // Drive pred LO (EMPTY) while fire or mc; the half keeper holds only HI
+    // Drive pred LO (EMPTY) while fire or mc, else the half keeper holds it
+    // HI while pred_n is LO, and pred floats while pred_n is HI
     wire drive = fire | mc;
-    bufif1 pull_down (pred, 1'b0, drive);
+    assign pred = drive ? 1'b0 : (pred_n ? 1'bz : 1'b1);
 
 endmodule
 `endcelldefine

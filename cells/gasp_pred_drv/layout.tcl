@@ -4,18 +4,32 @@ set cell gasp_pred_drv
 source tcl/draw.tcl
 namespace import ::draw::*
 
-# List the columns from left to right
-set columns [list \
-    [dict create name pred_k_out kind c n pred_k p pred_k] \
-    [dict create name pred_gate kind g n [device $cell inv_pred_n pred] p [device $cell inv_pred_p pred]] \
-    [dict create name supply kind c n VGND p VPWR] \
-    [dict create name pred_k_gate kind g p [device $cell keep_pred_k pred_k]] \
-    [dict create name ground_a kind c n VGND p =] \
+# List the columns from left to right, the extra pull-down fingers first
+set count [fingers $cell pull_down]
+set finger [device $cell pull_down fire]
+set nets {VGND pred}
+set columns [list [dict create name chain_$count kind c n [lindex $nets [expr {$count % 2}]]]]
+for {set index $count} {$index > 1} {incr index -1} {
+    lappend columns [dict create name pull_down_$index kind g n $finger]
+    if {$index > 2} {
+        lappend columns [dict create name chain_[expr {$index - 1}] kind c n [lindex $nets [expr {($index - 1) % 2}]]]
+    }
+}
+if {$count > 1} {
+    set columns [lreplace $columns end end]
+    lappend columns [dict create name pull_down_2 kind g n $finger]
+}
+lappend columns \
+    [dict create name pred_a kind c n pred p pred] \
+    [dict create name fire_gate kind g n $finger p [device $cell keep_fire fire]] \
+    [dict create name ground kind c n VGND p =] \
     [dict create name mc_gate kind g n [device $cell master_clear mc] p [device $cell keep_mc mc]] \
-    [dict create name pred_n kind c n pred p =] \
-    [dict create name fire_gate kind g n [device $cell pull_down fire] p [device $cell keep_fire fire]] \
-    [dict create name pred_p kind c n VGND p pred] \
-]
+    [dict create name pred_b kind c n pred p =] \
+    [dict create name pred_n_gate kind g p [device $cell keep_pred_n pred_n]] \
+    [dict create name supply kind c p VPWR]
+if {$count == 1} {
+    set columns [lrange $columns 1 end]
+}
 
 # Draw the frame, the devices and the supply ties
 begin $cell
@@ -23,34 +37,49 @@ set width [place_columns $columns]
 frame $cell $width
 devices $columns
 supply_ties $columns
-set low [rule poly_low_y]
-set high [rule poly_high_y]
+cross $columns pred_a
+set mid [rule poly_mid_y]
+foreach name {fire mc} {
+    gate_contact ${name}_gate mid
+}
+gate_contact pred_n_gate mid p
 
-# Route the keeper inverter output to the keeper gate
-cross $columns pred_k_out
-gate_contact pred_k_gate low p
-li [list [x pred_k_out] $low [x pred_k_gate] $low]
-
-# Join pred to both drains, the keeper end and the inverter input
-gate_contact pred_gate high
-li [list [x pred_gate] $high [x pred_p] $high]
-li [list [x pred_n] [contact_y $columns pred_n n] [x pred_n] $high]
-li [list [x pred_p] [contact_y $columns pred_p p] [x pred_p] $high]
-mcon [x ground_a] $high h
+# Join every pull-down drain below the gap and bring pred to its pin
+set low [rule low_track_y]
+set drains {}
+foreach item $columns {
+    if {[dict get $item kind] eq "c" && [dict exists $item n] && [dict get $item n] eq "pred"} {
+        lappend drains [dict get $item name]
+    }
+}
+foreach name $drains {
+    li [list [x $name] [contact_y $columns $name n] [x $name] $low]
+    mcon [x $name] $low h
+}
+m1 [list [x [lindex $drains 0]] $low [x [lindex $drains end]] $low]
 lassign [pin $cell pred] pin_x pin_y
-signal_pin pred $pin_x $pin_y [list [x ground_a] $high] inout
+signal_pin pred $pin_x $pin_y [list [x ground] $low] inout
 
-# Bring fire up to the fire track
-gate_contact fire_gate low
-mcon [x fire_gate] $low
-m1 [list [x fire_gate] $low [x fire_gate] [rule fire_y]]
+# Bring every fire gate up to the fire track
+set fire_y [rule fire_y]
+set gates [list fire_gate]
+for {set index 2} {$index <= $count} {incr index} {
+    gate_contact pull_down_$index mid n
+    lappend gates pull_down_$index
+}
+foreach name $gates {
+    mcon [x $name] $mid h
+    m1 [list [x $name] $mid [x $name] $fire_y]
+}
+m1 [list [x [lindex $gates end]] $fire_y [x fire_gate] $fire_y]
 fire_pin fire [x fire_gate]
 
-# Route mc to its pin
-gate_contact mc_gate low
-mcon [x mc_gate] $low h
-lassign [pin $cell mc] pin_x pin_y
-signal_pin mc $pin_x $pin_y [list [x mc_gate] $low]
+# Route mc and pred_n up to their pins
+foreach name {mc pred_n} {
+    lassign [pin $cell $name] pin_x pin_y
+    mcon [x ${name}_gate] $mid h
+    signal_pin $name $pin_x $pin_y [list [x ${name}_gate] $mid] input v
+}
 
 # Label the supplies and save
 supply_ports $width

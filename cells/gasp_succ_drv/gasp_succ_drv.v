@@ -3,6 +3,7 @@
 `celldefine
 module gasp_succ_drv (
     input  fire,
+    input  succ_n,
     inout  succ
 `ifdef USE_POWER_PINS
     ,
@@ -13,8 +14,9 @@ module gasp_succ_drv (
 `endif
 );
 
-    // Drive succ HI (FULL) while fire; the half keeper holds only LO
-    bufif1 pull_up (succ, 1'b1, fire);
+    // Drive succ HI (FULL) while fire, else the half keeper holds it LO
+    // while succ_n is HI, and succ floats while succ_n is LO
+    assign succ = fire ? 1'b1 : (succ_n ? 1'b0 : 1'bz);
 
 endmodule
 `endcelldefine
