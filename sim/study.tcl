@@ -103,7 +103,9 @@ proc ::study::source_lines {sources} {
 # A ring of stages or a chain with a head and a tail stage
 proc ::study::pipeline {cells vdd stages ring} {
     lassign [supply_sources "" $vdd] supplies sources
-    dict set sources vmc [list mc 0]
+    dict for {net level} [get clears] {
+        dict set sources v$net [list $net [expr {$level ? $vdd : 0}]]
+    }
     set indices {}
     set wires {}
     for {set stage 0} {$stage < $stages} {incr stage} {
@@ -117,15 +119,29 @@ proc ::study::pipeline {cells vdd stages ring} {
         set wires [list wireh {*}$wires wire$stages wiret]
         set ends $wires
     }
+    set complements [lmap wire $ends {string map {wire wn} $wire}]
 
     set lines {}
-    foreach index $indices pred [lrange $ends 0 end-1] succ [lrange $ends 1 end] {
-        set nets [dict create pred $pred succ $succ fire fire$index mc mc]
+    foreach index $indices pred [lrange $ends 0 end-1] succ [lrange $ends 1 end] \
+            pred_n [lrange $complements 0 end-1] succ_n [lrange $complements 1 end] {
+        set nets [dict create pred $pred succ $succ fire fire$index mc mc mc_n mc_n \
+            pred_n $pred_n succ_n $succ_n]
         lassign [stage $cells "" $index $nets $supplies] stage_lines
         lappend lines {*}$stage_lines
     }
+
+    # Give the tail's keeper the complement of its own wire, since no stage
+    # follows the chain to drive it
+    if {!$ring} {
+        set delay [expr {[get end_inverter_ps] * 1e-12}]
+        lappend lines "btail wntd 0 v = [expr {$vdd / 2.0}] * (1 - tanh(40 * (v(wiret) - [expr {$vdd / 2.0}])))" \
+            "rtail wntd wnt [expr {$delay / 1e-15}]" "ctail wnt 0 1f"
+    }
     foreach wire $wires {
         lappend lines "c$wire $wire 0 [get wire_load_ff]f"
+    }
+    foreach complement [lrange $complements 0 end-1] {
+        lappend lines "c$complement $complement 0 [get complement_load_ff]f"
     }
     foreach index $indices {
         lappend lines "cfire$index fire$index 0 [get fire_load_ff]f"
@@ -444,8 +460,10 @@ proc ::study::ring_report {corner vdd results latency stops} {
 proc ::study::leak_chain {cells vdd prefix stages full} {
     lassign [supply_sources $prefix $vdd] supplies sources
     set fixed [source_levels $sources]
-    dict set sources v${prefix}mc [list ${prefix}mc 0]
-    dict set fixed ${prefix}mc 0
+    dict for {net level} [get clears] {
+        dict set sources v${prefix}$net [list ${prefix}$net [expr {$level ? $vdd : 0}]]
+        dict set fixed ${prefix}$net $level
+    }
 
     # Head EMPTY, then every wire FULL for a full chain, the ends on sources
     set meant {}
@@ -458,15 +476,24 @@ proc ::study::leak_chain {cells vdd prefix stages full} {
         dict set fixed $net [dict get $meant $net]
     }
 
+    # Hold the tail's complement on a source too, since no stage drives it
+    set net ${prefix}wn$stages
+    set level [expr {![dict get $meant ${prefix}wire$stages]}]
+    dict set sources v${prefix}tail_n [list $net [expr {$level ? $vdd : 0}]]
+    dict set fixed $net $level
+
     set lines {}
     set devices {}
     for {set stage 0} {$stage < $stages} {incr stage} {
-        set nets [dict create pred ${prefix}wire$stage succ ${prefix}wire[expr {$stage + 1}] \
-            fire ${prefix}fire$stage mc ${prefix}mc]
+        set next [expr {$stage + 1}]
+        set nets [dict create pred ${prefix}wire$stage succ ${prefix}wire$next \
+            fire ${prefix}fire$stage mc ${prefix}mc mc_n ${prefix}mc_n \
+            pred_n ${prefix}wn$stage succ_n ${prefix}wn$next]
         lassign [stage $cells $prefix $stage $nets $supplies] stage_lines stage_devices
         lappend lines {*}$stage_lines
         lappend devices {*}$stage_devices
         dict set meant ${prefix}fire$stage 0
+        dict set meant ${prefix}wn$stage [expr {![dict get $meant ${prefix}wire$stage]}]
     }
     set inner [dict filter $meant script {net level} {expr {![dict exists $fixed $net]}}]
     set values [::state::resolve $devices [dict merge $fixed $inner]]
@@ -735,7 +762,7 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
     lappend lines "" "Levels at gmin $first, V, from the first node"
     dict for {name circuit} $circuits {
         set voltages [dict get $figures $first circuits $name voltages]
-        foreach kind {wire fire q} {
+        foreach kind {wire wn fire q} {
             set nodes [lsort -dictionary [lsearch -all -inline -regexp [dict keys $voltages] "_$kind\\d*\$"]]
             if {[llength $nodes] == 0} {
                 continue
@@ -751,7 +778,8 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
         dict for {name circuit} $circuits {
             set currents [dict get $figures $gmin circuits $name currents]
             lappend lines [format "%-16s %s" $name [join [lmap {source current} $currents {
-                format "%s %s" [regsub {^v.*_} $source {}] [pa $current]}] {, }]]
+                regexp {_(tail_n|mc_n|[a-z]+)$} $source -> label
+                format "%s %s" $label [pa $current]}] {, }]]
         }
     }
 

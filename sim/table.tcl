@@ -8,19 +8,22 @@ namespace eval ::study {
         parts             {gasp_pred_drv gasp_and gasp_succ_drv}
         kit_cells         {sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1}
         supplies          {VPWR 1 VGND 0 VPB 1 VNB 0}
+        clears            {mc 0 mc_n 1}
 
         stage_pins {
-            gasp_pred_drv {fire fire mc mc pred pred}
-            gasp_and      {mc mc pred pred succ succ fire fire}
-            gasp_succ_drv {fire fire succ succ}
+            gasp_pred_drv {fire fire mc mc pred pred pred_n pred_n}
+            gasp_and      {mc_n mc_n pred pred succ succ fire fire pred_n pred_n}
+            gasp_succ_drv {fire fire succ succ succ_n succ_n}
         }
-        kit_liberty       {tt tt_025C_1v80 ss ss_100C_1v60}
+        kit_liberty       {tt tt_025C_1v80 ss ss_100C_1v60 ff_hot ff_100C_1v95}
         kit_pins {
             sky130_fd_sc_hd__dlxtp_1 {D data GATE clock Q q}
             sky130_fd_sc_hd__dfxtp_1 {D data CLK clock Q q}
         }
 
         wire_load_ff      1
+        complement_load_ff 1
+        end_inverter_ps   50
         fire_load_ff      3
         max_step_ps       10
 
@@ -36,8 +39,8 @@ namespace eval ::study {
         stop_fraction     0.75
 
         leak_chains       {4 8}
-        gmins             {1e-15 1e-14}
-        abstol            1e-18
+        gmins             {1e-16 1e-15}
+        abstol            1e-17
         rail_tolerance    0.10
         gmin_agreement    0.05
         breakdown_stage   4

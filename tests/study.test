@@ -369,12 +369,12 @@ test study-liberty-4 {a file in another leakage unit fails} -body {
 # Corners
 test study-corner-1 {a corner that the table does not hold is refused} -body {
     corners::get nokit
-} -returnCodes error -result {unknown corner "nokit": the corner table holds tt, ss}
+} -returnCodes error -result {unknown corner "nokit": the corner table holds tt, ss, ff_hot}
 
 test study-corner-2 {the command refuses it too} -body {
     catch {exec tclsh [file join $root orderchain.tcl] leak -corner nokit} message
     set message
-} -result {orderchain: unknown corner "nokit": the corner table holds tt, ss}
+} -result {orderchain: unknown corner "nokit": the corner table holds tt, ss, ff_hot}
 
 test study-table-1 {an entry that the table lacks is refused} -body {
     study::get ring_length
@@ -386,7 +386,7 @@ set parts [state::read_netlist [read_case parts.spice]]
 test study-deck-1 {the ring closes from the last stage to the first} -body {
     set deck [study::ring_deck $parts {} tt 3 20e-9]
     list [lsearch -inline -regexp [split $deck \n] {^xa7 }] [lsearch -inline -regexp [split $deck \n] {^xs7 }]
-} -result {{xa7 mc wire7 wire0 vgnd vnb vpb vpwr fire7 gasp_and} {xs7 fire7 vgnd vnb vpb vpwr wire0 gasp_succ_drv}}
+} -result {{xa7 mc_n wire7 wire0 vgnd vnb vpb vpwr fire7 wn7 gasp_and} {xs7 fire7 wn0 vgnd vnb vpb vpwr wire0 gasp_succ_drv}}
 
 test study-deck-2 {three items start on wires 0, 2 and 5} -body {
     lsearch -inline -regexp [split [study::ring_deck $parts {} tt 3 20e-9] \n] {^\.ic }
@@ -396,7 +396,7 @@ test study-deck-3 {the head and tail stages sit outside the measured wires} -bod
     set lines [split [study::chain_deck $parts {} tt reverse] \n]
     list [lsearch -inline -regexp $lines {^xah }] [lsearch -inline -regexp $lines {^xat }] \
         [lsearch -inline -regexp $lines {^\.ic }]
-} -result {{xah mc wireh wire0 vgnd vnb vpb vpwr fireh gasp_and} {xat mc wire8 wiret vgnd vnb vpb vpwr firet gasp_and} {.ic v(wireh)=1.8 v(wire0)=1.8 v(wire1)=1.8 v(wire2)=1.8 v(wire3)=1.8 v(wire4)=1.8 v(wire5)=1.8 v(wire6)=1.8 v(wire7)=1.8 v(wire8)=1.8 v(wiret)=0}}
+} -result {{xah mc_n wireh wire0 vgnd vnb vpb vpwr fireh wnh gasp_and} {xat mc_n wire8 wiret vgnd vnb vpb vpwr firet wn8 gasp_and} {.ic v(wireh)=1.8 v(wire0)=1.8 v(wire1)=1.8 v(wire2)=1.8 v(wire3)=1.8 v(wire4)=1.8 v(wire5)=1.8 v(wire6)=1.8 v(wire7)=1.8 v(wire8)=1.8 v(wiret)=0}}
 
 test study-deck-4 {forward, only the head and the tail start full} -body {
     lsearch -inline -regexp [split [study::chain_deck $parts {} tt forward] \n] {^\.ic }
@@ -407,10 +407,20 @@ test study-deck-5 {a part port that the table does not connect fails} -body {
     study::ring_deck $changed {} tt 3 20e-9
 } -returnCodes error -result {gasp_and has a port extra that the study table does not connect}
 
-test study-deck-6 {a full chain fixes its head EMPTY and every other wire FULL} -body {
+test study-deck-6 {a full chain fixes its head EMPTY, every other wire FULL and each complement opposite} -body {
     set circuit [study::leak_chain $parts 1.8 c4f_ 4 1]
-    list [dict get $circuit checked] [dict get $circuit sources vc4f_head] [dict get $circuit sources vc4f_tail]
-} -result {{c4f_wire0 0 c4f_wire1 1 c4f_wire2 1 c4f_wire3 1 c4f_wire4 1 c4f_fire0 0 c4f_fire1 0 c4f_fire2 0 c4f_fire3 0} {c4f_wire0 0} {c4f_wire4 1.8}}
+    list [dict get $circuit checked] [dict get $circuit sources vc4f_head] [dict get $circuit sources vc4f_tail] \
+        [dict get $circuit sources vc4f_tail_n]
+} -result {{c4f_wire0 0 c4f_wire1 1 c4f_wire2 1 c4f_wire3 1 c4f_wire4 1 c4f_fire0 0 c4f_wn0 1 c4f_fire1 0 c4f_wn1 0 c4f_fire2 0 c4f_wn2 0 c4f_fire3 0 c4f_wn3 0} {c4f_wire0 0} {c4f_wire4 1.8} {c4f_wn4 0}}
+
+test study-deck-8 {the chain's tail keeper gets the complement of its wire from an inverter outside the stages} -body {
+    set lines [split [study::chain_deck $parts {} tt forward] \n]
+    list [lsearch -inline -regexp $lines {^xst }] [llength [lsearch -all -regexp $lines {^btail wntd 0 v = 0.9 \* \(1 - tanh\(40 \* \(v\(wiret\) - 0.9\)\)\)$}]]
+} -result {{xst firet wnt vgnd vnb vpb vpwr wiret gasp_succ_drv} 1}
+
+test study-deck-9 {every complement of the ring carries its stated load} -body {
+    llength [lsearch -all -regexp [split [study::ring_deck $parts {} tt 3 20e-9] \n] {^cwn[0-7] wn[0-7] 0 1f$}]
+} -result 8
 
 # Parallel runs
 proc with_path {folder script} {
