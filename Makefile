@@ -29,10 +29,10 @@ sizing:
 
 # The committed sizing tables must be what their generators write now
 sizing-current: sizing
-	@git ls-files --error-unmatch sizing/lengths.tcl sizing/off_table.tcl sizing/sizes.tcl > /dev/null \
+	@git ls-files --error-unmatch sizing/off_table.tcl sizing/sizes.tcl > /dev/null \
 	    || { echo "sizing tables: a table is not committed, so it cannot be compared"; exit 1; }
-	@git diff --exit-code -- sizing/lengths.tcl sizing/off_table.tcl sizing/sizes.tcl \
-	    && echo "sizing tables: sizing/lengths.tcl, sizing/off_table.tcl and sizing/sizes.tcl are current" \
+	@git diff --exit-code -- sizing/off_table.tcl sizing/sizes.tcl \
+	    && echo "sizing tables: sizing/off_table.tcl and sizing/sizes.tcl are current" \
 	    || { echo "sizing tables: a generator wrote other values than the committed ones"; exit 1; }
 
 # The committed layouts must be what their scripts write now

@@ -242,30 +242,6 @@ proc main {argv} {
     }
     say "parts: agree within [expr {$::leakage::part_tolerance * 100}] % at [join $corners {, }]"
 
-    # Choose the off length per device type
-    say ""
-    set missing [absent $::leakage::choice_corners $corners]
-    if {[llength $missing] > 0} {
-        say "chosen L needs corners [join $::leakage::choice_corners { and }], so sizing/lengths.tcl is left as it is"
-    } else {
-        say "rule: per device type, the L with the least off current summed over\
-            [join $::leakage::choice_corners { and }], a tie going to the shorter L"
-        set choices {}
-        foreach device [dict keys $lengths] {
-            set choice [::leakage::choose_length $table $device]
-            dict set choices $device $choice
-            lassign $choice length sum
-            set figures {}
-            foreach corner $::leakage::choice_corners {
-                lappend figures "$corner [::leakage::significant [expr {[dict get $table $corner $device $length off] * 1e12}]] pA"
-            }
-            say "chosen L for $device: $length um ([join $figures {, }])"
-        }
-        set target [file join $root sizing lengths.tcl]
-        write_file $target [::leakage::format_lengths $table $choices]
-        say "wrote sizing/lengths.tcl"
-    }
-
     # Write the off table when every table corner ran
     set missing [absent $::leakage::table_corners $corners]
     if {[llength $missing] > 0} {
