@@ -3,79 +3,87 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << checkpaint >>
-rect -1260 1842 3192 1852
-rect -1298 -999 3230 1842
-rect -1260 -1308 3192 -999
+rect -1260 1842 3652 1852
+rect -1298 -999 3690 1842
+rect -1260 -1308 3652 -999
 << nwell >>
-rect -38 261 1970 582
+rect -38 261 2430 582
 << pwell >>
-rect 0 -17 1932 203
+rect 0 -17 2392 203
 << nmos >>
-rect 287 47 317 167
-rect 507 47 537 131
-rect 643 47 673 131
-rect 1055 47 1085 147
-rect 1151 47 1181 147
-rect 1247 47 1277 147
-rect 1351 47 1381 147
-rect 1573 47 1603 167
+rect 277 47 307 177
+rect 497 47 527 157
+rect 633 47 663 157
+rect 1235 47 1269 147
+rect 1333 47 1363 147
+rect 1429 47 1459 147
+rect 1531 47 1565 147
+rect 1667 47 1701 147
+rect 1765 47 1795 147
+rect 1874 47 1904 177
 << pmoshvt >>
-rect 80 297 124 497
-rect 180 297 224 497
-rect 280 297 324 497
-rect 507 297 537 497
-rect 643 297 673 497
-rect 739 297 769 497
-rect 835 297 865 497
-rect 1055 329 1085 497
-rect 1151 413 1181 497
-rect 1351 329 1381 497
-rect 1566 297 1610 497
-rect 1702 297 1746 497
-rect 1802 297 1846 497
+rect 80 297 120 497
+rect 176 297 216 497
+rect 272 297 312 497
+rect 497 297 527 497
+rect 633 297 663 497
+rect 729 297 759 497
+rect 825 297 855 497
+rect 921 297 951 497
+rect 1017 297 1047 497
+rect 1237 347 1267 497
+rect 1333 413 1363 497
+rect 1533 347 1563 497
+rect 1669 347 1699 497
+rect 1864 297 1914 497
+rect 2000 297 2050 497
+rect 2106 297 2156 497
+rect 2212 297 2262 497
 << ndiff >>
-rect 227 149 287 167
-rect 227 115 235 149
-rect 269 115 287 149
-rect 227 47 287 115
-rect 317 155 395 167
-rect 317 121 353 155
-rect 387 121 395 155
-rect 1513 149 1573 167
-rect 997 135 1055 147
-rect 317 47 395 121
-rect 449 119 507 131
-rect 449 85 457 119
-rect 491 85 507 119
-rect 449 47 507 85
-rect 537 119 643 131
-rect 537 85 573 119
-rect 607 85 643 119
-rect 537 47 643 85
-rect 673 119 731 131
-rect 673 85 689 119
-rect 723 85 731 119
-rect 673 47 731 85
-rect 997 101 1005 135
-rect 1039 101 1055 135
-rect 997 47 1055 101
-rect 1085 47 1151 147
-rect 1181 135 1247 147
-rect 1181 101 1197 135
-rect 1231 101 1247 135
-rect 1181 47 1247 101
-rect 1277 47 1351 147
-rect 1381 135 1459 147
-rect 1381 101 1417 135
-rect 1451 101 1459 135
-rect 1381 47 1459 101
-rect 1513 115 1521 149
-rect 1555 115 1573 149
-rect 1513 47 1573 115
-rect 1603 155 1681 167
-rect 1603 121 1639 155
-rect 1673 121 1681 155
-rect 1603 47 1681 121
+rect 219 149 277 177
+rect 219 115 227 149
+rect 261 115 277 149
+rect 219 47 277 115
+rect 307 165 385 177
+rect 307 131 343 165
+rect 377 131 385 165
+rect 307 47 385 131
+rect 439 145 497 157
+rect 439 111 447 145
+rect 481 111 497 145
+rect 439 47 497 111
+rect 527 145 633 157
+rect 527 111 563 145
+rect 597 111 633 145
+rect 527 47 633 111
+rect 663 145 721 157
+rect 1811 147 1874 177
+rect 663 111 679 145
+rect 713 111 721 145
+rect 663 47 721 111
+rect 1159 135 1235 147
+rect 1159 101 1167 135
+rect 1201 101 1235 135
+rect 1159 47 1235 101
+rect 1269 47 1333 147
+rect 1363 135 1429 147
+rect 1363 101 1379 135
+rect 1413 101 1429 135
+rect 1363 47 1429 101
+rect 1459 47 1531 147
+rect 1565 135 1667 147
+rect 1565 101 1599 135
+rect 1633 101 1667 135
+rect 1565 47 1667 101
+rect 1701 47 1765 147
+rect 1795 135 1874 147
+rect 1795 101 1819 135
+rect 1853 101 1874 135
+rect 1795 47 1874 101
+rect 1904 165 1982 177
+rect 1904 131 1940 165
+rect 1974 131 1982 165
+rect 1904 47 1982 131
 << pdiff >>
 rect 27 417 80 497
 rect 27 383 35 417
@@ -84,266 +92,334 @@ rect 27 349 80 383
 rect 27 315 35 349
 rect 69 315 80 349
 rect 27 297 80 315
-rect 124 417 180 497
-rect 124 383 135 417
-rect 169 383 180 417
-rect 124 349 180 383
-rect 124 315 135 349
-rect 169 315 180 349
-rect 124 297 180 315
-rect 224 417 280 497
-rect 224 383 235 417
-rect 269 383 280 417
-rect 224 349 280 383
-rect 224 315 235 349
-rect 269 315 280 349
-rect 224 297 280 315
-rect 324 411 395 497
-rect 324 377 353 411
-rect 387 377 395 411
-rect 324 343 395 377
-rect 324 309 353 343
-rect 387 309 395 343
-rect 324 297 395 309
-rect 449 417 507 497
-rect 449 383 457 417
-rect 491 383 507 417
-rect 449 349 507 383
-rect 449 315 457 349
-rect 491 315 507 349
-rect 449 297 507 315
-rect 537 297 643 497
-rect 673 417 739 497
-rect 673 383 689 417
-rect 723 383 739 417
-rect 673 349 739 383
-rect 673 315 689 349
-rect 723 315 739 349
-rect 673 297 739 315
-rect 769 297 835 497
-rect 865 411 943 497
-rect 865 377 901 411
-rect 935 377 943 411
-rect 865 343 943 377
-rect 865 309 901 343
-rect 935 309 943 343
-rect 997 443 1055 497
-rect 997 409 1005 443
-rect 1039 409 1055 443
-rect 997 375 1055 409
-rect 997 341 1005 375
-rect 1039 341 1055 375
-rect 997 329 1055 341
-rect 1085 459 1151 497
-rect 1085 425 1101 459
-rect 1135 425 1151 459
-rect 1085 413 1151 425
-rect 1181 459 1239 497
-rect 1181 425 1197 459
-rect 1231 425 1239 459
-rect 1181 413 1239 425
-rect 1293 443 1351 497
-rect 1085 329 1136 413
-rect 865 297 943 309
-rect 1293 409 1301 443
-rect 1335 409 1351 443
-rect 1293 375 1351 409
-rect 1293 341 1301 375
-rect 1335 341 1351 375
-rect 1293 329 1351 341
-rect 1381 443 1459 497
-rect 1381 409 1417 443
-rect 1451 409 1459 443
-rect 1381 375 1459 409
-rect 1381 341 1417 375
-rect 1451 341 1459 375
-rect 1381 329 1459 341
-rect 1513 417 1566 497
-rect 1513 383 1521 417
-rect 1555 383 1566 417
-rect 1513 349 1566 383
-rect 1513 315 1521 349
-rect 1555 315 1566 349
-rect 1513 297 1566 315
-rect 1610 411 1702 497
-rect 1610 377 1639 411
-rect 1673 377 1702 411
-rect 1610 343 1702 377
-rect 1610 309 1639 343
-rect 1673 309 1702 343
-rect 1610 297 1702 309
-rect 1746 417 1802 497
-rect 1746 383 1757 417
-rect 1791 383 1802 417
-rect 1746 349 1802 383
-rect 1746 315 1757 349
-rect 1791 315 1802 349
-rect 1746 297 1802 315
-rect 1846 417 1899 497
-rect 1846 383 1857 417
-rect 1891 383 1899 417
-rect 1846 349 1899 383
-rect 1846 315 1857 349
-rect 1891 315 1899 349
-rect 1846 297 1899 315
+rect 120 417 176 497
+rect 120 383 131 417
+rect 165 383 176 417
+rect 120 349 176 383
+rect 120 315 131 349
+rect 165 315 176 349
+rect 120 297 176 315
+rect 216 417 272 497
+rect 216 383 227 417
+rect 261 383 272 417
+rect 216 349 272 383
+rect 216 315 227 349
+rect 261 315 272 349
+rect 216 297 272 315
+rect 312 411 385 497
+rect 312 377 343 411
+rect 377 377 385 411
+rect 312 343 385 377
+rect 312 309 343 343
+rect 377 309 385 343
+rect 312 297 385 309
+rect 439 417 497 497
+rect 439 383 447 417
+rect 481 383 497 417
+rect 439 349 497 383
+rect 439 315 447 349
+rect 481 315 497 349
+rect 439 297 497 315
+rect 527 297 633 497
+rect 663 417 729 497
+rect 663 383 679 417
+rect 713 383 729 417
+rect 663 349 729 383
+rect 663 315 679 349
+rect 713 315 729 349
+rect 663 297 729 315
+rect 759 297 825 497
+rect 855 417 921 497
+rect 855 383 871 417
+rect 905 383 921 417
+rect 855 349 921 383
+rect 855 315 871 349
+rect 905 315 921 349
+rect 855 297 921 315
+rect 951 297 1017 497
+rect 1047 417 1105 497
+rect 1047 383 1063 417
+rect 1097 383 1105 417
+rect 1047 349 1105 383
+rect 1047 315 1063 349
+rect 1097 315 1105 349
+rect 1159 461 1237 497
+rect 1159 427 1167 461
+rect 1201 427 1237 461
+rect 1159 393 1237 427
+rect 1159 359 1167 393
+rect 1201 359 1237 393
+rect 1159 347 1237 359
+rect 1267 459 1333 497
+rect 1267 425 1283 459
+rect 1317 425 1333 459
+rect 1267 413 1333 425
+rect 1363 459 1421 497
+rect 1363 425 1379 459
+rect 1413 425 1421 459
+rect 1363 413 1421 425
+rect 1475 461 1533 497
+rect 1475 427 1483 461
+rect 1517 427 1533 461
+rect 1267 347 1318 413
+rect 1047 297 1105 315
+rect 1475 393 1533 427
+rect 1475 359 1483 393
+rect 1517 359 1533 393
+rect 1475 347 1533 359
+rect 1563 461 1669 497
+rect 1563 427 1599 461
+rect 1633 427 1669 461
+rect 1563 393 1669 427
+rect 1563 359 1599 393
+rect 1633 359 1669 393
+rect 1563 347 1669 359
+rect 1699 461 1757 497
+rect 1699 427 1715 461
+rect 1749 427 1757 461
+rect 1699 393 1757 427
+rect 1699 359 1715 393
+rect 1749 359 1757 393
+rect 1699 347 1757 359
+rect 1811 417 1864 497
+rect 1811 383 1819 417
+rect 1853 383 1864 417
+rect 1811 349 1864 383
+rect 1811 315 1819 349
+rect 1853 315 1864 349
+rect 1811 297 1864 315
+rect 1914 411 2000 497
+rect 1914 377 1940 411
+rect 1974 377 2000 411
+rect 1914 343 2000 377
+rect 1914 309 1940 343
+rect 1974 309 2000 343
+rect 1914 297 2000 309
+rect 2050 417 2106 497
+rect 2050 383 2061 417
+rect 2095 383 2106 417
+rect 2050 349 2106 383
+rect 2050 315 2061 349
+rect 2095 315 2106 349
+rect 2050 297 2106 315
+rect 2156 417 2212 497
+rect 2156 383 2167 417
+rect 2201 383 2212 417
+rect 2156 349 2212 383
+rect 2156 315 2167 349
+rect 2201 315 2212 349
+rect 2156 297 2212 315
+rect 2262 417 2315 497
+rect 2262 383 2273 417
+rect 2307 383 2315 417
+rect 2262 349 2315 383
+rect 2262 315 2273 349
+rect 2307 315 2315 349
+rect 2262 297 2315 315
 << ndiffc >>
-rect 235 115 269 149
-rect 353 121 387 155
-rect 457 85 491 119
-rect 573 85 607 119
-rect 689 85 723 119
-rect 1005 101 1039 135
-rect 1197 101 1231 135
-rect 1417 101 1451 135
-rect 1521 115 1555 149
-rect 1639 121 1673 155
+rect 227 115 261 149
+rect 343 131 377 165
+rect 447 111 481 145
+rect 563 111 597 145
+rect 679 111 713 145
+rect 1167 101 1201 135
+rect 1379 101 1413 135
+rect 1599 101 1633 135
+rect 1819 101 1853 135
+rect 1940 131 1974 165
 << pdiffc >>
 rect 35 383 69 417
 rect 35 315 69 349
-rect 135 383 169 417
-rect 135 315 169 349
-rect 235 383 269 417
-rect 235 315 269 349
-rect 353 377 387 411
-rect 353 309 387 343
-rect 457 383 491 417
-rect 457 315 491 349
-rect 689 383 723 417
-rect 689 315 723 349
-rect 901 377 935 411
-rect 901 309 935 343
-rect 1005 409 1039 443
-rect 1005 341 1039 375
-rect 1101 425 1135 459
-rect 1197 425 1231 459
-rect 1301 409 1335 443
-rect 1301 341 1335 375
-rect 1417 409 1451 443
-rect 1417 341 1451 375
-rect 1521 383 1555 417
-rect 1521 315 1555 349
-rect 1639 377 1673 411
-rect 1639 309 1673 343
-rect 1757 383 1791 417
-rect 1757 315 1791 349
-rect 1857 383 1891 417
-rect 1857 315 1891 349
+rect 131 383 165 417
+rect 131 315 165 349
+rect 227 383 261 417
+rect 227 315 261 349
+rect 343 377 377 411
+rect 343 309 377 343
+rect 447 383 481 417
+rect 447 315 481 349
+rect 679 383 713 417
+rect 679 315 713 349
+rect 871 383 905 417
+rect 871 315 905 349
+rect 1063 383 1097 417
+rect 1063 315 1097 349
+rect 1167 427 1201 461
+rect 1167 359 1201 393
+rect 1283 425 1317 459
+rect 1379 425 1413 459
+rect 1483 427 1517 461
+rect 1483 359 1517 393
+rect 1599 427 1633 461
+rect 1599 359 1633 393
+rect 1715 427 1749 461
+rect 1715 359 1749 393
+rect 1819 383 1853 417
+rect 1819 315 1853 349
+rect 1940 377 1974 411
+rect 1940 309 1974 343
+rect 2061 383 2095 417
+rect 2061 315 2095 349
+rect 2167 383 2201 417
+rect 2167 315 2201 349
+rect 2273 383 2307 417
+rect 2273 315 2307 349
 << poly >>
-rect 80 497 124 523
-rect 180 497 224 523
-rect 280 497 324 523
-rect 507 497 537 523
-rect 643 497 673 523
-rect 739 497 769 523
-rect 835 497 865 523
-rect 1055 497 1085 523
-rect 1151 497 1181 523
-rect 1351 497 1381 523
-rect 1566 497 1610 523
-rect 1702 497 1746 523
-rect 1802 497 1846 523
-rect 80 265 124 297
-rect 180 265 224 297
-rect 280 265 324 297
-rect 507 265 537 297
-rect 643 265 673 297
-rect 739 265 769 297
-rect 835 265 865 297
-rect 1055 265 1085 329
-rect 1151 265 1181 413
-rect 1351 265 1381 329
-rect 1566 265 1610 297
-rect 1702 265 1746 297
-rect 1802 265 1846 297
-rect 75 249 129 265
-rect 75 215 85 249
-rect 119 215 129 249
-rect 75 199 129 215
-rect 175 249 229 265
-rect 175 215 185 249
-rect 219 215 229 249
-rect 175 199 229 215
-rect 275 249 329 265
-rect 275 215 285 249
-rect 319 215 329 249
-rect 275 199 329 215
-rect 495 249 549 265
-rect 495 215 505 249
-rect 539 215 549 249
-rect 495 199 549 215
-rect 631 249 685 265
-rect 631 215 641 249
-rect 675 215 685 249
-rect 631 199 685 215
-rect 727 249 781 265
-rect 727 215 737 249
-rect 771 215 781 249
-rect 727 199 781 215
-rect 823 249 877 265
-rect 823 215 833 249
-rect 867 215 877 249
-rect 823 199 877 215
-rect 1043 249 1097 265
-rect 1043 215 1053 249
-rect 1087 215 1097 249
-rect 1043 199 1097 215
-rect 1139 249 1193 265
-rect 1139 215 1149 249
-rect 1183 215 1193 249
-rect 1139 199 1193 215
-rect 1235 249 1289 265
-rect 1235 215 1245 249
-rect 1279 215 1289 249
-rect 1235 199 1289 215
-rect 1339 249 1393 265
-rect 1339 215 1349 249
-rect 1383 215 1393 249
-rect 1339 199 1393 215
-rect 1561 249 1615 265
-rect 1561 215 1571 249
-rect 1605 215 1615 249
-rect 1561 199 1615 215
-rect 1697 249 1751 265
-rect 1697 215 1707 249
-rect 1741 215 1751 249
-rect 1697 199 1751 215
-rect 1797 249 1851 265
+rect 80 497 120 523
+rect 176 497 216 523
+rect 272 497 312 523
+rect 497 497 527 523
+rect 633 497 663 523
+rect 729 497 759 523
+rect 825 497 855 523
+rect 921 497 951 523
+rect 1017 497 1047 523
+rect 1237 497 1267 523
+rect 1333 497 1363 523
+rect 1533 497 1563 523
+rect 1669 497 1699 523
+rect 1864 497 1914 523
+rect 2000 497 2050 523
+rect 2106 497 2156 523
+rect 2212 497 2262 523
+rect 1237 332 1267 347
+rect 80 265 120 297
+rect 176 265 216 297
+rect 272 265 312 297
+rect 497 265 527 297
+rect 633 265 663 297
+rect 729 265 759 297
+rect 825 265 855 297
+rect 921 265 951 297
+rect 1017 265 1047 297
+rect 1235 265 1269 332
+rect 1333 265 1363 413
+rect 1533 332 1563 347
+rect 1669 332 1699 347
+rect 1531 265 1565 332
+rect 1667 265 1701 332
+rect 1864 265 1914 297
+rect 2000 265 2050 297
+rect 2106 265 2156 297
+rect 2212 265 2262 297
+rect 73 249 127 265
+rect 73 215 83 249
+rect 117 215 127 249
+rect 73 199 127 215
+rect 169 249 223 265
+rect 169 215 179 249
+rect 213 215 223 249
+rect 169 199 223 215
+rect 265 249 319 265
+rect 265 215 275 249
+rect 309 215 319 249
+rect 265 199 319 215
+rect 485 249 539 265
+rect 485 215 495 249
+rect 529 215 539 249
+rect 485 199 539 215
+rect 621 249 675 265
+rect 621 215 631 249
+rect 665 215 675 249
+rect 621 199 675 215
+rect 717 249 771 265
+rect 717 215 727 249
+rect 761 215 771 249
+rect 717 199 771 215
+rect 813 249 867 265
+rect 813 215 823 249
+rect 857 215 867 249
+rect 813 199 867 215
+rect 909 249 963 265
+rect 909 215 919 249
+rect 953 215 963 249
+rect 909 199 963 215
+rect 1005 249 1059 265
+rect 1005 215 1015 249
+rect 1049 215 1059 249
+rect 1005 199 1059 215
+rect 1225 249 1279 265
+rect 1225 215 1235 249
+rect 1269 215 1279 249
+rect 1225 199 1279 215
+rect 1321 249 1375 265
+rect 1321 215 1331 249
+rect 1365 215 1375 249
+rect 1321 199 1375 215
+rect 1417 249 1471 265
+rect 1417 215 1427 249
+rect 1461 215 1471 249
+rect 1417 199 1471 215
+rect 1521 249 1575 265
+rect 1521 215 1531 249
+rect 1565 215 1575 249
+rect 1521 199 1575 215
+rect 1657 249 1711 265
+rect 1657 215 1667 249
+rect 1701 215 1711 249
+rect 1657 199 1711 215
+rect 1753 249 1807 265
+rect 1753 215 1763 249
 rect 1797 215 1807 249
-rect 1841 215 1851 249
-rect 1797 199 1851 215
-rect 280 182 324 199
-rect 287 167 317 182
-rect 507 131 537 199
-rect 643 131 673 199
-rect 1055 147 1085 199
-rect 1151 147 1181 199
-rect 1247 147 1277 199
-rect 1351 147 1381 199
-rect 1566 182 1610 199
-rect 1573 167 1603 182
-rect 287 21 317 47
-rect 507 21 537 47
-rect 643 21 673 47
-rect 1055 21 1085 47
-rect 1151 21 1181 47
-rect 1247 21 1277 47
-rect 1351 21 1381 47
-rect 1573 21 1603 47
+rect 1753 199 1807 215
+rect 1862 249 1916 265
+rect 1862 215 1872 249
+rect 1906 215 1916 249
+rect 1862 199 1916 215
+rect 1998 249 2052 265
+rect 1998 215 2008 249
+rect 2042 215 2052 249
+rect 1998 199 2052 215
+rect 2104 249 2158 265
+rect 2104 215 2114 249
+rect 2148 215 2158 249
+rect 2104 199 2158 215
+rect 2210 249 2264 265
+rect 2210 215 2220 249
+rect 2254 215 2264 249
+rect 2210 199 2264 215
+rect 272 192 312 199
+rect 277 177 307 192
+rect 497 157 527 199
+rect 633 157 663 199
+rect 1235 147 1269 199
+rect 1333 147 1363 199
+rect 1429 147 1459 199
+rect 1531 147 1565 199
+rect 1667 147 1701 199
+rect 1765 147 1795 199
+rect 1864 192 1914 199
+rect 1874 177 1904 192
+rect 277 21 307 47
+rect 497 21 527 47
+rect 633 21 663 47
+rect 1235 21 1269 47
+rect 1333 21 1363 47
+rect 1429 21 1459 47
+rect 1531 21 1565 47
+rect 1667 21 1701 47
+rect 1765 21 1795 47
+rect 1874 21 1904 47
 << polycont >>
-rect 85 215 119 249
-rect 185 215 219 249
-rect 285 215 319 249
-rect 505 215 539 249
-rect 641 215 675 249
-rect 737 215 771 249
-rect 833 215 867 249
-rect 1053 215 1087 249
-rect 1149 215 1183 249
-rect 1245 215 1279 249
-rect 1349 215 1383 249
-rect 1571 215 1605 249
-rect 1707 215 1741 249
-rect 1807 215 1841 249
+rect 83 215 117 249
+rect 179 215 213 249
+rect 275 215 309 249
+rect 495 215 529 249
+rect 631 215 665 249
+rect 727 215 761 249
+rect 823 215 857 249
+rect 919 215 953 249
+rect 1015 215 1049 249
+rect 1235 215 1269 249
+rect 1331 215 1365 249
+rect 1427 215 1461 249
+rect 1531 215 1565 249
+rect 1667 215 1701 249
+rect 1763 215 1797 249
+rect 1872 215 1906 249
+rect 2008 215 2042 249
+rect 2114 215 2148 249
+rect 2220 215 2254 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -366,109 +442,131 @@ rect 1535 527 1593 561
 rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
-rect 1903 527 1932 561
+rect 1903 527 1961 561
+rect 1995 527 2053 561
+rect 2087 527 2145 561
+rect 2179 527 2237 561
+rect 2271 527 2329 561
+rect 2363 527 2392 561
 rect 35 417 69 527
 rect 35 349 69 383
 rect 35 299 69 315
-rect 135 417 169 433
-rect 135 349 169 357
-rect 135 299 169 315
-rect 235 417 269 527
-rect 235 349 269 383
-rect 235 299 269 315
-rect 353 411 387 427
-rect 353 343 387 357
-rect 85 249 119 265
-rect 185 249 219 265
-rect 285 249 319 265
-rect 119 215 185 249
-rect 219 215 285 249
-rect 85 199 119 215
-rect 185 199 219 215
-rect 285 199 319 215
-rect 353 249 387 309
-rect 457 417 491 433
-rect 457 349 491 357
-rect 689 417 723 527
-rect 1005 443 1039 527
-rect 689 349 723 383
-rect 491 315 607 349
-rect 457 299 491 315
-rect 505 249 539 265
-rect 353 215 489 249
-rect 235 149 269 165
-rect 235 17 269 115
-rect 353 155 387 215
-rect 505 199 539 215
-rect 353 105 387 121
-rect 457 119 491 135
-rect 457 17 491 85
-rect 573 119 607 315
-rect 689 299 723 315
-rect 901 411 935 427
-rect 901 343 935 357
-rect 1005 375 1039 409
-rect 1101 459 1135 475
-rect 1101 391 1135 425
-rect 1197 459 1231 527
-rect 1197 409 1231 425
-rect 1301 443 1335 527
-rect 1301 375 1335 409
-rect 1005 325 1039 341
-rect 1301 325 1335 341
-rect 1417 443 1451 459
-rect 1417 391 1451 409
-rect 641 249 675 265
-rect 737 249 771 265
-rect 675 215 737 249
-rect 641 199 675 215
-rect 737 199 771 215
-rect 833 249 867 265
-rect 901 249 935 309
-rect 1053 249 1087 265
-rect 901 215 1053 249
-rect 833 199 867 215
-rect 1053 199 1087 215
-rect 1149 249 1183 265
-rect 1245 249 1279 265
-rect 1183 215 1245 249
-rect 1149 199 1183 215
-rect 1245 199 1279 215
-rect 1349 249 1383 265
-rect 1349 199 1383 215
-rect 1417 249 1451 341
-rect 1521 417 1555 527
-rect 1521 349 1555 383
-rect 1521 299 1555 315
-rect 1639 411 1673 425
-rect 1639 343 1673 377
-rect 1571 249 1605 265
-rect 1417 215 1571 249
-rect 1005 141 1039 151
-rect 573 69 607 85
-rect 689 119 723 135
-rect 1005 85 1039 101
-rect 1197 135 1231 151
-rect 689 17 723 85
-rect 1197 17 1231 101
-rect 1417 141 1451 215
-rect 1571 199 1605 215
-rect 1417 85 1451 101
-rect 1521 149 1555 165
-rect 1521 17 1555 115
-rect 1639 155 1673 309
-rect 1757 417 1791 527
-rect 1757 349 1791 383
-rect 1757 299 1791 315
-rect 1857 417 1891 425
-rect 1857 349 1891 383
-rect 1857 299 1891 315
-rect 1707 249 1741 265
-rect 1807 249 1841 265
-rect 1741 215 1807 249
-rect 1707 199 1741 215
-rect 1807 199 1841 215
-rect 1639 105 1673 121
+rect 131 417 165 433
+rect 131 349 165 357
+rect 131 299 165 315
+rect 227 417 261 527
+rect 227 349 261 383
+rect 227 299 261 315
+rect 343 411 377 427
+rect 343 343 377 357
+rect 83 249 117 265
+rect 179 249 213 265
+rect 275 249 309 265
+rect 117 215 179 249
+rect 213 215 275 249
+rect 83 199 117 215
+rect 179 199 213 215
+rect 275 199 309 215
+rect 343 249 377 309
+rect 447 417 481 433
+rect 447 349 481 357
+rect 679 417 713 527
+rect 679 349 713 383
+rect 481 315 597 349
+rect 447 299 481 315
+rect 495 249 529 265
+rect 343 215 489 249
+rect 343 165 377 215
+rect 495 199 529 215
+rect 227 149 261 165
+rect 343 115 377 131
+rect 447 145 481 161
+rect 227 17 261 115
+rect 447 17 481 111
+rect 563 145 597 315
+rect 679 299 713 315
+rect 871 417 905 433
+rect 871 349 905 357
+rect 871 299 905 315
+rect 1063 417 1097 527
+rect 1063 349 1097 383
+rect 1063 299 1097 315
+rect 1167 461 1201 477
+rect 1167 393 1201 427
+rect 1283 459 1317 527
+rect 1283 409 1317 425
+rect 1379 459 1413 475
+rect 1379 391 1413 425
+rect 1483 461 1517 527
+rect 1483 393 1517 427
+rect 631 249 665 265
+rect 727 249 761 265
+rect 665 215 727 249
+rect 631 199 665 215
+rect 727 199 761 215
+rect 823 249 857 265
+rect 919 249 953 265
+rect 857 215 919 249
+rect 823 199 857 215
+rect 919 199 953 215
+rect 1015 249 1049 265
+rect 1015 199 1049 215
+rect 563 95 597 111
+rect 679 145 713 161
+rect 679 17 713 111
+rect 1167 135 1201 357
+rect 1483 343 1517 359
+rect 1599 461 1633 477
+rect 1599 393 1633 427
+rect 1235 249 1269 265
+rect 1235 199 1269 215
+rect 1331 249 1365 265
+rect 1427 249 1461 265
+rect 1365 215 1427 249
+rect 1331 199 1365 215
+rect 1427 199 1461 215
+rect 1531 249 1565 265
+rect 1531 199 1565 215
+rect 1167 85 1201 101
+rect 1379 135 1413 151
+rect 1379 17 1413 101
+rect 1599 135 1633 357
+rect 1715 461 1749 527
+rect 1715 393 1749 427
+rect 1715 343 1749 359
+rect 1819 417 1853 527
+rect 1819 349 1853 383
+rect 1819 299 1853 315
+rect 1940 411 1974 425
+rect 1940 343 1974 377
+rect 1667 249 1701 265
+rect 1667 199 1701 215
+rect 1763 249 1797 265
+rect 1763 199 1797 215
+rect 1872 249 1906 265
+rect 1872 199 1906 215
+rect 1940 165 1974 309
+rect 2061 417 2095 527
+rect 2061 349 2095 383
+rect 2061 299 2095 315
+rect 2167 417 2201 425
+rect 2167 349 2201 383
+rect 2167 299 2201 315
+rect 2273 417 2307 527
+rect 2273 349 2307 383
+rect 2273 299 2307 315
+rect 2008 249 2042 265
+rect 2114 249 2148 265
+rect 2220 249 2254 265
+rect 2042 215 2114 249
+rect 2148 215 2220 249
+rect 2008 199 2042 215
+rect 2114 199 2148 215
+rect 2220 199 2254 215
+rect 1599 85 1633 101
+rect 1819 135 1853 151
+rect 1940 115 1974 131
+rect 1819 17 1853 101
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -490,7 +588,12 @@ rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
-rect 1903 -17 1932 17
+rect 1903 -17 1961 17
+rect 1995 -17 2053 17
+rect 2087 -17 2145 17
+rect 2179 -17 2237 17
+rect 2271 -17 2329 17
+rect 2363 -17 2392 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -513,33 +616,40 @@ rect 1593 527 1627 561
 rect 1685 527 1719 561
 rect 1777 527 1811 561
 rect 1869 527 1903 561
-rect 135 383 169 391
-rect 135 357 169 383
-rect 353 377 387 391
-rect 353 357 387 377
-rect 285 215 319 249
-rect 457 383 491 391
-rect 457 357 491 383
-rect 489 215 505 249
-rect 505 215 539 249
-rect 901 377 935 391
-rect 901 357 935 377
-rect 1101 357 1135 391
-rect 1417 375 1451 391
-rect 1417 357 1451 375
-rect 641 215 675 249
-rect 833 215 867 249
-rect 1053 215 1087 249
-rect 1245 215 1279 249
-rect 1349 215 1383 249
-rect 1639 425 1673 459
-rect 1571 215 1605 249
-rect 1005 135 1039 141
-rect 1005 107 1039 135
-rect 1417 135 1451 141
-rect 1417 107 1451 135
-rect 1857 425 1891 459
-rect 1707 215 1741 249
+rect 1961 527 1995 561
+rect 2053 527 2087 561
+rect 2145 527 2179 561
+rect 2237 527 2271 561
+rect 2329 527 2363 561
+rect 131 383 165 391
+rect 131 357 165 383
+rect 343 377 377 391
+rect 343 357 377 377
+rect 275 215 309 249
+rect 447 383 481 391
+rect 447 357 481 383
+rect 489 215 495 249
+rect 495 215 529 249
+rect 871 383 905 391
+rect 871 357 905 383
+rect 1167 359 1201 391
+rect 1167 357 1201 359
+rect 1379 357 1413 391
+rect 631 215 665 249
+rect 727 215 761 249
+rect 823 215 857 249
+rect 1015 215 1049 249
+rect 1599 359 1633 391
+rect 1599 357 1633 359
+rect 1235 215 1269 249
+rect 1427 215 1461 249
+rect 1531 215 1565 249
+rect 1940 425 1974 459
+rect 1667 215 1701 249
+rect 1763 215 1797 249
+rect 1872 215 1906 249
+rect 2167 425 2201 459
+rect 2008 215 2042 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -561,8 +671,13 @@ rect 1593 -17 1627 17
 rect 1685 -17 1719 17
 rect 1777 -17 1811 17
 rect 1869 -17 1903 17
+rect 1961 -17 1995 17
+rect 2053 -17 2087 17
+rect 2145 -17 2179 17
+rect 2237 -17 2271 17
+rect 2329 -17 2363 17
 << metal1 >>
-rect 0 561 1932 592
+rect 0 561 2392 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -584,117 +699,144 @@ rect 1535 527 1593 561
 rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
-rect 1903 527 1932 561
-rect 0 496 1932 527
-rect 1627 459 1685 465
-rect 1627 425 1639 459
-rect 1673 456 1685 459
-rect 1845 459 1903 465
-rect 1845 456 1857 459
-rect 1673 428 1857 456
-rect 1673 425 1685 428
-rect 1627 419 1685 425
-rect 1845 425 1857 428
-rect 1891 425 1903 459
-rect 1845 419 1903 425
-rect 123 391 181 397
-rect 123 357 135 391
-rect 169 388 181 391
-rect 341 391 399 397
-rect 341 388 353 391
-rect 169 360 353 388
-rect 169 357 181 360
-rect 123 351 181 357
-rect 341 357 353 360
-rect 387 357 399 391
-rect 341 351 399 357
-rect 445 391 503 397
-rect 445 357 457 391
-rect 491 388 503 391
-rect 889 391 947 397
-rect 889 388 901 391
-rect 491 360 901 388
-rect 491 357 503 360
-rect 445 351 503 357
-rect 889 357 901 360
-rect 935 357 947 391
-rect 889 351 947 357
-rect 1089 391 1147 397
-rect 1089 357 1101 391
-rect 1135 388 1147 391
-rect 1405 391 1463 397
-rect 1405 388 1417 391
-rect 1135 360 1417 388
-rect 1135 357 1147 360
-rect 1089 351 1147 357
-rect 1405 357 1417 360
-rect 1451 357 1463 391
-rect 1405 351 1463 357
-rect 508 292 864 320
-rect 508 262 536 292
+rect 1903 527 1961 561
+rect 1995 527 2053 561
+rect 2087 527 2145 561
+rect 2179 527 2237 561
+rect 2271 527 2329 561
+rect 2363 527 2392 561
+rect 0 496 2392 527
+rect 1928 459 1986 465
+rect 1928 425 1940 459
+rect 1974 456 1986 459
+rect 2155 459 2213 465
+rect 2155 456 2167 459
+rect 1974 428 2167 456
+rect 1974 425 1986 428
+rect 1928 419 1986 425
+rect 2155 425 2167 428
+rect 2201 425 2213 459
+rect 2155 419 2213 425
+rect 119 391 177 397
+rect 119 357 131 391
+rect 165 388 177 391
+rect 331 391 389 397
+rect 331 388 343 391
+rect 165 360 343 388
+rect 165 357 177 360
+rect 119 351 177 357
+rect 331 357 343 360
+rect 377 357 389 391
+rect 331 351 389 357
+rect 435 391 493 397
+rect 435 357 447 391
+rect 481 388 493 391
+rect 859 391 917 397
+rect 859 388 871 391
+rect 481 360 871 388
+rect 481 357 493 360
+rect 435 351 493 357
+rect 859 357 871 360
+rect 905 388 917 391
+rect 1155 391 1213 397
+rect 905 360 1094 388
+rect 905 357 917 360
+rect 859 351 917 357
+rect 1066 320 1094 360
+rect 1155 357 1167 391
+rect 1201 388 1213 391
+rect 1367 391 1425 397
+rect 1367 388 1379 391
+rect 1201 360 1379 388
+rect 1201 357 1213 360
+rect 1155 351 1213 357
+rect 1367 357 1379 360
+rect 1413 388 1425 391
+rect 1587 391 1645 397
+rect 1587 388 1599 391
+rect 1413 360 1599 388
+rect 1413 357 1425 360
+rect 1367 351 1425 357
+rect 1587 357 1599 360
+rect 1633 388 1645 391
+rect 1633 360 1903 388
+rect 1633 357 1645 360
+rect 1587 351 1645 357
+rect 1875 320 1903 360
+rect 498 292 854 320
+rect 1066 292 1698 320
+rect 498 262 526 292
 rect 287 255 357 262
-rect 273 249 357 255
-rect 273 215 285 249
-rect 319 215 357 249
-rect 273 214 357 215
-rect 471 255 541 262
+rect 263 249 357 255
+rect 263 215 275 249
+rect 309 215 357 249
+rect 263 214 357 215
+rect 471 249 541 262
 rect 655 255 725 262
-rect 836 255 864 292
-rect 1056 292 1380 320
-rect 1056 255 1084 292
-rect 1207 255 1277 262
-rect 1352 255 1380 292
-rect 1574 292 1738 320
-rect 1574 255 1602 292
-rect 1710 255 1738 292
-rect 471 249 551 255
+rect 826 255 854 292
+rect 1238 255 1266 292
+rect 1391 255 1461 262
+rect 1534 255 1562 292
+rect 1670 255 1698 292
+rect 1875 292 2039 320
+rect 1875 255 1903 292
+rect 2011 255 2039 292
 rect 471 215 489 249
-rect 539 215 551 249
-rect 471 214 551 215
-rect 273 209 331 214
-rect 477 209 551 214
-rect 629 249 725 255
-rect 629 215 641 249
-rect 675 215 725 249
-rect 629 214 725 215
-rect 821 249 879 255
-rect 821 215 833 249
-rect 867 215 879 249
-rect 629 209 687 214
-rect 821 209 879 215
-rect 1041 249 1099 255
-rect 1041 215 1053 249
-rect 1087 215 1099 249
-rect 1041 209 1099 215
-rect 1207 249 1291 255
-rect 1207 215 1245 249
-rect 1279 215 1291 249
-rect 1207 214 1291 215
-rect 1233 209 1291 214
-rect 1337 249 1395 255
-rect 1337 215 1349 249
-rect 1383 215 1395 249
-rect 1337 209 1395 215
-rect 1559 249 1617 255
-rect 1559 215 1571 249
-rect 1605 215 1617 249
-rect 1559 209 1617 215
-rect 1695 249 1753 255
-rect 1695 215 1707 249
-rect 1741 215 1753 249
-rect 1695 209 1753 215
-rect 993 141 1051 147
-rect 993 107 1005 141
-rect 1039 138 1051 141
-rect 1405 141 1463 147
-rect 1405 138 1417 141
-rect 1039 110 1417 138
-rect 1039 107 1051 110
-rect 993 101 1051 107
-rect 1405 107 1417 110
-rect 1451 107 1463 141
-rect 1405 101 1463 107
-rect 0 17 1932 48
+rect 529 215 541 249
+rect 471 214 541 215
+rect 263 209 321 214
+rect 477 209 541 214
+rect 619 249 773 255
+rect 619 215 631 249
+rect 665 215 727 249
+rect 761 215 773 249
+rect 619 214 773 215
+rect 619 209 677 214
+rect 715 209 773 214
+rect 811 249 869 255
+rect 811 215 823 249
+rect 857 215 869 249
+rect 811 209 869 215
+rect 1003 249 1061 255
+rect 1003 215 1015 249
+rect 1049 215 1061 249
+rect 1003 209 1061 215
+rect 1223 249 1281 255
+rect 1223 215 1235 249
+rect 1269 215 1281 249
+rect 1223 209 1281 215
+rect 1391 249 1473 255
+rect 1391 215 1427 249
+rect 1461 215 1473 249
+rect 1391 214 1473 215
+rect 1415 209 1473 214
+rect 1519 249 1577 255
+rect 1519 215 1531 249
+rect 1565 215 1577 249
+rect 1519 209 1577 215
+rect 1655 249 1713 255
+rect 1655 215 1667 249
+rect 1701 215 1713 249
+rect 1655 209 1713 215
+rect 1751 249 1809 255
+rect 1751 215 1763 249
+rect 1797 215 1809 249
+rect 1751 209 1809 215
+rect 1860 249 1918 255
+rect 1860 215 1872 249
+rect 1906 215 1918 249
+rect 1860 209 1918 215
+rect 1996 249 2054 255
+rect 1996 215 2008 249
+rect 2042 215 2054 249
+rect 1996 209 2054 215
+rect 730 138 758 209
+rect 1018 138 1046 209
+rect 730 110 1046 138
+rect 1430 138 1458 209
+rect 1766 138 1794 209
+rect 1430 110 1794 138
+rect 0 17 2392 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -716,34 +858,39 @@ rect 1535 -17 1593 17
 rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
-rect 1903 -17 1932 17
-rect 0 -48 1932 -17
+rect 1903 -17 1961 17
+rect 1995 -17 2053 17
+rect 2087 -17 2145 17
+rect 2179 -17 2237 17
+rect 2271 -17 2329 17
+rect 2363 -17 2392 17
+rect 0 -48 2392 -17
 << labels >>
-flabel metal1 1642 428 1762 456 0 FreeSans 320 0 0 0 fire
+flabel metal1 1943 428 2063 456 0 FreeSans 320 0 0 0 fire
 port 8 nsew signal output
 flabel metal1 287 214 357 262 0 FreeSans 320 0 0 0 pred
 port 2 nsew signal input
 flabel metal1 655 214 725 262 0 FreeSans 320 0 0 0 succ
 port 3 nsew signal input
-flabel metal1 1207 214 1277 262 0 FreeSans 320 0 0 0 mc_n
+flabel metal1 1391 214 1461 262 0 FreeSans 320 0 0 0 mc_n
 port 1 nsew signal input
 flabel metal1 471 214 541 262 0 FreeSans 320 0 0 0 pred_n
 port 9 nsew signal output
-flabel metal1 0 -48 1932 48 0 FreeSans 320 0 0 0 VGND
+flabel metal1 0 -48 2392 48 0 FreeSans 320 0 0 0 VGND
 port 4 nsew ground bidirectional
-flabel metal1 0 496 1932 592 0 FreeSans 320 0 0 0 VPWR
+flabel metal1 0 496 2392 592 0 FreeSans 320 0 0 0 VPWR
 port 7 nsew power bidirectional
 flabel nwell 29 527 63 561 0 FreeSans 320 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell 29 -17 63 17 0 FreeSans 320 0 0 0 VNB
 port 5 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1932 544
+string FIXED_BBOX 0 0 2392 544
 string generator cells/gasp_and/layout.tcl
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 1932 544
-string MASKHINTS_NSDM 0 -38 1932 203
-string MASKHINTS_PSDM 0 271 1932 582
+string MASKHINTS_HVTP 0 250 2392 544
+string MASKHINTS_NSDM 0 -38 2392 203
+string MASKHINTS_PSDM 0 271 2392 582
 << end >>

@@ -11,139 +11,141 @@ rect -38 261 866 582
 << pwell >>
 rect 0 -17 828 203
 << nmos >>
-rect 105 47 135 131
-rect 201 47 231 131
-rect 295 47 329 131
+rect 103 47 137 147
+rect 202 47 232 131
+rect 296 47 330 131
 << pmoshvt >>
 rect 105 413 135 497
-rect 201 329 231 497
-rect 433 329 463 497
-rect 529 329 559 497
-rect 625 329 655 497
+rect 202 297 232 497
+rect 434 297 464 497
+rect 530 297 560 497
+rect 626 297 656 497
 << ndiff >>
-rect 27 119 105 131
-rect 27 85 35 119
-rect 69 85 105 119
-rect 27 47 105 85
-rect 135 119 201 131
-rect 135 85 151 119
-rect 185 85 201 119
-rect 135 47 201 85
-rect 231 47 295 131
-rect 329 119 405 131
-rect 329 85 363 119
-rect 397 85 405 119
-rect 329 47 405 85
+rect 27 135 103 147
+rect 27 101 35 135
+rect 69 101 103 135
+rect 27 47 103 101
+rect 137 131 187 147
+rect 137 119 202 131
+rect 137 85 151 119
+rect 185 85 202 119
+rect 137 47 202 85
+rect 232 47 296 131
+rect 330 119 406 131
+rect 330 85 364 119
+rect 398 85 406 119
+rect 330 47 406 85
 << pdiff >>
 rect 27 459 105 497
 rect 27 425 35 459
 rect 69 425 105 459
 rect 27 413 105 425
-rect 135 459 201 497
+rect 135 459 202 497
 rect 135 425 151 459
-rect 185 425 201 459
-rect 135 413 201 425
-rect 150 329 201 413
-rect 231 443 289 497
-rect 231 409 247 443
-rect 281 409 289 443
-rect 231 375 289 409
-rect 231 341 247 375
-rect 281 341 289 375
-rect 231 329 289 341
-rect 355 443 433 497
-rect 355 409 363 443
-rect 397 409 433 443
-rect 355 375 433 409
-rect 355 341 363 375
-rect 397 341 433 375
-rect 355 329 433 341
-rect 463 443 529 497
-rect 463 409 479 443
-rect 513 409 529 443
-rect 463 375 529 409
-rect 463 341 479 375
-rect 513 341 529 375
-rect 463 329 529 341
-rect 559 443 625 497
-rect 559 409 575 443
-rect 609 409 625 443
-rect 559 375 625 409
-rect 559 341 575 375
-rect 609 341 625 375
-rect 559 329 625 341
-rect 655 443 713 497
-rect 655 409 671 443
-rect 705 409 713 443
-rect 655 375 713 409
-rect 655 341 671 375
-rect 705 341 713 375
-rect 655 329 713 341
+rect 185 425 202 459
+rect 135 413 202 425
+rect 152 297 202 413
+rect 232 417 290 497
+rect 232 383 248 417
+rect 282 383 290 417
+rect 232 349 290 383
+rect 232 315 248 349
+rect 282 315 290 349
+rect 232 297 290 315
+rect 356 411 434 497
+rect 356 377 364 411
+rect 398 377 434 411
+rect 356 343 434 377
+rect 356 309 364 343
+rect 398 309 434 343
+rect 356 297 434 309
+rect 464 417 530 497
+rect 464 383 480 417
+rect 514 383 530 417
+rect 464 349 530 383
+rect 464 315 480 349
+rect 514 315 530 349
+rect 464 297 530 315
+rect 560 417 626 497
+rect 560 383 576 417
+rect 610 383 626 417
+rect 560 349 626 383
+rect 560 315 576 349
+rect 610 315 626 349
+rect 560 297 626 315
+rect 656 417 714 497
+rect 656 383 672 417
+rect 706 383 714 417
+rect 656 349 714 383
+rect 656 315 672 349
+rect 706 315 714 349
+rect 656 297 714 315
 << ndiffc >>
-rect 35 85 69 119
+rect 35 101 69 135
 rect 151 85 185 119
-rect 363 85 397 119
+rect 364 85 398 119
 << pdiffc >>
 rect 35 425 69 459
 rect 151 425 185 459
-rect 247 409 281 443
-rect 247 341 281 375
-rect 363 409 397 443
-rect 363 341 397 375
-rect 479 409 513 443
-rect 479 341 513 375
-rect 575 409 609 443
-rect 575 341 609 375
-rect 671 409 705 443
-rect 671 341 705 375
+rect 248 383 282 417
+rect 248 315 282 349
+rect 364 377 398 411
+rect 364 309 398 343
+rect 480 383 514 417
+rect 480 315 514 349
+rect 576 383 610 417
+rect 576 315 610 349
+rect 672 383 706 417
+rect 672 315 706 349
 << poly >>
 rect 105 497 135 523
-rect 201 497 231 523
-rect 433 497 463 523
-rect 529 497 559 523
-rect 625 497 655 523
-rect 105 265 135 413
-rect 201 265 231 329
-rect 433 265 463 329
-rect 529 265 559 329
-rect 625 265 655 329
+rect 202 497 232 523
+rect 434 497 464 523
+rect 530 497 560 523
+rect 626 497 656 523
+rect 105 398 135 413
+rect 103 265 137 398
+rect 202 265 232 297
+rect 434 265 464 297
+rect 530 265 560 297
+rect 626 265 656 297
 rect 93 249 147 265
 rect 93 215 103 249
 rect 137 215 147 249
 rect 93 199 147 215
-rect 189 249 243 265
-rect 189 215 199 249
-rect 233 215 243 249
-rect 189 199 243 215
-rect 285 249 339 265
-rect 285 215 295 249
-rect 329 215 339 249
-rect 285 199 339 215
-rect 421 249 475 265
-rect 421 215 431 249
-rect 465 215 475 249
-rect 421 199 475 215
-rect 517 249 571 265
-rect 517 215 527 249
-rect 561 215 571 249
-rect 517 199 571 215
-rect 613 249 667 265
-rect 613 215 623 249
-rect 657 215 667 249
-rect 613 199 667 215
-rect 105 131 135 199
-rect 201 131 231 199
-rect 295 131 329 199
-rect 105 21 135 47
-rect 201 21 231 47
-rect 295 21 329 47
+rect 190 249 244 265
+rect 190 215 200 249
+rect 234 215 244 249
+rect 190 199 244 215
+rect 286 249 340 265
+rect 286 215 296 249
+rect 330 215 340 249
+rect 286 199 340 215
+rect 422 249 476 265
+rect 422 215 432 249
+rect 466 215 476 249
+rect 422 199 476 215
+rect 518 249 572 265
+rect 518 215 528 249
+rect 562 215 572 249
+rect 518 199 572 215
+rect 614 249 668 265
+rect 614 215 624 249
+rect 658 215 668 249
+rect 614 199 668 215
+rect 103 147 137 199
+rect 202 131 232 199
+rect 296 131 330 199
+rect 103 21 137 47
+rect 202 21 232 47
+rect 296 21 330 47
 << polycont >>
 rect 103 215 137 249
-rect 199 215 233 249
-rect 295 215 329 249
-rect 431 215 465 249
-rect 527 215 561 249
-rect 623 215 657 249
+rect 200 215 234 249
+rect 296 215 330 249
+rect 432 215 466 249
+rect 528 215 562 249
+rect 624 215 658 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -159,39 +161,39 @@ rect 35 459 69 475
 rect 35 141 69 425
 rect 151 459 185 527
 rect 151 409 185 425
-rect 247 443 281 459
-rect 247 391 281 409
-rect 247 325 281 341
-rect 363 443 397 459
-rect 363 391 397 409
+rect 248 417 282 433
+rect 248 349 282 357
+rect 248 299 282 315
+rect 364 411 398 427
+rect 364 343 398 357
 rect 103 249 137 265
 rect 103 199 137 215
-rect 199 249 233 265
-rect 199 199 233 215
-rect 295 249 329 265
-rect 295 199 329 215
-rect 35 69 69 85
+rect 200 249 234 265
+rect 200 199 234 215
+rect 296 249 330 265
+rect 296 199 330 215
+rect 35 85 69 101
 rect 151 119 185 135
 rect 151 17 185 85
-rect 363 119 397 341
-rect 479 443 513 527
-rect 479 375 513 409
-rect 479 325 513 341
-rect 575 443 609 459
-rect 575 391 609 409
-rect 575 325 609 341
-rect 671 443 705 527
-rect 671 375 705 409
-rect 671 325 705 341
-rect 431 249 465 265
-rect 527 249 561 265
-rect 623 249 657 265
-rect 465 215 527 249
-rect 561 215 623 249
-rect 431 199 465 215
-rect 527 199 561 215
-rect 623 199 657 215
-rect 363 69 397 85
+rect 364 119 398 309
+rect 480 417 514 527
+rect 480 349 514 383
+rect 480 299 514 315
+rect 576 417 610 433
+rect 576 349 610 357
+rect 576 299 610 315
+rect 672 417 706 527
+rect 672 349 706 383
+rect 672 299 706 315
+rect 432 249 466 265
+rect 528 249 562 265
+rect 624 249 658 265
+rect 466 215 528 249
+rect 562 215 624 249
+rect 432 199 466 215
+rect 528 199 562 215
+rect 624 199 658 215
+rect 364 69 398 85
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -212,18 +214,18 @@ rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
-rect 247 375 281 391
-rect 247 357 281 375
-rect 363 375 397 391
-rect 363 357 397 375
+rect 248 383 282 391
+rect 248 357 282 383
+rect 364 377 398 391
+rect 364 357 398 377
 rect 103 215 137 249
-rect 199 215 233 249
-rect 295 215 329 249
-rect 35 119 69 141
-rect 35 107 69 119
-rect 575 375 609 391
-rect 575 357 609 375
-rect 431 215 465 249
+rect 200 215 234 249
+rect 296 215 330 249
+rect 35 135 69 141
+rect 35 107 69 135
+rect 576 383 610 391
+rect 576 357 610 383
+rect 432 215 466 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -248,50 +250,50 @@ rect 799 527 828 561
 rect 0 496 828 527
 rect 60 428 180 456
 rect 106 255 134 428
-rect 235 391 293 397
-rect 235 388 247 391
-rect 170 360 247 388
-rect 235 357 247 360
-rect 281 388 293 391
-rect 351 391 409 397
-rect 351 388 363 391
-rect 281 360 363 388
-rect 281 357 293 360
-rect 235 351 293 357
-rect 351 357 363 360
-rect 397 388 409 391
-rect 563 391 621 397
-rect 563 388 575 391
-rect 397 360 575 388
-rect 397 357 409 360
-rect 351 351 409 357
-rect 563 357 575 360
-rect 609 357 621 391
-rect 563 351 621 357
-rect 202 292 462 320
-rect 202 255 230 292
-rect 434 255 462 292
+rect 236 391 294 397
+rect 236 388 248 391
+rect 170 360 248 388
+rect 236 357 248 360
+rect 282 388 294 391
+rect 352 391 410 397
+rect 352 388 364 391
+rect 282 360 364 388
+rect 282 357 294 360
+rect 236 351 294 357
+rect 352 357 364 360
+rect 398 388 410 391
+rect 564 391 622 397
+rect 564 388 576 391
+rect 398 360 576 388
+rect 398 357 410 360
+rect 352 351 410 357
+rect 564 357 576 360
+rect 610 357 622 391
+rect 564 351 622 357
+rect 203 292 463 320
+rect 203 255 231 292
+rect 435 255 463 292
 rect 91 249 149 255
 rect 91 215 103 249
 rect 137 215 149 249
 rect 91 209 149 215
-rect 187 249 245 255
-rect 187 215 199 249
-rect 233 215 245 249
-rect 187 209 245 215
-rect 283 249 341 255
-rect 283 215 295 249
-rect 329 215 341 249
-rect 283 209 341 215
-rect 419 249 477 255
-rect 419 215 431 249
-rect 465 215 477 249
-rect 419 209 477 215
+rect 188 249 246 255
+rect 188 215 200 249
+rect 234 215 246 249
+rect 188 209 246 215
+rect 284 249 342 255
+rect 284 215 296 249
+rect 330 215 342 249
+rect 284 209 342 215
+rect 420 249 478 255
+rect 420 215 432 249
+rect 466 215 478 249
+rect 420 209 478 215
 rect 23 141 81 147
 rect 23 107 35 141
 rect 69 138 81 141
-rect 202 138 230 209
-rect 69 110 230 138
+rect 203 138 231 209
+rect 69 110 231 138
 rect 308 110 336 209
 rect 69 107 81 110
 rect 23 101 81 107

@@ -76,8 +76,8 @@ namespace eval ::slice {
         slice_order {end_tap gasp_pred_drv gasp_and gasp_succ_drv cfg_latch_hvt consumer end_tap}
         cell_sites {
             end_tap        2
-            gasp_pred_drv  7
-            gasp_and       21
+            gasp_pred_drv  8
+            gasp_and       26
             gasp_succ_drv  9
             cfg_latch_hvt  12
             consumer       10
@@ -90,18 +90,18 @@ namespace eval ::slice {
         }
 
         pins {
-            gasp_pred_drv {pred {1.61 0.51} mc {1.61 1.53} pred_n {2.07 1.53}}
-            gasp_and      {mc_n {6.21 1.19} pred {1.61 1.19} succ {3.45 1.19} pred_n {2.53 1.19}}
+            gasp_pred_drv {pred {2.07 0.51} mc {2.07 1.53} pred_n {2.53 1.53}}
+            gasp_and      {mc_n {7.13 1.19} pred {1.61 1.19} succ {3.45 1.19} pred_n {2.53 1.19}}
             gasp_succ_drv {succ {1.15 1.87} succ_n {1.61 0.85}}
         }
 
         tracks {
-            pred_in     2.53
-            succ_out    14.95
-            pred_n_out  6.67
-            succ_n_in   15.41
-            D_in        19.55
-            Q_out       21.39
+            pred_in     2.99
+            succ_out    17.71
+            pred_n_out  7.13
+            succ_n_in   18.17
+            D_in        22.31
+            Q_out       24.15
         }
     }
 }

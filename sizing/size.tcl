@@ -78,11 +78,11 @@ set circuits {
         inv_pred_p   {type pfet_01v8_hvt gate pred   drives pred_n stack 1 path reset           full full empty on fingers 3}
         nor_pred_n   {type nfet_01v8     gate pred_n drives nor    stack 1 path reset           full none empty on fingers 1}
         nor_succ_n   {type nfet_01v8     gate succ   drives nor    stack 1 path reset           full on   empty none fingers 1}
-        nor_succ_p   {type pfet_01v8_hvt gate succ   drives nor    stack 2 path forward+reverse full full empty on fingers 2 pair nor_pred_p}
-        nor_pred_p   {type pfet_01v8_hvt gate pred_n drives nor    stack 2 path forward+reverse full on   empty full fingers 2 pair nor_succ_p}
-        nand_nor_n   {type nfet_01v8     gate nor    drives fire_b stack 2 path forward+reverse full full empty full fingers 2 pair nand_mc_n}
-        nand_mc_n    {type nfet_01v8     gate mc_n   drives fire_b stack 2 path forward+reverse full on   empty on fingers 2 pair nand_nor_n}
-        nand_nor_p   {type pfet_01v8_hvt gate nor    drives fire_b stack 1 path reset           full on   empty on fingers 2}
+        nor_succ_p   {type pfet_01v8_hvt gate succ   drives nor    stack 2 path forward+reverse full full empty on fingers 3 pair nor_pred_p}
+        nor_pred_p   {type pfet_01v8_hvt gate pred_n drives nor    stack 2 path forward+reverse full on   empty full fingers 3 pair nor_succ_p}
+        nand_nor_n   {type nfet_01v8     gate nor    drives fire_b stack 2 path forward+reverse full full empty full fingers 3 pair nand_mc_n}
+        nand_mc_n    {type nfet_01v8     gate mc_n   drives fire_b stack 2 path forward+reverse full on   empty on fingers 3 pair nand_nor_n}
+        nand_nor_p   {type pfet_01v8_hvt gate nor    drives fire_b stack 1 path reset           full on   empty on fingers 3}
         nand_mc_p    {type pfet_01v8_hvt gate mc_n   drives fire_b stack 1 path off             full none empty none}
         out_n        {type nfet_01v8     gate fire_b drives fire   stack 1 path reset           full on   empty on fingers 1}
         out_p        {type pfet_01v8_hvt gate fire_b drives fire   stack 1 path forward+reverse full full empty full}

@@ -4,23 +4,12 @@ set cell gasp_and
 source tcl/draw.tcl
 namespace import ::draw::*
 
-# Check the series pairs: the NOR in two or three stacks, the NAND in two
-set stacks [fingers $cell nor_pred_p]
-if {$stacks ni {2 3} || [fingers $cell nor_succ_p] != $stacks} {
-    error "the NOR pull-up has [fingers $cell nor_pred_p] and [fingers $cell nor_succ_p] stacks and the layout draws 2 or 3 of each"
-}
-foreach name {nand_nor_n nand_mc_n} {
-    if {[fingers $cell $name] != 2} {
-        error "$name has [fingers $cell $name] fingers and the layout stacks 2"
+# Check the finger counts that the columns below are drawn for
+foreach {name counts} {nor_pred_p 3 nor_succ_p 3 nand_nor_n 3 nand_mc_n 3 nand_nor_p {2 3}
+                       inv_pred_n 1 nor_pred_n 1 nor_succ_n 1 nand_mc_p 1 out_n 1} {
+    if {[fingers $cell $name] ni $counts} {
+        error "$name has [fingers $cell $name] fingers and the layout draws [join $counts { or }]"
     }
-}
-foreach name {inv_pred_n nor_pred_n nor_succ_n nand_mc_p out_n} {
-    if {[fingers $cell $name] != 1} {
-        error "$name has [fingers $cell $name] fingers and the layout draws 1"
-    }
-}
-if {[fingers $cell nand_nor_p] != 2} {
-    error "nand_nor_p has [fingers $cell nand_nor_p] fingers and the layout draws 2"
 }
 
 # List the pred inverter, its extra pfet fingers first
@@ -35,7 +24,8 @@ lappend columns \
     [dict create name pred_gate_1 kind g n [device $cell inv_pred_n pred] p [device $cell inv_pred_p pred]] \
     [dict create name pred_n_out kind c n pred_n p pred_n]
 
-# List the NOR as two stacks that share their supply contact
+# List the NOR pull-up as three stacks, VPWR, succ, mid, pred_n and nor in
+# each, with the pull-down under the first two gates
 lappend columns \
     [dict create name nor_a kind c n VGND p nor] \
     [dict create name pred_n_gate_1 kind g n [device $cell nor_pred_n pred_n] p [device $cell nor_pred_p pred_n]] \
@@ -43,33 +33,37 @@ lappend columns \
     [dict create name succ_gate_1 kind g n [device $cell nor_succ_n succ] p [device $cell nor_succ_p succ]] \
     [dict create name supply_b kind c n VGND p VPWR] \
     [dict create name succ_gate_2 kind g p [device $cell nor_succ_p succ]] \
-    [dict create name nor_mid kind c p =] \
+    [dict create name nor_mid_2 kind c p =] \
     [dict create name pred_n_gate_2 kind g p [device $cell nor_pred_p pred_n]] \
-    [dict create name nor_b kind c p nor cross [expr {$stacks == 2}]]
-if {$stacks == 3} {
-    lappend columns \
-        [dict create name pred_n_gate_3 kind g p [device $cell nor_pred_p pred_n]] \
-        [dict create name nor_mid_3 kind c p =] \
-        [dict create name succ_gate_3 kind g p [device $cell nor_succ_p succ]] \
-        [dict create name supply_d kind c p VPWR]
-}
+    [dict create name nor_b kind c p nor] \
+    [dict create name pred_n_gate_3 kind g p [device $cell nor_pred_p pred_n]] \
+    [dict create name nor_mid_3 kind c p =] \
+    [dict create name succ_gate_3 kind g p [device $cell nor_succ_p succ]] \
+    [dict create name supply_c kind c p VPWR]
 
-# List the NAND as two stacks that share their ground contact
+# List the NAND pull-down as three stacks, fire_b, nor, mid, mc_n and VGND
+# in each, with the pfets above their gates
+set pull_ups [fingers $cell nand_nor_p]
+set third [expr {$pull_ups == 3 ? [dict create p [device $cell nand_nor_p nor]] : {}}]
 lappend columns \
-    [dict create name fire_b_a kind c n fire_b p VPWR] \
+    [dict create name fire_b_a kind c n fire_b p fire_b] \
     [dict create name nor_gate_1 kind g n [device $cell nand_nor_n nor] p [device $cell nand_nor_p nor]] \
-    [dict create name fire_b_p kind c n = p fire_b] \
+    [dict create name nand_mid_1 kind c n = p VPWR] \
     [dict create name mc_n_gate_1 kind g n [device $cell nand_mc_n mc_n] p [device $cell nand_mc_p mc_n]] \
-    [dict create name ground kind c n VGND p VPWR] \
+    [dict create name ground kind c n VGND p fire_b] \
     [dict create name mc_n_gate_2 kind g n [device $cell nand_mc_n mc_n]] \
-    [dict create name nand_mid kind c n = p VPWR] \
+    [dict create name nand_mid_2 kind c n = p VPWR] \
     [dict create name nor_gate_2 kind g n [device $cell nand_nor_n nor] p [device $cell nand_nor_p nor]] \
-    [dict create name fire_b_b kind c n fire_b p fire_b]
+    [dict create name fire_b_b kind c n fire_b p fire_b] \
+    [dict merge [dict create name nor_gate_3 kind g n [device $cell nand_nor_n nor]] $third] \
+    [dict create name nand_mid_3 kind c n = p [expr {$pull_ups == 3 ? "VPWR" : "-"}]] \
+    [dict create name mc_n_gate_3 kind g n [device $cell nand_mc_n mc_n]]
 
-# List the output inverter, its extra pfet fingers last
+# List the output inverter on the NAND's last ground, its extra pfet
+# fingers last
 set count_out [fingers $cell out_p]
 lappend columns \
-    [dict create name supply_c kind c n VGND p VPWR] \
+    [dict create name supply_d kind c n VGND p VPWR] \
     [dict create name fire_b_gate_1 kind g n [device $cell out_n fire_b] p [device $cell out_p fire_b]] \
     [dict create name fire_out_1 kind c n fire p fire]
 for {set index 2} {$index <= $count_out} {incr index} {
@@ -87,19 +81,18 @@ set mid [rule poly_mid_y]
 set low [rule low_track_y]
 set high [rule mc_n_track_y]
 set top [rule succ_track_y]
-foreach name {pred_n_out fire_b_b fire_out_1} {
+foreach name {pred_n_out fire_b_a fire_b_b fire_out_1} {
     cross $columns $name
 }
 foreach item $columns {
     if {[dict get $item kind] ne "g"} continue
-    set name [dict get $item name]
     set row np
     if {![dict exists $item n]} {
         set row p
     } elseif {![dict exists $item p]} {
         set row n
     }
-    gate_contact $name mid $row
+    gate_contact [dict get $item name] mid $row
 }
 
 # Join the pred gates and the pred_n drains of the inverter
@@ -115,65 +108,51 @@ if {$count > 1} {
     m1 [list [x [lindex $drains end]] $top [x pred_n_out] $top]
 }
 
-# Hop pred_n to the first stack and run it above the gap to the second
+# Hop pred_n to the first stack and run it above the gap to the others
 li [list [x pred_n_out] $mid [x pred_n_gate_1] $mid]
+li [list [x pred_n_gate_2] $mid [x pred_n_gate_3] $mid]
 foreach name {pred_n_gate_1 pred_n_gate_2} {
     mcon [x $name] $mid h
 }
 m1 [list [x pred_n_gate_1] $mid [x pred_n_gate_1] $high [x pred_n_gate_2] $high [x pred_n_gate_2] $mid]
 
-# Join the succ gates over the shared supply, and the third stack's gates
-# along the two below the gap
+# Join the succ gates over the shared supply and below the gap
 li [list [x succ_gate_1] $mid [x succ_gate_2] $mid]
-if {$stacks == 3} {
-    li [list [x pred_n_gate_2] $mid [x pred_n_gate_3] $mid]
-    foreach name {succ_gate_2 succ_gate_3} {
-        mcon [x $name] $mid h
-    }
-    m1 [list [x succ_gate_2] $mid [x succ_gate_2] $low [x succ_gate_3] $low [x succ_gate_3] $mid]
+foreach name {succ_gate_2 succ_gate_3} {
+    mcon [x $name] $mid h
 }
+m1 [list [x succ_gate_2] $mid [x succ_gate_2] $low [x succ_gate_3] $low [x succ_gate_3] $mid]
 
-# Join the NOR drains, hop the output to the first NAND stack and run it
-# above the gap to the second
+# Join the NOR drains, and run nor above the gap to the NAND gates
 set join_y [lindex [contact_ys nor_a p] 0]
 li [list [x nor_n] [contact_y $columns nor_n n] [x nor_n] $join_y [x nor_a] $join_y]
 foreach name {nor_a nor_b} {
     mcon [x $name] $top h
 }
-foreach name {nor_gate_1 nor_gate_2} {
+m1 [list [x nor_a] $top [x supply_c] $top [x supply_c] $high [x nor_gate_3] $high]
+foreach name {nor_gate_1 nor_gate_2 nor_gate_3} {
+    mcon [x $name] $mid h
+    m1 [list [x $name] $mid [x $name] $high]
+}
+
+# Join the mc_n gates over the shared ground and below the gap
+li [list [x mc_n_gate_1] $mid [x mc_n_gate_2] $mid]
+foreach name {mc_n_gate_2 mc_n_gate_3} {
     mcon [x $name] $mid h
 }
-if {$stacks == 2} {
-    m1 [list [x nor_a] $top [x nor_b] $top]
-    li [list [x nor_b] [contact_y $columns nor_b p] [x nor_b] $mid [x nor_gate_1] $mid]
-    m1 [list [x nor_gate_1] $mid [x nor_gate_1] $high [x nor_gate_2] $high [x nor_gate_2] $mid]
-} else {
-    m1 [list [x nor_a] $top [x supply_d] $top [x supply_d] $high [x nor_gate_2] $high [x nor_gate_2] $mid]
-    m1 [list [x nor_gate_1] $mid [x nor_gate_1] $high]
+m1 [list [x mc_n_gate_2] $mid [x mc_n_gate_2] $low [x mc_n_gate_3] $low [x mc_n_gate_3] $mid]
+
+# Join the NAND drains above the gap and bring fire_b to the output gates
+foreach name {fire_b_a ground fire_b_b} {
+    li [list [x $name] [contact_y $columns $name p] [x $name] $top]
+    mcon [x $name] $top h
 }
-
-# Join the mc_n gates over the shared ground
-li [list [x mc_n_gate_1] $mid [x mc_n_gate_2] $mid]
-
-# Join the NAND drains below and above the gap, and hop fire_b to the
-# output inverter
-li [list [x fire_b_a] [contact_y $columns fire_b_a n] [x fire_b_a] $low]
-li [list [x fire_b_p] [contact_y $columns fire_b_p p] [x fire_b_p] $top]
-mcon [x fire_b_a] $low h
-mcon [x fire_b_b] $low h
-m1 [list [x fire_b_a] $low [x fire_b_b] $low]
-mcon [x fire_b_p] $top h
-mcon [x fire_b_b] $top h
-m1 [list [x fire_b_p] $top [x fire_b_b] $top]
-li [list [x fire_b_b] $mid [x fire_b_gate_1] $mid]
-
-# Join the output gates, the first one above the gap
+m1 [list [x fire_b_a] $top [x fire_b_gate_1] $top [x fire_b_gate_1] $mid]
+mcon [x fire_b_gate_1] $mid h
 if {$count_out > 1} {
     li [list [x fire_b_gate_2] $mid [x fire_b_gate_$count_out] $mid]
-    foreach name {fire_b_gate_1 fire_b_gate_2} {
-        mcon [x $name] $mid h
-    }
-    m1 [list [x fire_b_gate_1] $mid [x fire_b_gate_1] $high [x fire_b_gate_2] $high [x fire_b_gate_2] $mid]
+    mcon [x fire_b_gate_2] $mid h
+    m1 [list [x fire_b_gate_1] $high [x fire_b_gate_2] $high [x fire_b_gate_2] $mid]
 }
 
 # Bring the fire drains out on the fire track
@@ -190,10 +169,10 @@ m1 [list [x [lindex $drains 0]] $fire_y [x [lindex $drains end]] $fire_y]
 fire_pin fire [x fire_out_1] output right
 
 # Bring the inputs and pred_n to their pins at the gap
-foreach {name anchor class} [list pred pred_gate_1 input succ succ_gate_1 input mc_n mc_n_gate_2 input] {
+foreach {name anchor} {pred pred_gate_1 succ succ_gate_1 mc_n mc_n_gate_2} {
     lassign [pin $cell $name] pin_x pin_y
     mcon [x $anchor] $mid h
-    signal_pin $name $pin_x $pin_y [list [x $anchor] $mid] $class b
+    signal_pin $name $pin_x $pin_y [list [x $anchor] $mid] input b
 }
 lassign [pin $cell pred_n] pin_x pin_y
 if {$pin_x < [x pred_n_out] || $pin_x > [x pred_n_gate_1]} {
