@@ -4,8 +4,9 @@ Design review
 This table keeps every fault that was found in the plan before design work,
 one row per failing case, with its severity, its fix and the test or run that
 covers it. Rows 1 to 9 come from the first design review, rows 10 to 13
-from the second, which adds rules to benches that are not built yet, and rows
-14 to 18 from the first measurement of the three drawn GasP parts.
+from the second, which adds rules to benches that are not built yet, rows
+14 to 18 from the first measurement of the three drawn GasP parts, and rows
+19 to 27 from the stage revision and its measurement.
 
 Where a covering test is not built yet, the row says so and names the bench or
 check that will cover it. Every such item has its own row in
@@ -180,9 +181,9 @@ check that will cover it. Every such item has its own row in
      - high
      - The stage revision takes ``mc`` out of the NOR's pull-up, sizes both
        paths by logical effort and draws fingers where a band is too short.
-     - The ring study (``doc/ring.rst``) measures the stage as drawn. The
-       revision is not drawn, and ``release1:stage_revision`` in
-       ``signoff/pending`` holds it.
+     - The ring study (``doc/ring.rst``) measures the revised stage at
+       1.315 GDI/s at ``tt`` and 0.795 GDI/s at ``ss`` (commit a297d2e),
+       above the revision's targets of 1.3 and 0.75.
    * - 15
      - One stage leaks about one and a half kit ``dlxtp_1`` in the same
        bench, almost all of it gate-induced drain leakage of pfets with gate
@@ -190,9 +191,9 @@ check that will cover it. Every such item has its own row in
      - high
      - One inverter per state wire, and every device chosen from a table of
        off leakage against W and L.
-     - ``tclsh orderchain.tcl leak`` (``doc/leakage.rst``) measures the stage
-       as drawn and prints its breakdown by device. The revision is listed
-       as ``release1:stage_revision``.
+     - ``tclsh orderchain.tcl leak`` (``doc/leakage.rst``) measures the
+       revised stage at 0.20 times ``dlxtp_1`` at ``tt``, within its target
+       of 0.5, and 1.59 times at ``ss``, beyond its target of 0.9 (row 23).
    * - 16
      - A leakage figure read from VPWR alone reads a small part of the total,
        because gate-induced drain and junction currents flow from the wells.
@@ -220,3 +221,89 @@ check that will cover it. Every such item has its own row in
        level of every state wire.
      - The ring study prints both levels of every wire at every occupancy.
        The column study is not written (``release1:sim_fifo``).
+   * - 19
+     - With the keepers' complement as an input pin, a keeper drives its
+       wire whenever that pin and the control allow, so a model that gives
+       ``pred`` only a LO drive enabled by ``fire`` or ``mc`` would call it
+       undriven where the cell drives it HI.
+     - medium
+     - The Verilog gives ``pred`` the function ``!(fire | mc)`` and floats
+       it only while ``pred_n & !fire & !mc``, and ``succ`` the function
+       ``fire``, floating only while ``!fire & !succ_n``.
+     - Signoff's ``logic`` check passes on all three parts at ``tt`` and
+       ``ss``. The Liberty that carries the same functions waits for the
+       characteriser (``release1:char``).
+   * - 20
+     - Taking two inverters off each state wire and widening the pull-up
+       ``E`` raises the state-wire overshoot.
+     - medium
+     - The ``fire`` inverter of ``gasp_succ_drv`` has a weak pull-up (W 0.42,
+       one finger), so ``fire_n`` rises slowly.
+     - The ring study reads a highest level of 1.898 V at ``tt``, 98 mV above
+       VDD, against 141 mV for the first drawing.
+   * - 21
+     - A stage that leaks about 1 pA read 27% more at ``gmin`` 1e-14 than at
+       1e-15, because ``gmin`` sits across every junction. At ``gmin`` 1e-16
+       with ``abstol`` 1e-18, ngspice fell back on gmin stepping and lost
+       every stored state, full wires and kit latches alike.
+     - medium
+     - The operating points run at ``gmin`` 1e-16 and 1e-15 with ``abstol``
+       1e-17, where ngspice converges at once. The 5% agreement rule is
+       unchanged.
+     - ``leak`` fails where the two figures differ by more than 5% or any
+       level leaves its rail. At ``tt`` the revised stage reads 1.006 and
+       1.052 pA, 4.6% apart, close to the limit.
+   * - 22
+     - A series pair drawn as several stacks has one mid node per stack,
+       so a schematic with one device per name does not match the layout.
+     - medium
+     - The schematic lists one device per stack (``NAME_1`` to ``NAME_F``),
+       and the sizing table keeps one entry with the stack count.
+     - Signoff's ``lvs`` check, and ``tests/schematic.test``, which accepts
+       the stacks and reports a missing or mis-sized one.
+   * - 23
+     - At ``ss`` (100 C) the revised stage leaks 1.59 times ``dlxtp_1``,
+       mostly junction leakage of the wide drains on nodes that sleep at the
+       wrong polarity (p drains on ``nor``, ``pred_n`` and ``fire``, n drains
+       on ``fire_b``, ``fire_n`` and the state wire).
+     - high
+     - Not fixed. Smaller drains would need a larger step-up or fewer,
+       narrower path devices, and power-gating the control is the later step
+       (``later:control_power_gating``).
+     - ``release1:stage_revision_leak_ss`` in ``signoff/pending``, measured by
+       ``leak -corner ss``.
+   * - 24
+     - Logical effort at a step-up of 3 with ``pfet_01v8_hvt`` pull-ups, about
+       3.6 times weaker per um than the nfets, asks for three NOR and NAND
+       stacks and many fingers, so the stage is 43 sites against 24.
+     - medium
+     - Not fixed. The sizer weighs each finger at two sites of the 24-site
+       budget against its leakage, and the layouts share drains between
+       fingers.
+     - ``release1:stage_revision_width`` in ``signoff/pending``.
+   * - 25
+     - The logical-effort sizes take the cells' wiring from their extraction,
+       and the layouts are drawn from the sizes, so either can go stale.
+     - low
+     - The sizer, the layouts and the schematics are iterated until
+       ``sizing/sizes.tcl`` stops changing.
+     - ``make sizing-current`` and ``make views-current`` in ``make check``
+       fail where a generator writes other sizes or layouts than the
+       committed ones.
+   * - 26
+     - In the kit's models, ``pfet_01v8_hvt`` at W 0.42 um and L 0.40 or
+       0.50 um turns on at ``ss`` (it leaks 8.2 uA and 0.44 uA), a bin with a
+       negative threshold.
+     - medium
+     - The off table holds those entries as measured, and the sizer's cost
+       never picks them.
+     - ``sizing/leakage.tcl`` prints every entry above 100 times its table's
+       median.
+   * - 27
+     - The sizer's sleep figure, a sum of per-device table entries with the
+       full supply across each, overstates the stage (5.33 against a
+       measured 1.006 pA at ``tt``), because series devices share the supply.
+     - low
+     - The sizer's figure only ranks choices. The stage's figure is the
+       ``leak`` command's.
+     - ``doc/sizing.rst`` states both figures.

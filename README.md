@@ -15,7 +15,7 @@ The cells are hand-placed Magic layouts on one slice rule table (`rules/slice.tc
 
 To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's name). It rewrites `mag/gasp_and.mag`, prints the DRC count and writes the other views under `build/`. The count leaves out the kit's tap rules (nwell.4, LU.2 and LU.3), because a slice cell carries no taps and signoff checks each cell between taps, and the command fails when the count is not 0. An unchanged layout script writes the committed `.mag` file again byte for byte, so `make` and `make check` leave `git status` clean. After a layout change, `make lef` copies the rebuilt LEF files into `lef/`, where they are committed. `doc/slice.rst` shows how a cell is drawn.
 
-`make sizing` runs the sizing study and rewrites the two tables under `sizing/` (see `doc/sizing.rst`).
+`make sizing` runs the sizing study: it measures the off-leakage table against W and L at `tt`, `ss` and `ff_hot` (`sizing/off_table.tcl`), then sizes every device of the stage by logical effort against the loads and the cells' extracted wiring (`sizing/sizes.tcl`), see `doc/sizing.rst`. The sizes and the layouts depend on each other: after a layout change, run `make sizing`, redraw with `make views` and repeat until `sizing/sizes.tcl` stops changing. `make check` fails where either generator writes other tables or layouts than the committed ones.
 
 `make ring` and `make leak` run the ring study (`tclsh orderchain.tcl sim ring -corner C`) and the sleep-leakage study (`tclsh orderchain.tcl leak -corner C`) of the extracted GasP stage at `tt` and `ss`, each beside the kit's `dlxtp_1` and `dfxtp_1` where it applies (see `doc/ring.rst` and `doc/leakage.rst`). Each prints its tables, ends with a headline line and its wall time, and fails on a stalled ring, a missing measure, a node off its rail, or figures that disagree.
 
@@ -27,4 +27,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn and pass signoff's drawn checks. The ring and leakage studies measure them as drawn, and the stage revision that must raise their throughput and cut their leakage is not drawn yet. Every other cell, the column, the benches, the characteriser and the routed block are listed in `signoff/pending` with their reasons.
+The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn in their revised form (one inverter per state wire, `mc_n` from the column, logical-effort sizes) and pass signoff's drawn checks. The ring study measures 1.315 GDI/s at `tt` and 0.795 GDI/s at `ss`, and the leak command 0.20 times the kit's `dlxtp_1` per stage at `tt` and 1.59 times at `ss` (commit a297d2e). The `ss` leakage and the stage width (43 sites against 24) miss the revision's targets and stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
