@@ -242,17 +242,19 @@ check that will cover it. Every such item has its own row in
      - The ring study reads a highest level of 1.898 V at ``tt``, 98 mV above
        VDD, against 141 mV for the first drawing.
    * - 21
-     - A stage that leaks about 1 pA read 27% more at ``gmin`` 1e-14 than at
-       1e-15, because ``gmin`` sits across every junction. At ``gmin`` 1e-16
-       with ``abstol`` 1e-18, ngspice fell back on gmin stepping and lost
-       every stored state, full wires and kit latches alike.
+     - In probes of an earlier sizing on netlists built outside the project
+       from the schematics, a stage that leaks about 1 pA read 27% more at
+       ``gmin`` 1e-14 than at 1e-15, because ``gmin`` sits across every
+       junction. At ``gmin`` 1e-16 with ``abstol`` 1e-18, ngspice fell back on
+       gmin stepping and lost every stored state, full wires and kit latches
+       alike.
      - medium
      - The operating points run at ``gmin`` 1e-16 and 1e-15 with ``abstol``
        1e-17, where ngspice converges at once. The 5% agreement rule is
        unchanged.
      - ``leak`` fails where the two figures differ by more than 5% or any
        level leaves its rail. At ``tt`` the revised stage reads 1.006 and
-       1.052 pA, 4.6% apart, close to the limit.
+       1.052 pA, 4.4% apart by the command's measure, close to the limit.
    * - 22
      - A series pair drawn as several stacks has one mid node per stack,
        so a schematic with one device per name does not match the layout.

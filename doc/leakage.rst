@@ -22,10 +22,18 @@ Method
 The deck holds chains of 4 and 8 stages, each stalled full and stalled empty,
 and each kit cell in its four states (``D`` LO or HI, stored ``Q`` LO or HI)
 with ``GATE`` or ``CLK`` LO. Every circuit has its own VPWR, VGND, VPB and VNB
-sources, so the split between the supply and the wells is printed. A chain's
-first wire (head) and last wire (tail) are held by sources. A full chain has
-its head EMPTY and every other wire FULL, so no stage can fire. An empty
-chain has every wire EMPTY.
+sources, so the split between the supply and the wells is printed. The
+parts are wired as in the ring study (``doc/ring.rst``). Each state wire has
+its complement, which the ``gasp_and`` of the stage that the wire feeds
+drives on ``pred_n``. The ``clears`` entry holds ``mc`` LO and ``mc_n`` HI on
+sources of their own, because ``mc_n`` comes from the column's
+``gasp_source``, which is not drawn yet.
+
+A chain's first wire (head) and last wire (tail) are held by sources. No
+stage follows the tail to drive its complement, so the tail's complement is
+held by a source of its own (``tail_n``) at the level opposite to the tail. A
+full chain has its head EMPTY and every other wire FULL, so no stage can
+fire. An empty chain has every wire EMPTY.
 
 ngspice ignores ``.ic`` in an operating point, and from a poor start a
 stalled chain can settle in another state. The command therefore solves each
@@ -35,8 +43,9 @@ node takes its level. Where a loop is left open, as in a kit latch, the first
 open node is set to the level that gives the stored ``Q``. Every node that is
 not on a source gets a ``.nodeset`` at its level, and a node that sits
 between off devices gets VDD/2. After the operating point, every state wire,
-``fire`` and ``Q`` is printed, and the command fails where one is more than
-``rail_tolerance`` of VDD from the rail it should be at.
+every complement that a stage drives, every ``fire`` and every ``Q`` is
+printed, and the command fails where one is more than ``rail_tolerance`` of
+VDD from the rail it should be at.
 
 Leakage is the power of every source of a circuit divided by VDD, because
 gate-induced drain and junction currents flow from the wells, and VPWR alone
@@ -47,13 +56,28 @@ the same run. The kit's own Liberty values, the mean of the states with
 ``GATE`` or ``CLK`` LO divided by VDD, are printed as a second source for the
 kit cells and do not gate.
 
-The operating point is taken at ``gmin`` 1e-15 and 1e-14 with ``abstol``
-1e-18, in two runs side by side. The command fails where the stage or a kit
-cell's mean moves by more than ``gmin_agreement`` between them.
+The operating point is taken at ``gmin`` 1e-16 and 1e-15 with ``abstol``
+1e-17, in two runs side by side. The command fails where the full or the
+empty stage, or a kit cell's mean, moves by more than ``gmin_agreement``
+(5%) between them, measured against the larger of the two figures. Both
+values differ from those used for the first drawing, for these reasons:
+
+* The ``gmin`` values are a decade lower than the first drawing's 1e-15 and
+  1e-14, because ``gmin`` sits across every junction, and the revised stage
+  leaks about 1 pA at ``tt`` across more junctions. A probe of an earlier
+  sizing of the revision, on netlists built outside the project from the
+  schematics, read 1.027 pA at ``gmin`` 1e-15 and 1.301 pA at 1e-14, 27%
+  more, far beyond the agreement rule.
+* In the same probes, at ``gmin`` 1e-16 with ``abstol`` 1e-18, the value
+  used for the first drawing, ngspice fell back on dynamic ``gmin`` stepping
+  and converged with every stored state lost (every full wire and every kit
+  latch's ``Q`` LO), which the rail check caught. With ``abstol`` 1e-17 (1e-5 pA, still far
+  below the 1 pA being measured) the operating point at 1e-16 converges
+  directly and keeps the states.
 
 As a second method, the command takes each device of stage 4 of the full
-8-stage chain from the model at ``gmin`` 1e-15 and turns its currents into
-power:
+8-stage chain from the model at the first ``gmin`` (1e-16) and turns its
+currents into power:
 
 .. list-table::
    :header-rows: 1
@@ -71,16 +95,144 @@ power:
      - Gate tunnelling ``igs``, ``igd`` and ``igb``
 
 The command fails where the sum over the stage's devices differs from the
-chain figure by more than ``breakdown_agreement``.
+chain figure by more than ``breakdown_agreement`` (2%).
 
 Results
 -------
 
-Each table is from the report of ``make leak`` on commit 9460040, the commit
-that added the command, for the stage as drawn before the revision. The
-levels of every state wire, ``fire`` and ``Q`` were on their rails in both
-runs, and the raw source currents are in ``report.txt``. The device tables
-are cut after the devices that carry some leakage.
+Revised stage
+~~~~~~~~~~~~~
+
+Each table below is from the report of ``make leak-tt`` and ``make leak-ss``
+on commit a297d2e, the revised stage as drawn, with the study code of commit
+e5d7f20, which a297d2e contains unchanged. Every state wire, complement,
+``fire`` and ``Q`` was within ``rail_tolerance`` of its rail in both runs, and
+the levels printed at ``gmin`` 1e-16 sit exactly on the rails. The levels and
+the raw source currents are in ``report.txt``. The device tables are cut
+after the devices that carry some leakage.
+
+At ``tt``::
+
+    Power of every source over VDD, pA
+    circuit            gmin 1e-16   gmin 1e-15
+    chain 4 full            7.925        8.057
+    chain 4 empty          44.064       44.182
+    chain 8 full           11.951       12.264
+    chain 8 empty          88.214       88.528
+    dlxtp D0 Q0             5.448        5.461
+    dlxtp D0 Q1             3.188        3.202
+    dlxtp D1 Q0             6.853        6.866
+    dlxtp D1 Q1             4.554        4.568
+    dfxtp D0 Q0             9.154        9.175
+    dfxtp D0 Q1             6.890        6.912
+    dfxtp D1 Q0            10.071       10.092
+    dfxtp D1 Q1             7.721        7.743
+
+    Leakage per stage, (8-stage chain - 4-stage chain) / 4, pA
+    stage full              1.006        1.052
+    stage empty            11.038       11.086
+    dlxtp mean              5.010        5.024
+    dfxtp mean              8.459        8.481
+    dlxtp Liberty           4.412   mean of the 4 states with GATE LO in sky130_fd_sc_hd__tt_025C_1v80.lib
+    dfxtp Liberty           4.698   mean of the 4 states with CLK LO in sky130_fd_sc_hd__tt_025C_1v80.lib
+    Current out of each source per full stage at gmin 1e-16: vpwr 0.298 pA (1.8 V), vgnd -0.981 pA (0 V), vpb 0.709 pA (1.8 V), vnb -0.006 pA (0 V), mc -0.000 pA (0 V), mc_n -0.000 pA (1.8 V), head -0.000 pA (0 V), tail -0.000 pA (1.8 V), tail_n -0.000 pA (0 V)
+
+    Devices of stage 4 of the full 8-stage chain at gmin 1e-16, power over VDD in pA
+    device                 model                      nets                           channel      gidl  junction      gate     total
+    gasp_and X18           pfet_01v8_hvt 1/0.2        g=wire4 d=wn4 s=vpwr             0.000     0.134     0.001     0.000     0.136
+    gasp_and X0            pfet_01v8_hvt 1/0.2        g=wire4 d=wn4 s=vpwr             0.000     0.134     0.000     0.000     0.135
+    gasp_and X17           pfet_01v8_hvt 1/0.2        g=wire4 d=vpwr s=wn4             0.000     0.134     0.000     0.000     0.135
+    gasp_and X26           nfet_01v8 0.5/0.17         g=nor d=net_6_345_0_235 s=fire_b     0.062     0.000     0.001     0.000     0.063
+    gasp_succ_drv X1       nfet_01v8 0.5/0.17         g=fire4 d=vgnd s=fire_n          0.062     0.000     0.001     0.000     0.063
+    gasp_and X8            nfet_01v8 0.5/0.17         g=nor d=fire_b s=net_7_295_0_235     0.062     0.000     0.001     0.000     0.063
+    gasp_and X12           nfet_01v8 0.5/0.17         g=nor d=net_8_505_0_235 s=fire_b     0.062     0.000     0.001     0.000     0.063
+    gasp_and X19           pfet_01v8_hvt 1/0.15       g=wire5 d=vpwr s=net_2_635_1_485     0.003     0.052     0.000     0.000     0.054
+    gasp_and X21           pfet_01v8_hvt 1/0.15       g=wire5 d=net_3_795_1_485 s=vpwr     0.003     0.052     0.000     0.000     0.054
+    gasp_and X24           pfet_01v8_hvt 1/0.15       g=wire5 d=vpwr s=net_4_755_1_485     0.003     0.052     0.000     0.000     0.054
+    gasp_and X15           pfet_01v8_hvt 1/0.25       g=fire_b d=fire4 s=vpwr          0.000     0.021     0.000     0.000     0.021
+    gasp_and X14           pfet_01v8_hvt 1/0.25       g=fire_b d=vpwr s=fire4          0.000     0.021     0.000     0.000     0.021
+    gasp_and X11           pfet_01v8_hvt 1/0.25       g=fire_b d=fire4 s=vpwr          0.000     0.021     0.000     0.000     0.021
+    gasp_and X1            pfet_01v8_hvt 1/0.25       g=fire_b d=vpwr s=fire4          0.000     0.021     0.000     0.000     0.021
+    gasp_and X13           pfet_01v8_hvt 1/0.15       g=wn4 d=net_2_635_1_485 s=nor     0.015     0.000     0.001     0.000     0.016
+    gasp_and X20           pfet_01v8_hvt 1/0.15       g=wn4 d=net_4_755_1_485 s=nor     0.015     0.000     0.001     0.000     0.015
+    gasp_and X22           pfet_01v8_hvt 1/0.15       g=wn4 d=nor s=net_3_795_1_485     0.015     0.000     0.001     0.000     0.015
+    gasp_succ_drv X6       nfet_01v8 0.42/0.17        g=wn5 d=wire5 s=keep             0.006     0.000     0.001     0.000     0.007
+    gasp_pred_drv X5       nfet_01v8 0.42/0.17        g=mc d=wire4 s=vgnd              0.006     0.000     0.001    -0.000     0.007
+    gasp_pred_drv X2       nfet_01v8 0.42/0.17        g=fire4 d=vgnd s=wire4           0.006     0.000     0.001     0.000     0.007
+    gasp_pred_drv X3       nfet_01v8 0.42/0.17        g=fire4 d=wire4 s=vgnd           0.006     0.000     0.001     0.000     0.007
+    gasp_pred_drv X6       nfet_01v8 0.42/0.17        g=fire4 d=vgnd s=wire4           0.006     0.000     0.001     0.000     0.007
+    ...
+    sum of devices 0.987 pA against 1.006 pA from the chains (1.94% apart)
+    leak tt: stage 1.006 pA full, 11.038 pA empty, 0.20 x dlxtp (5.010 pA), 0.12 x dfxtp (8.459 pA)
+
+At ``ss``::
+
+    Power of every source over VDD, pA
+    circuit            gmin 1e-16   gmin 1e-15
+    chain 4 full           83.148       83.280
+    chain 4 empty         105.610      105.732
+    chain 8 full          167.393      167.637
+    chain 8 empty         211.324      211.572
+    dlxtp D0 Q0            12.721       12.733
+    dlxtp D0 Q1            12.816       12.828
+    dlxtp D1 Q0            13.709       13.721
+    dlxtp D1 Q1            13.705       13.717
+    dfxtp D0 Q0            16.456       16.475
+    dfxtp D0 Q1            16.606       16.625
+    dfxtp D1 Q0            18.870       18.889
+    dfxtp D1 Q1            18.243       18.262
+
+    Leakage per stage, (8-stage chain - 4-stage chain) / 4, pA
+    stage full             21.061       21.089
+    stage empty            26.428       26.460
+    dlxtp mean             13.238       13.250
+    dfxtp mean             17.544       17.563
+    dlxtp Liberty        8061.445   mean of the 4 states with GATE LO in sky130_fd_sc_hd__ss_100C_1v60.lib
+    dfxtp Liberty        9233.642   mean of the 4 states with CLK LO in sky130_fd_sc_hd__ss_100C_1v60.lib
+    Current out of each source per full stage at gmin 1e-16: vpwr 11.646 pA (1.6 V), vgnd -12.229 pA (0 V), vpb 9.415 pA (1.6 V), vnb -8.809 pA (0 V), mc -0.000 pA (0 V), mc_n -0.000 pA (1.6 V), head 0.000 pA (0 V), tail -0.000 pA (1.6 V), tail_n -0.000 pA (0 V)
+
+    Devices of stage 4 of the full 8-stage chain at gmin 1e-16, power over VDD in pA
+    device                 model                      nets                           channel      gidl  junction      gate     total
+    gasp_and X13           pfet_01v8_hvt 1/0.15       g=wn4 d=net_2_635_1_485 s=nor     0.328     0.000     2.223     0.000     2.551
+    gasp_and X18           pfet_01v8_hvt 1/0.2        g=wire4 d=wn4 s=vpwr             0.076     0.016     1.923     0.000     2.015
+    gasp_and X26           nfet_01v8 0.5/0.17         g=nor d=net_6_345_0_235 s=fire_b     0.351     0.000     1.400     0.000     1.751
+    gasp_succ_drv X1       nfet_01v8 0.5/0.17         g=fire4 d=vgnd s=fire_n          0.351     0.000     1.400     0.000     1.751
+    gasp_succ_drv X6       nfet_01v8 0.42/0.17        g=wn5 d=wire5 s=keep             0.008     0.000     1.256     0.000     1.264
+    gasp_and X8            nfet_01v8 0.5/0.17         g=nor d=fire_b s=net_7_295_0_235     0.351     0.000     0.719     0.000     1.070
+    gasp_and X12           nfet_01v8 0.5/0.17         g=nor d=net_8_505_0_235 s=fire_b     0.351     0.000     0.719     0.000     1.070
+    gasp_pred_drv X5       nfet_01v8 0.42/0.17        g=mc d=wire4 s=vgnd              0.008     0.000     0.998    -0.000     1.006
+    gasp_pred_drv X2       nfet_01v8 0.42/0.17        g=fire4 d=vgnd s=wire4           0.008     0.000     0.998     0.000     1.006
+    gasp_and X20           pfet_01v8_hvt 1/0.15       g=wn4 d=net_4_755_1_485 s=nor     0.227     0.000     0.664     0.000     0.891
+    gasp_and X22           pfet_01v8_hvt 1/0.15       g=wn4 d=nor s=net_3_795_1_485     0.227     0.000     0.664     0.000     0.891
+    gasp_and X19           pfet_01v8_hvt 1/0.15       g=wire5 d=vpwr s=net_2_635_1_485     0.283     0.006     0.468     0.000     0.758
+    gasp_pred_drv X3       nfet_01v8 0.42/0.17        g=fire4 d=wire4 s=vgnd           0.008     0.000     0.658     0.000     0.666
+    gasp_pred_drv X6       nfet_01v8 0.42/0.17        g=fire4 d=vgnd s=wire4           0.008     0.000     0.658     0.000     0.666
+    gasp_and X21           pfet_01v8_hvt 1/0.15       g=wire5 d=net_3_795_1_485 s=vpwr     0.288     0.007     0.294     0.000     0.589
+    gasp_and X24           pfet_01v8_hvt 1/0.15       g=wire5 d=vpwr s=net_4_755_1_485     0.288     0.007     0.294     0.000     0.589
+    gasp_and X15           pfet_01v8_hvt 1/0.25       g=fire_b d=fire4 s=vpwr          0.021     0.004     0.482     0.000     0.507
+    gasp_and X14           pfet_01v8_hvt 1/0.25       g=fire_b d=vpwr s=fire4          0.021     0.004     0.482     0.000     0.507
+    gasp_and X0            pfet_01v8_hvt 1/0.2        g=wire4 d=wn4 s=vpwr             0.076     0.016     0.314     0.000     0.406
+    gasp_and X17           pfet_01v8_hvt 1/0.2        g=wire4 d=vpwr s=wn4             0.076     0.016     0.314     0.000     0.406
+    gasp_and X11           pfet_01v8_hvt 1/0.25       g=fire_b d=fire4 s=vpwr          0.021     0.004     0.314     0.000     0.339
+    gasp_and X1            pfet_01v8_hvt 1/0.25       g=fire_b d=vpwr s=fire4          0.021     0.004     0.314     0.000     0.339
+    ...
+    sum of devices 21.038 pA against 21.061 pA from the chains (0.11% apart)
+    leak ss: stage 21.061 pA full, 26.428 pA empty, 1.59 x dlxtp (13.238 pA), 1.20 x dfxtp (17.544 pA)
+
+Both runs also print that 14 nodes start at VDD/2: the three mid nodes of
+the NOR's pull-up in stage 0 of each full chain, where ``pred_n`` is HI
+beside the EMPTY head and ``succ`` is HI, and one node in each kit cell
+state.
+
+First drawing
+~~~~~~~~~~~~~
+
+Each table below is from the report of ``make leak`` on commit 9460040, the
+commit that added the command, for the stage as drawn before the revision.
+That stage had no complement pins and took ``mc`` into ``gasp_and``, and the
+operating points were taken at ``gmin`` 1e-15 and 1e-14 with ``abstol``
+1e-18. The levels of every state wire, ``fire`` and ``Q`` were on their rails
+in both runs.
 
 At ``tt``::
 
@@ -166,45 +318,239 @@ At ``ss``::
     sum of devices 16.582 pA against 16.574 pA from the chains (0.05% apart)
     leak ss: stage 16.574 pA full, 19.707 pA empty, 1.25 x dlxtp (13.250 pA), 0.94 x dfxtp (17.563 pA)
 
+Comparison
+~~~~~~~~~~
+
+Each figure is taken at the first ``gmin`` of its run: 1e-15 for the first
+drawing and 1e-16 for the revised stage. At 1e-15 the revised stage reads
+1.052 pA at ``tt`` and 21.089 pA at ``ss``. The kit cells read the same at
+``gmin`` 1e-15 in both runs (``dlxtp_1`` 5.024 pA at ``tt`` and 13.250 pA at
+``ss``), so the kit's side of the bench did not move.
+
+.. list-table:: First drawing (``make leak``, commit 9460040) and revised stage (``make leak-tt`` and ``make leak-ss``, commit a297d2e), pA per stage
+   :header-rows: 1
+
+   * - Figure
+     - First drawing
+     - Revised stage
+     - Target of the revision
+     - Met
+   * - Stage full, ``tt``
+     - 7.474
+     - 1.006
+     -
+     -
+   * - Stage full, ``ss``
+     - 16.574
+     - 21.061
+     -
+     -
+   * - Stage empty, ``tt``
+     - 7.323
+     - 11.038
+     -
+     -
+   * - Stage empty, ``ss``
+     - 19.707
+     - 26.428
+     -
+     -
+   * - ``dlxtp_1`` mean, ``tt``
+     - 5.024
+     - 5.010
+     -
+     -
+   * - ``dlxtp_1`` mean, ``ss``
+     - 13.250
+     - 13.238
+     -
+     -
+   * - Full stage over ``dlxtp_1``, ``tt``
+     - 1.49
+     - 0.20
+     - at most 0.5
+     - yes
+   * - Full stage over ``dlxtp_1``, ``ss``
+     - 1.25
+     - 1.59
+     - at most 0.9
+     - no
+   * - Full stage over ``dfxtp_1``, ``tt``
+     - 0.88
+     - 0.12
+     -
+     -
+   * - Full stage over ``dfxtp_1``, ``ss``
+     - 0.94
+     - 1.20
+     -
+     -
+   * - Full stage, change between the two ``gmin`` values, ``tt``
+     - 2.4%
+     - 4.4%
+     - at most 5%
+     - yes
+   * - Sum of the devices against the chains, ``tt``
+     - 0.29%
+     - 1.94%
+     - at most 2%
+     - yes
+
 What the figures say
 --------------------
 
-At ``tt`` a stalled full stage leaks 7.474 pA, 1.49 times ``dlxtp_1`` and
-0.88 times ``dfxtp_1`` in the same run. A stage with a latch like ``dlxtp_1``
-would hold a bit for about 2.5 times ``dlxtp_1``, more than a scan chain of
-``dfxtp_1`` (1.69 times), which is why the stage is revised before the latch
-is drawn. At ``ss`` the stage leaks 16.574 pA, 1.25 times ``dlxtp_1``.
+At ``tt`` a stalled full stage of the revision leaks 1.006 pA, 0.20 times
+``dlxtp_1`` and 0.12 times ``dfxtp_1`` in the same run, which meets the
+target of 0.5 and is about a seventh of the first drawing's 7.474 pA. At ``ss``
+(100 C) it leaks 21.061 pA, 1.59 times ``dlxtp_1``, and misses the target of
+0.9. The first drawing read 1.25 times at ``ss``.
 
-Almost all of the ``tt`` figure flows from the nwell. Per stage, VPB delivers
-7.347 pA and VPWR 0.127 pA, so a figure read from VPWR alone would be a
-fifty-ninth of the leakage. Four pfets whose gate is HI and whose other
-terminal is LO carry 7.300 of the 7.496 pA that the devices sum to, as
-gate-induced leakage: the ``pred`` inverter of ``gasp_and`` (X0, 0.42/0.15
-um), the keeper inverters of ``gasp_pred_drv`` (X0) and ``gasp_succ_drv``
-(X4), both 0.42/0.25 um, and the pfet of the ``fire`` inverter in
-``gasp_and`` (X6, 0.69/0.15 um). Channel current is about 0.1 pA, so the
-choice of L in the sizing study governs only a small part. Two of the four
-pfets sit in inverters that only feed keepers, which is what the stage
-revision removes.
+At ``tt`` the largest part is gate-induced leakage, 0.64 of the 0.99 pA that
+the devices sum to, and channel current is 0.33 pA. Per stage, VPB delivers
+0.709 pA and VPWR 0.298 pA, so a figure read from VPWR alone would be about
+30% of the leakage. The largest devices are:
 
-At ``ss``, junction leakage is 13.29 of the 16.58 pA that the devices sum
-to, spread over every device whose drain sits at the other level from its
-well, and it grows with drain area. Gate-induced leakage is 1.87 pA and
-channel current 1.42 pA. An empty stage leaks more than a full one at
-``ss`` (19.707 pA). The command prints no breakdown of the empty stage.
+.. list-table:: Largest leakage of a full stage at ``tt`` (``make leak-tt``, commit a297d2e)
+   :header-rows: 1
 
-The two ``gmin`` values move the stage by 2.5% at ``tt`` and 1.0% at ``ss``,
-and the sum over the devices of one stage is within 0.3% of the chain
-figure at both corners.
+   * - Devices
+     - Model, W/L per finger (um)
+     - State in sleep
+     - Main part
+     - Sum (pA)
+   * - ``gasp_and`` X18, X0, X17, the fingers of the ``pred`` inverter's pfet
+     - ``pfet_01v8_hvt`` 1/0.2
+     - gate HI, drain ``pred_n`` LO
+     - gate-induced, 0.134 each
+     - 0.406
+   * - ``gasp_and`` X26, X8, X12 (the NAND's pull-down on ``nor``) and
+       ``gasp_succ_drv`` X1 (the ``fire`` inverter's nfet)
+     - ``nfet_01v8`` 0.5/0.17
+     - off with the supply across
+     - channel, 0.062 each
+     - 0.252
+   * - ``gasp_and`` X19, X21, X24, the NOR's pfets on ``succ``
+     - ``pfet_01v8_hvt`` 1/0.15
+     - gate HI, mid node LO
+     - gate-induced, 0.052 each
+     - 0.162
+   * - ``gasp_and`` X15, X14, X11, X1, the output inverter's pfet
+     - ``pfet_01v8_hvt`` 1/0.25
+     - gate HI, drain ``fire`` LO
+     - gate-induced, 0.021 each
+     - 0.084
+
+The rest, the NOR's pfets on ``pred_n`` and five nfets of the two drivers,
+carry 0.081 pA. In the first drawing, each of four pfets of W 0.42 or
+0.69 um with gate HI over a LO terminal carried 1.4 to 2.2 pA of
+gate-induced leakage. In the revision each such pfet finger carries 0.021
+to 0.134 pA.
+
+At ``ss`` the largest part is junction leakage, 17.56 of the 21.04 pA that
+the devices sum to, against 3.40 pA of channel current and 0.08 pA of
+gate-induced leakage. It flows in every drain that sleeps at the other level
+from its well: p drains on ``nor``, ``pred_n`` and ``fire``, which sit LO,
+and n drains on ``fire_b``, ``fire_n`` and the state wire, which sit HI. The
+breakdown rows of stage 4 at ``ss`` sum as follows:
+
+.. list-table:: Junction leakage of a full stage at ``ss`` by node (``make leak-ss``, commit a297d2e)
+   :header-rows: 1
+
+   * - Node, level
+     - Devices
+     - Model, W/L per finger (um)
+     - Junction (pA)
+     - Total (pA)
+   * - ``nor`` and the NOR's mid nodes, LO
+     - ``gasp_and`` X13, X20, X22, X19, X21, X24
+     - ``pfet_01v8_hvt`` 1/0.15
+     - 4.607
+     - 6.269
+   * - ``pred_n``, LO
+     - ``gasp_and`` X18, X0, X17
+     - ``pfet_01v8_hvt`` 1/0.2
+     - 2.551
+     - 2.827
+   * - ``fire``, LO
+     - ``gasp_and`` X15, X14, X11, X1
+     - ``pfet_01v8_hvt`` 1/0.25
+     - 1.592
+     - 1.692
+   * - ``fire_b``, HI
+     - ``gasp_and`` X26, X8, X12
+     - ``nfet_01v8`` 0.5/0.17
+     - 2.838
+     - 3.891
+   * - ``fire_n``, HI
+     - ``gasp_succ_drv`` X1
+     - ``nfet_01v8`` 0.5/0.17
+     - 1.400
+     - 1.751
+   * - ``pred`` (``wire4``), HI
+     - ``gasp_pred_drv`` X5, X2, X3, X6
+     - ``nfet_01v8`` 0.42/0.17
+     - 3.312
+     - 3.344
+   * - ``succ`` (``wire5``), HI
+     - ``gasp_succ_drv`` X6
+     - ``nfet_01v8`` 0.42/0.17
+     - 1.256
+     - 1.264
+
+The n drains carry 8.806 pA of junction leakage, and the printed split
+gives 8.809 pA per stage flowing into VNB. The p drains carry 8.750 pA from
+the nwell. Logical effort sizes each pull-up of ``pfet_01v8_hvt``, which
+drives about 3.6 times less current per um than ``nfet_01v8`` (see
+``doc/sizing.rst``), several times wider than the pull-down beside it, so
+the p drains on ``nor``, ``pred_n`` and ``fire`` are wide. The NAND's three
+stacks put three drains on ``fire_b``, and ``X`` and the master clear put
+four on ``pred``. Against the first drawing at ``ss``, gate-induced leakage
+fell by 1.79 pA, while junction leakage rose by 4.27 pA and channel current
+by 1.98 pA. Of the channel current, 1.64 pA flows in the NOR's six pfets.
+
+An empty stage now leaks far more than a full one at ``tt``: 11.038 pA
+against 1.006 pA. In an empty chain the pull-up ``E`` (gate ``fire_n`` HI,
+drain on the LO state wire) and the NOR's pfets on ``pred_n`` (gate HI, drain
+``nor`` LO) sit off with gate HI and drain LO, and leak by gate-induced drain
+leakage. In a full chain neither has voltage between gate and drain. The
+command prints no breakdown of the empty stage, but the source currents agree:
+per empty stage VPB delivers (85.020 - 42.466) / 4 = 10.64 pA of the
+11.04 pA. The full chain is the column's sleep state, so the empty figure
+does not gate. At ``ss`` the empty stage leaks 26.428 pA.
+
+At ``tt`` the two ``gmin`` values give 1.006 and 1.052 pA, so the figure at
+1e-15 is 4.6% above the one at 1e-16. Against the larger figure, which is
+what the command holds to 5%, they are 4.4% apart. This is close to the
+limit. At ``ss`` they are 0.13% apart. The sum over the devices of one stage
+is 1.94% below the chain figure at ``tt``, also close to its 2% limit, and
+0.11% at ``ss``.
 
 The kit's ``tt`` Liberty gives 4.412 pA for ``dlxtp_1``, 12% below this
-bench, and 4.698 pA for ``dfxtp_1``, 45% below it. The cause of the
+bench, and 4.698 pA for ``dfxtp_1``, 44% below it. The cause of the
 difference for ``dfxtp_1`` was not found. The kit's ``ss`` Liberty reads
-about two thousand times its ``tt`` file for the same cells and 600 times
-this bench, so it is printed as read and used for nothing.
+about two thousand times its ``tt`` file for the same cells and 500 to 600
+times this bench, so it is printed as read and used for nothing.
 
 To check the ``tt`` figure by hand from the printed source currents at
-``gmin`` 1e-15, add the currents out of the sources at 1.8 V: 1.003 + 56.212
-+ 0.009 = 57.224 pA for 8 stages (VPWR, VPB and the tail) and 0.495 + 26.823
-+ 0.009 = 27.327 pA for 4 stages. The difference over 4 stages is 7.474 pA.
-``tests/study.test`` repeats the same sum from the printed currents.
+``gmin`` 1e-16, add the currents out of the sources at 1.8 V (VPWR, VPB and
+the tail, with ``mc_n`` at 0.000): 2.452 + 9.493 + 0.007 = 11.952 pA for
+8 stages and 1.261 + 6.657 + 0.007 = 7.925 pA for 4 stages. The difference
+over 4 stages is 1.00675 pA, against 1.006 pA printed, because each printed
+current is rounded to 1 fA. At ``ss`` the same sum at 1.6 V gives
+91.983 + 74.145 + 1.264 = 167.392 pA and 45.398 + 36.486 + 1.264 =
+83.148 pA, and (167.392 - 83.148) / 4 = 21.061 pA. ``tests/study.test``
+repeats the sum from the first drawing's printed currents.
+
+At ``tt`` the first drawing's full stage leaked 7.474 pA, 1.49 times
+``dlxtp_1`` and 0.88 times ``dfxtp_1``. Almost all of it flowed from the
+nwell: per stage VPB delivered 7.347 pA and VPWR 0.127 pA. Four pfets whose
+gate was HI and whose other terminal was LO carried 7.300 of the 7.496 pA
+that its devices summed to, as gate-induced leakage: the ``pred`` inverter
+of ``gasp_and`` (X0), the keeper inverters of ``gasp_pred_drv`` (X0) and
+``gasp_succ_drv`` (X4), and the pfet of the ``fire`` inverter in
+``gasp_and`` (X6). Two of the four sat in inverters that only fed keepers,
+which the revision removed. At ``ss`` junction leakage was 13.29 of the
+16.58 pA, gate-induced leakage 1.87 pA and channel current 1.42 pA. The two
+``gmin`` values moved the stage by 2.4% at ``tt`` and 1.0% at ``ss``. By
+hand, 1.003 + 56.212 + 0.009 = 57.224 pA for 8 stages and 0.495 + 26.823 +
+0.009 = 27.327 pA for 4 stages give 7.474 pA per stage.

@@ -10,22 +10,32 @@ and of one bubble. Run it with::
     make ring                  # tt and ss
 
 Every number that the study depends on (loads, counts, the steady window, the
-run margin and the stall rule) is an entry of ``sim/table.tcl``, and the corner
-conditions are in ``rules/corners.tcl``. The command first runs ``signoff
-extract`` for the three parts, so it simulates the netlists that signoff
-judges, with their wiring capacitance. The decks, logs and waveforms are
-written under ``build/sim/CORNER/ring/``, and the tables below are also
-written to ``report.txt`` there.
+run margin, the stall rule, the held control nets and the pin map of each
+part) is an entry of ``sim/table.tcl``, and the corner conditions are in
+``rules/corners.tcl``. The command first runs ``signoff extract`` for the
+three parts, so it simulates the netlists that signoff judges, with their
+wiring capacitance. The decks, logs and waveforms are written under
+``build/sim/CORNER/ring/``, and the tables below are also written to
+``report.txt`` there.
 
 Ring
 ----
 
 A stage is one ``gasp_pred_drv``, one ``gasp_and`` and one ``gasp_succ_drv``
 joined by ``fire``. Each state wire is ``succ`` of one stage and ``pred`` of
-the next, with ``wire_load_ff`` on it, and each ``fire`` carries
-``fire_load_ff`` in place of the latch's ``G``. ``mc`` is held LO. An item is
-a FULL (HI) state wire, and the items start evenly spread round the ring by
-``.ic`` on the state wires.
+the next, with ``wire_load_ff`` on it. Each state wire also has its
+complement, which the inverter in ``gasp_and`` of the stage that the wire
+feeds drives on its ``pred_n`` pin. The complement goes to the ``pred_n``
+input of that stage's ``gasp_pred_drv`` and to the ``succ_n`` input of the
+``gasp_succ_drv`` of the stage before, and it carries ``complement_load_ff``,
+as a state wire does. Each ``fire`` carries ``fire_load_ff`` in place of the
+latch's ``G``. The ``stage_pins`` entry connects every pin of the three parts
+to these nets.
+
+The ``clears`` entry holds ``mc`` LO and ``mc_n`` HI on their own sources.
+``mc_n`` comes from the column, and its source (``gasp_source``) is not drawn
+yet. An item is a FULL (HI) state wire, and the items start evenly spread
+round the ring by ``.ic`` on the state wires.
 
 The length of each run follows from the latencies below. With forward
 latency F and reverse latency R per stage, a ring of N stages with n items is
@@ -59,21 +69,25 @@ Every time is taken where a node crosses VDD/2. From the rises of stage 0's
    * - ``wire_max``, ``wire_min``
      - Highest and lowest level of any state wire in the steady window
 
-The steady window runs from the rise after the first ``settle_periods``
-periods to the last rise. A ring with fewer rises than the run needs, or with
-no rise in the last ``stall_gap_cycles`` cycles of the run, has stalled. Its
-occupancy is given a throughput of 0, and the command prints its tables and
-then fails. The headline is the throughput at the best occupancy, and a tie
-goes to the fewer items.
+A second table gives the highest and lowest level of each state wire at each
+occupancy. The steady window runs from the rise after the first
+``settle_periods`` periods to the last rise. A ring with fewer rises than the
+run needs, or with no rise in the last ``stall_gap_cycles`` cycles of the
+run, has stalled. Its occupancy is given a throughput of 0, and the command
+prints its tables and then fails. The headline is the throughput at the best
+occupancy, and a tie goes to the fewer items.
 
 Latency chain
 -------------
 
 The latency chain has 8 measured stages between a head stage and a tail stage
 of the same three parts, so every measured stage sees a real edge at its
-input and the real load at its output. The head stage's ``pred`` and the tail
-stage's ``succ`` have nothing beyond them but their own keepers and their
-``.ic``.
+input and the real load at its output. The head stage's ``pred`` has nothing
+beyond it but its own keeper and its ``.ic``. No stage follows the tail
+stage, so nothing would drive the complement that its keeper on ``succ``
+needs. A behavioural inverter (``btail``) makes that complement from the tail
+wire, through an RC of ``end_inverter_ps``. The head and the tail stage are
+not among the measured stages.
 
 * Forward, the head stage's ``pred`` starts FULL and every other wire EMPTY
   except the tail stage's ``succ``, which starts FULL so that the item stops
@@ -90,11 +104,87 @@ The table gives the mean over the 8 stages, then the least and the greatest.
 Results
 -------
 
-Each table is the report of ``make ring`` on commit 9460040, the commit that
-added the command, for the stage as drawn before the revision. The per-wire
-table of ``report.txt`` is left out here, because at every occupancy the
-eight state wires peak and dip within 2 mV of each other, so the last two
-columns stand for every wire.
+Revised stage
+~~~~~~~~~~~~~
+
+Each table below is the report of ``make ring-tt`` and ``make ring-ss`` on
+commit a297d2e, the revised stage as drawn (one inverter per state wire,
+``mc_n`` from the column into a NAND after the NOR, logical-effort sizes). The
+study code is that of commit e5d7f20, which a297d2e contains unchanged.
+
+At ``tt``::
+
+    Ring of 8 stages at tt (VDD 1.80 V), 1 fF on each state wire and 3 fF on each fire
+    items   run_ns     rises  cycle_ps steady_ps spread_ps    GDI/s   width_ps overlap_ps  wire_max  wire_min
+      width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative)
+        1    50.50        15    3235.6    3235.6       0.1    0.309      334.2      -70.2     1.835    -0.035
+        2    25.25        15    1617.6    1617.6       0.1    0.618      334.1      -70.2     1.835    -0.035
+        3    16.83        15    1045.8    1074.3     507.2    0.956      333.9      -16.1     1.835    -0.034
+        4    12.62        15     806.6     806.6       0.1    1.240      333.9      -69.3     1.835    -0.024
+        5    12.06        16     760.7     761.9     173.1    1.315      322.1       37.0     1.898    -0.068
+        6    18.10        16    1151.4    1151.4       0.1    0.869      318.0       30.2     1.887    -0.068
+        7    36.19        15    2301.7    2301.7       0.1    0.434      317.3       29.6     1.853    -0.067
+
+    Highest and lowest level of each state wire in steady state, V
+    items         wire0        wire1        wire2        wire3        wire4        wire5        wire6        wire7
+        1  1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035
+        2  1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035
+        3  1.835/-0.033 1.835/-0.034 1.835/-0.034 1.835/-0.034 1.835/-0.034 1.835/-0.033 1.835/-0.033 1.835/-0.033
+        4  1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024
+        5  1.898/-0.068 1.898/-0.068 1.897/-0.068 1.897/-0.067 1.898/-0.068 1.898/-0.068 1.898/-0.068 1.897/-0.067
+        6  1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068
+        7  1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067
+
+    Latency per stage over 8 stages, ps (mean, least, greatest)
+    direction input_to_fire          fire_to_wire           stage
+    forward  281.2/281.2/281.3      123.4/123.3/123.4      404.6/404.5/404.7
+    reverse  234.2/232.1/234.5      55.8/55.8/55.8         290.0/287.9/290.3
+      forward input is pred rising, reverse input is succ falling
+
+    fire0 rises 4121.9 ps and 11728.4 ps, 10 periods apart
+    ring tt: best occupancy 5 items, cycle 760.7 ps, 1.315 GDI/s
+
+At ``ss``::
+
+    Ring of 8 stages at ss (VDD 1.60 V), 1 fF on each state wire and 3 fF on each fire
+    items   run_ns     rises  cycle_ps steady_ps spread_ps    GDI/s   width_ps overlap_ps  wire_max  wire_min
+      width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative)
+        1    81.20        15    5203.3    5203.3       0.0    0.192      531.8     -118.6     1.630    -0.035
+        2    40.60        15    2601.3    2601.3       0.0    0.384      531.7     -118.6     1.630    -0.034
+        3    27.07        15    1686.9    1731.3     724.3    0.593      531.2      -79.9     1.630    -0.033
+        4    20.30        15    1298.9    1298.9       0.0    0.770      530.9     -118.4     1.630    -0.027
+        5    20.04        16    1257.9    1260.3     354.7    0.795      514.1       46.0     1.690    -0.065
+        6    30.06        16    1906.4    1906.4       0.1    0.525      507.8       31.3     1.676    -0.059
+        7    60.11        16    3815.6    3815.6       0.0    0.262      506.7       29.8     1.649    -0.058
+
+    Highest and lowest level of each state wire in steady state, V
+    items         wire0        wire1        wire2        wire3        wire4        wire5        wire6        wire7
+        1  1.630/-0.035 1.630/-0.035 1.630/-0.035 1.630/-0.035 1.630/-0.035 1.630/-0.035 1.630/-0.035 1.630/-0.035
+        2  1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034
+        3  1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033
+        4  1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027
+        5  1.689/-0.063 1.689/-0.064 1.690/-0.065 1.689/-0.065 1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.064
+        6  1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059
+        7  1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058
+
+    Latency per stage over 8 stages, ps (mean, least, greatest)
+    direction input_to_fire          fire_to_wire           stage
+    forward  450.4/449.9/450.4      200.3/200.3/200.3      650.6/650.2/650.7
+    reverse  382.1/379.0/382.6      99.5/99.5/99.5         481.7/478.6/482.1
+      forward input is pred rising, reverse input is succ falling
+
+    fire0 rises 6802.0 ps and 19380.6 ps, 10 periods apart
+    ring ss: best occupancy 5 items, cycle 1257.9 ps, 0.795 GDI/s
+
+First drawing
+~~~~~~~~~~~~~
+
+Each table below is the report of ``make ring`` on commit 9460040, the commit
+that added the command, for the stage as drawn before the revision. That
+stage had no complement pins and took ``mc`` into ``gasp_and``, so its runs
+had neither the complement nets nor ``mc_n``. Its per-wire table is left out,
+because at every occupancy the eight state wires peaked and dipped within
+2 mV of each other.
 
 At ``tt``::
 
@@ -140,45 +230,142 @@ At ``ss``::
     fire0 rises 8519.3 ps and 25867.2 ps, 10 periods apart
     ring ss: best occupancy 4 items, cycle 1734.8 ps, 0.576 GDI/s
 
+Comparison
+~~~~~~~~~~
+
+.. list-table:: First drawing (``make ring``, commit 9460040) and revised stage (``make ring-tt`` and ``make ring-ss``, commit a297d2e)
+   :header-rows: 1
+
+   * - Figure
+     - First drawing
+     - Revised stage
+     - Target of the revision
+     - Met
+   * - Throughput at the best occupancy, ``tt``
+     - 0.948 GDI/s (4 items)
+     - 1.315 GDI/s (5 items)
+     - at least 1.3 GDI/s
+     - yes
+   * - Throughput at the best occupancy, ``ss``
+     - 0.576 GDI/s (4 items)
+     - 0.795 GDI/s (5 items)
+     - at least 0.75 GDI/s
+     - yes
+   * - Forward latency per stage, ``tt``
+     - 514.9 ps
+     - 404.6 ps
+     -
+     -
+   * - Reverse latency per stage, ``tt``
+     - 506.6 ps
+     - 290.0 ps
+     -
+     -
+   * - Forward latency per stage, ``ss``
+     - 849.4 ps
+     - 650.6 ps
+     -
+     -
+   * - Reverse latency per stage, ``ss``
+     - 834.4 ps
+     - 481.7 ps
+     -
+     -
+   * - ``fire`` pulse width at the best occupancy, ``tt``
+     - 362.3 ps
+     - 322.1 ps
+     -
+     -
+   * - ``fire`` pulse width at the best occupancy, ``ss``
+     - 618.6 ps
+     - 514.1 ps
+     -
+     -
+   * - Greatest ``fire`` overlap at any occupancy, ``tt``
+     - -139.0 ps (a gap)
+     - 37.0 ps
+     -
+     -
+   * - Highest state-wire level, ``tt``
+     - 1.941 V, 141 mV above VDD
+     - 1.898 V, 98 mV above VDD
+     - no more than 141 mV above VDD
+     - yes
+   * - Highest state-wire level, ``ss``
+     - 1.727 V, 127 mV above VDD
+     - 1.690 V, 90 mV above VDD
+     -
+     -
+   * - Lowest state-wire level, ``tt``
+     - -0.036 V
+     - -0.068 V
+     -
+     -
+
 What the figures say
 --------------------
 
-The best occupancy is four items of eight at both corners. The forward and
-reverse latencies per stage are within 2% of each other, so the ring is
-balanced when it is half full. With fewer items the cycle is close to eight
-forward latencies over the number of items (one item at ``tt``: 4118.7 ps
-against 8 x 514.9 = 4119.2 ps from the chain, a second simulation of the same
-figure), and with more items it is close to eight reverse latencies over the
-number of bubbles (seven items: 4014.6 ps against 4052.8 ps). At ``tt`` the
-stage runs at 0.948 GDI/s before any latch is added, below the column's
-floor of 1.0 GDI/s, as design review entry 10 found.
+The revised stage meets its throughput targets at both corners: 1.315 GDI/s
+at ``tt`` and 0.795 GDI/s at ``ss``, each at five items of eight. At ``tt``
+this is 1.39 times the first drawing and above the column's floor of
+1.0 GDI/s before any latch is added.
 
-Forward, 367 of the 515 ps of a stage pass between ``pred`` rising and
+The reverse latency fell further than the forward one, so the ring is no
+longer balanced when half full. Forward is 1.40 times reverse at ``tt`` (404.6
+against 290.0 ps) and 1.35 times at ``ss``, so the best occupancy moves from
+four items to five, where the three bubbles set the cycle. The chain predicts
+8 x 290.0 / 3 = 773.3 ps at ``tt`` and 8 x 481.7 / 3 = 1284.5 ps at ``ss``,
+and the ring runs 1.6% and 2.1% faster (760.7 and 1257.9 ps). With fewer items
+the cycle is close to eight forward latencies over the number of items (one
+item at ``tt``: 3235.6 ps against 8 x 404.6 = 3236.8 ps from the chain, a
+second simulation of the same figure), and with more items it is close to
+eight reverse latencies over the number of bubbles (seven items: 2301.7 ps
+against 8 x 290.0 = 2320.0 ps).
+
+Forward, 281 of the 405 ps of a stage pass between ``pred`` rising and
 ``fire`` rising, through four gates of ``gasp_and`` (the inverter on
-``pred``, the NOR and two inverters), about 92 ps a gate. The last two gates,
-the inverter of ``gasp_succ_drv`` and ``E``, take 148 ps. In reverse, three
-gates take 389 ps, about 130 ps a gate, because the NOR's pull-up is three
-hvt pfets in series with ``mc`` among them, and ``X`` pulls ``pred`` down in
-118 ps. The reverse path is the one to speed up first, and it is why the
-stage revision takes ``mc`` out of the NOR's pull-up.
+``pred``, the NOR, the NAND and the output inverter), about 70 ps a gate
+against 92 ps in the first drawing. The inverter of ``gasp_succ_drv`` and
+``E`` take 123 ps. In reverse, three gates take 234 ps, about 78 ps a gate
+against 130 ps, because the NOR's pull-up is now two pfets high with ``mc``
+gone from it. ``X`` pulls ``pred`` down in 56 ps against 118 ps.
 
-A ``fire`` pulse lasts about 362 ps at ``tt`` and 618 ps at ``ss``, nearly
-independent of the occupancy. Neighbouring pulses never overlap: at ``tt``
-they are 139 to 165 ps apart, and at ``ss`` 205 to 249 ps. An item therefore
-passes one latch per ``fire`` in this ring. The race bound of the latch
-depends on the overlap in the column with its real ``G`` load, which the
-``latch_margin`` bench will measure.
+A ``fire`` pulse lasts 317 to 334 ps at ``tt`` and 507 to 532 ps at ``ss``,
+shorter when the ring holds five items or more. From one to four items
+neighbouring pulses are 16 to 70 ps apart at ``tt`` and 80 to 119 ps at
+``ss``. From five to seven items they overlap, by up to 37.0 ps at ``tt`` and
+46.0 ps at ``ss``, so a latch and the latch of the stage before it would be
+transparent together for that long. The first drawing never overlapped. The
+race margin of the column must absorb this overlap with the latch's real
+``G`` load, which the ``latch_margin`` bench will measure.
 
-HI state wires overshoot VDD by up to 141 mV at ``tt`` (1.941 V) and 127 mV
-at ``ss`` (1.727 V), and LO wires dip to -36 mV. The overshoot is lower when
-the ring is nearly full (six or seven items).
-
-The design review's figures were taken with a finer time step. With
-``max_step_ps`` at 5, this command read 1053.8 ps (0.949 GDI/s) at ``tt`` and
-1734.5 ps (0.577 GDI/s) at ``ss``, the review's values, and a lowest level of
--38 mV. At 10 ps every cycle is about 0.05% longer.
+HI state wires overshoot VDD by up to 98 mV at ``tt`` (1.898 V) and 90 mV at
+``ss`` (1.690 V), both at five items, which meets the target of no more
+than the first drawing's 141 mV. From one to four items the overshoot is 35 mV at ``tt`` and 30 mV at
+``ss``. LO wires dip to -68 mV at ``tt`` and -65 mV at ``ss`` where the
+pulses overlap, about twice the first drawing's -36 mV. At every occupancy
+the eight state wires peak and dip within 2 mV of each other.
 
 To check the headline by hand from the printed rises of stage 0's ``fire``,
-take (15724.7 - 5181.6) ps / 10 = 1054.31 ps and 1 / 1.05431 ns = 0.9485
-items per ns, which the table rounds to 0.948 GDI/s. ``tests/study.test``
-repeats the same sum from the printed rises.
+take (11728.4 - 4121.9) ps / 10 = 760.65 ps and 1 / 0.76065 ns = 1.3147
+items per ns, which the table gives as 760.7 ps and 1.315 GDI/s. At ``ss``,
+(19380.6 - 6802.0) ps / 10 = 1257.86 ps and 1 / 1.25786 ns = 0.7950 items
+per ns. ``tests/study.test`` repeats the same sum from the first drawing's
+printed rises.
+
+The first drawing's best occupancy was four items at both corners, and its
+forward and reverse latencies were within 2% of each other. One item at
+``tt`` cycled in 4118.7 ps against 8 x 514.9 = 4119.2 ps from the chain, and
+seven items in 4014.6 ps against 4052.8 ps. At ``tt`` it ran at 0.948 GDI/s,
+below the column's floor, as design review row 14 records. Forward, four
+gates of ``gasp_and`` took 367 ps, and in reverse three gates took 389 ps,
+because the NOR's pull-up was three hvt pfets in series with ``mc`` among
+them. Its ``fire`` pulses lasted about 362 ps at ``tt`` and 618 ps at ``ss``,
+and neighbouring pulses were 139 to 165 ps apart at ``tt``.
+
+With ``max_step_ps`` at 5 instead of 10, the command read the first drawing
+at 1053.8 ps (0.949 GDI/s) at ``tt`` and 1734.5 ps (0.577 GDI/s) at ``ss``,
+with a lowest level of -38 mV, so at 10 ps every cycle was about 0.05%
+longer. By hand,
+(15724.7 - 5181.6) ps / 10 = 1054.31 ps and 1 / 1.05431 ns = 0.9485 items per
+ns, which the table rounds to 0.948 GDI/s.

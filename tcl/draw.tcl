@@ -105,11 +105,6 @@ proc ::draw::place_columns {columns} {
             set x [expr {$column([expr {$index - 1}]) + [pitch [lindex $columns $index-1] $item]}]
         }
 
-        # Widen where a column asks for room to route
-        if {$index > 0 && [dict exists $item pitch]} {
-            set x [expr {max($x, $column([expr {$index - 1}]) + [dict get $item pitch])}]
-        }
-
         # Keep the pads of two gates round one contact apart, and leave the
         # taller finger its drain beside the shorter gate's poly
         if {$index > 1} {
