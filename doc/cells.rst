@@ -2,28 +2,63 @@ GasP stage cells
 ================
 
 A 6-4 GasP stage of the column is three cells in one row, ``gasp_pred_drv``,
-``gasp_and`` and ``gasp_succ_drv``, placed left to right and abutted. They are
-joined by the fire strap, which the tiler draws on the fire track. ``gasp_and`` raises ``fire`` when the predecessor state wire
-``pred`` is FULL, the successor state wire ``succ`` is EMPTY and ``mc`` is LO.
-A state wire HI means FULL and LO means EMPTY. While ``fire`` is HI, the
-stage's latch is transparent, ``gasp_pred_drv`` drives ``pred`` LO and
-``gasp_succ_drv`` drives ``succ`` HI. Either change brings ``fire`` LO again,
-so each stage destroys the state that made it fire.
+``gasp_and`` and ``gasp_succ_drv``, placed left to right and abutted. The fire
+strap, which the tiler draws on the fire track, joins their ``fire`` pins.
+``gasp_and`` raises ``fire`` when the predecessor state wire ``pred`` is FULL,
+the successor state wire ``succ`` is EMPTY and ``mc_n`` is HI. A state wire HI
+means FULL and LO means EMPTY. While ``fire`` is HI, the stage's latch is
+transparent, ``gasp_pred_drv`` drives ``pred`` LO and ``gasp_succ_drv`` drives
+``succ`` HI. Either change brings ``fire`` LO again, so each stage destroys the
+state that made it fire.
+
+Each state wire has only one inverter, in the ``gasp_and`` of the stage
+that the wire enters. Its output is the output pin ``pred_n`` of ``gasp_and``,
+and it feeds three gates. These are the NOR in ``gasp_and``, the half keeper of
+``gasp_pred_drv`` in the same stage (input pin ``pred_n``) and the half keeper
+of ``gasp_succ_drv`` in the stage before (input pin ``succ_n``). The last one
+is reached on a complement track of its own, described in "The slice rule
+table", section "Tracks and pins".
+
+Every state wire has two half keepers. The ``gasp_succ_drv`` at one end holds
+it LO, and the ``gasp_pred_drv`` at the other end holds it HI. Both take the
+wire's state from its complement, and each is switched off while its own stage
+drives the wire.
 
 Forward, the stage takes six gate delays from ``pred`` FULL to ``pred`` FULL
-of the next stage. In reverse it takes four, from ``succ`` EMPTY to ``pred``
-EMPTY. Each of the two loops from ``fire`` back to ``fire`` is five gates
-long, so ``fire`` lasts about five gate delays. Every state wire has two half
-keepers. The ``gasp_succ_drv`` at one end holds it LO, the ``gasp_pred_drv``
-at the other end holds it HI, and each half keeper is switched off while its
-own stage drives the wire. Master clear (``mc`` HI) holds every ``fire`` LO
-through the NOR in ``gasp_and``, so that ``master_clear`` never fights the
-pull-up of the stage before, and drives every ``pred`` LO. See the orderchain
-architecture, section "Cells", and A Six-Four GasP Tutorial, sections "Basic
-GasP" and "Keepers".
+of the next stage. These are the NOR, the NAND and the output inverter of
+``gasp_and``, the ``fire`` inverter and the pull-up ``E`` of ``gasp_succ_drv``,
+and the next stage's inverter on ``pred``. In reverse it takes four, from
+``succ`` EMPTY to ``pred`` EMPTY (the three gates of ``gasp_and`` that follow
+the inverter, and the pull-down ``X``). Each of the two loops from ``fire``
+back to ``fire`` is five gates long, so ``fire`` lasts about five gate delays.
+See the orderchain architecture, sections "Cells" and "Stage revision", and A
+Six-Four GasP Tutorial, sections "Basic GasP" and "Keepers".
 
-Each cell exposes only static functions of its own inputs, and its Verilog
-model states them. The stage as a whole is judged in the column.
+Each cell exposes only static functions of its own pins, keepers included,
+and its Verilog model states them. The stage as a whole is judged in the
+column.
+
+Master clear
+------------
+
+Master clear (``mc`` HI) drives every ``pred`` LO through the master-clear
+nfet of ``gasp_pred_drv``, and cuts that cell's half keeper through its ``mc``
+pfet. ``gasp_and`` has no ``mc`` pin. It takes ``mc_n``, the complement of
+``mc``, as an input pin from the column, and the NAND after its NOR holds
+``fire`` LO while ``mc_n`` is LO. The source cell ``gasp_source``, which is not
+drawn yet, will make ``mc_n`` once for the whole column. Once ``fire`` is
+held LO, the master-clear nfet only has to discharge the wires and does not
+fight the pull-up of the stage before.
+
+``mc_n`` lags ``mc``. During the lag, a stage whose NOR output is already HI
+can fire once more, and its pull-up then fights the master-clear nfet of the
+next stage for that pulse. The master-clear nfet and the keeper's ``mc`` pfet
+act on ``mc`` itself, so every wire still ends EMPTY once that ``fire`` pulse
+is over. You must therefore hold ``mc`` HI for at least the lag of ``mc_n`` plus
+one ``fire`` pulse. When ``mc`` falls, ``fire`` stays held LO for the lag,
+which is harmless. The design review of the orderchain plan, section "Review
+of the stage revision", found that ``fire`` stays LO from any state while
+``mc_n`` is LO.
 
 Pins and conventions
 --------------------
@@ -39,43 +74,69 @@ Each number of the cells is stated in one place, and this guide points at it:
      - ``cell_sites`` entry of ``rules/slice.tcl``
    * - schematic port order
      - ``ports`` entry of ``rules/slice.tcl``
-   * - position of ``pred``, ``succ`` and ``mc``
+   * - position of every signal pin
      - ``pins`` entry of ``rules/slice.tcl``
+   * - x of the state-wire and complement tracks
+     - ``tracks`` entry of ``rules/slice.tcl``
    * - y of the ``fire`` pins
      - ``fire_y`` entry of ``rules/slice.tcl``
    * - x of the ``fire`` pins, and every pin shape
      - the committed LEF, ``lef/NAME.lef``
    * - rails, wells and implants
      - ``rules/slice.tcl`` (see "The slice rule table")
-   * - W and L of every device
+   * - finger width, length and finger count of every device
      - ``sizing/sizes.tcl``, which the sizing study writes
 
-The signal pins ``pred``, ``succ`` and ``mc`` are met1 bars centred on met2
-grid lines, so that the tiler can reach them on met2. The ``fire`` pins lie
+The stage is wider than the stage revision allows. See "The slice rule
+table", section "Slice order and taps", and "Sizing study"
+(``doc/sizing.rst``) for the reason.
+
+The signal pins are met1, centred on met2 grid lines, so that the tiler can
+reach them on met2. On ``gasp_pred_drv`` and ``gasp_succ_drv`` they are bars
+along x or y. On ``gasp_and`` they are short boxes in the gap between the
+device rows, because no bar fits between the wires there. The ``fire`` pins lie
 on the fire track, above the gate or drain that they connect, and the fire
-strap joins them on met1. The nets ``pred``, ``succ`` and ``mc`` each have a
-pin on two cells of the stage, and the tiler joins them.
+strap joins them on met1. The nets ``pred`` and ``pred_n`` each have a pin on
+``gasp_pred_drv`` and on ``gasp_and``, and ``succ`` has one on ``gasp_and`` and
+on ``gasp_succ_drv``. The tiler joins them. ``mc`` has a pin on
+``gasp_pred_drv`` only and ``mc_n`` on ``gasp_and`` only, and both run the
+length of the column. ``succ_n`` is the ``pred_n`` of the next stage and
+arrives from the next row.
 
-``VPWR`` and ``VGND`` are the met1 rails on the top and bottom edges, over
-the full cell width, with li1 rails under them. ``VPB`` is the nwell and
-``VNB`` the pwell, each labelled in the first site. The cells have no taps of
-their own. You must place ``end_tap`` or the kit's tap cells so that no point
-of the row is farther from a tap of the same well than the ``tap_distance``
-entry of the rule table allows.
+``VPWR`` and ``VGND`` are the met1 rails on the top and bottom edges, over the
+full cell width, with li1 rails under them. ``VPB`` is the nwell and ``VNB``
+the pwell, each labelled in the first site. The cells have no taps of their
+own. You must place ``end_tap`` or the kit's tap cells so that no point of the
+row is farther from a tap of the same well than the ``tap_distance`` entry of
+the rule table allows.
 
-The device names below are those of ``sizing/sizes.tcl``. In the schematic
-each device is the instance of the same name with an ``X`` prefix
-(``Xpull_down``), and ``tests/schematic.test`` holds each schematic to the
-W and L of the table. Type nfet is ``sky130_fd_pr__nfet_01v8`` and pfet is
-``sky130_fd_pr__pfet_01v8_hvt``. The sizing study explains each size (see
-"Sizing study", section "Device table").
+The device names below are the schematic's instance names without their
+``X`` prefix (``Xpull_down`` is ``pull_down``). Type nfet is
+``sky130_fd_pr__nfet_01v8`` and pfet is ``sky130_fd_pr__pfet_01v8_hvt``.
+``sizing/sizes.tcl`` gives each device as a finger width, a length and a
+finger count F, under the same name. A device of F parallel fingers is one
+schematic instance of their total width, and signoff's LVS merges the
+parallel fingers of the layout into it. A series pair that the layout draws
+as F stacks is F instances in the schematic, ``NAME_1`` to ``NAME_F``, one
+finger each, and each stack has a mid node of its own (``nor_mid_N``,
+``nand_mid_N``, where N is the stack number), so that LVS matches the layout
+stack by stack. ``sizing/sizes.tcl`` keeps one entry ``NAME`` for such a
+device, with F the stack count, and ``tests/schematic.test`` accepts ``NAME_1``
+to ``NAME_F`` for it and holds every schematic to the table. The sizing study
+explains each size (see "Sizing study", ``doc/sizing.rst``).
+
+Each device table gives the device's state in sleep, stalled full and stalled
+empty (see "Sleep" below). "on" is a device that conducts, "off, full" one
+that is off with the full supply across it, and "off, none" one that is off
+with no voltage across it. The states were derived by hand from the
+schematics, at the nominal node levels.
 
 gasp_pred_drv
 -------------
 
 ``gasp_pred_drv`` empties the predecessor state wire. It drives ``pred`` LO
-while ``fire`` or ``mc`` is HI, and its half keeper holds ``pred`` HI while
-neither is.
+while ``fire`` or ``mc`` is HI. Its half keeper is a stack of three pfets that
+holds ``pred`` HI while ``pred_n``, ``fire`` and ``mc`` are all LO.
 
 .. list-table:: Pins of ``gasp_pred_drv``
    :header-rows: 1
@@ -92,6 +153,11 @@ neither is.
      - input
      - met1
      - master clear, HI drives ``pred`` LO
+   * - ``pred_n``
+     - input
+     - met1
+     - complement of ``pred`` from ``gasp_and`` of the same stage, LO turns
+       the half keeper on
    * - ``fire``
      - input
      - met1
@@ -118,53 +184,68 @@ neither is.
 
    * - Device
      - Type
-     - Fingers
      - Gate
+     - Between
+     - Sleep full
+     - Sleep empty
      - Role
    * - ``pull_down``
      - nfet
-     - 1
      - ``fire``
+     - ``pred``, ``VGND``
+     - off, full
+     - off, none
      - pull-down X, drives ``pred`` LO while ``fire`` is HI
    * - ``master_clear``
      - nfet
-     - 1
      - ``mc``
+     - ``pred``, ``VGND``
+     - off, full
+     - off, none
      - drives ``pred`` LO while ``mc`` is HI
-   * - ``inv_pred_n``
-     - nfet
-     - 1
-     - ``pred``
-     - keeper inverter, ``pred_k`` is the inverse of ``pred``
-   * - ``inv_pred_p``
+   * - ``keep_pred_n``
      - pfet
-     - 1
-     - ``pred``
-     - keeper inverter
-   * - ``keep_pred_k``
-     - pfet
-     - 1
-     - ``pred_k``
+     - ``pred_n``
+     - ``VPWR``, ``keep_a``
+     - on
+     - off, full
      - keeper stack at ``VPWR``, on while ``pred`` is HI
    * - ``keep_mc``
      - pfet
-     - 1
      - ``mc``
+     - ``keep_a``, ``keep_b``
+     - on
+     - on
      - keeper stack, middle, off while ``mc`` is HI
    * - ``keep_fire``
      - pfet
-     - 1
      - ``fire``
+     - ``keep_b``, ``pred``
+     - on
+     - on
      - keeper stack at ``pred``, off while ``fire`` is HI
+
+``pull_down`` is drawn in as many fingers as ``sizing/sizes.tcl`` gives. Its
+first finger shares a gate column with ``keep_fire``, and the others stand to
+its left, sharing contact columns whose drains alternate between ``pred`` and
+``VGND``. ``master_clear`` shares a gate column with ``keep_mc``. A met1 strap
+at ``low_track_y`` joins the ``pred`` drains and carries the ``pred`` pin.
+Each ``pull_down`` gate is taken up on met1 to the fire track and joined
+along it to the ``fire`` pin.
 
 gasp_and
 --------
 
 ``gasp_and`` makes the fire pulse. ``fire`` is HI while ``pred`` is FULL,
-``succ`` is EMPTY and ``mc`` is LO. The cell inverts ``pred``, takes the NOR
-of the inverted ``pred``, ``succ`` and ``mc``, and amplifies the result
-through two inverters. ``fire`` drives the latch, both drivers and their
-keepers.
+``succ`` is EMPTY and ``mc_n`` is HI, which the Verilog model states as
+``fire = pred & ~succ & mc_n``. The cell inverts ``pred`` to ``pred_n``, takes
+the two-input NOR of ``pred_n`` and ``succ``, and passes the result through a
+NAND with ``mc_n`` and an output inverter to ``fire``. The NOR is two pfets
+high and the NAND two nfets. Each of these series pairs is drawn as three
+stacks in parallel, ordered ``VPWR``, ``succ``, mid node, ``pred_n``, ``nor``
+in the NOR and ``fire_b``, ``nor``, mid node, ``mc_n``, ``VGND`` in the NAND.
+``fire`` drives the latch, both drivers and their keepers, and ``pred_n``
+drives the NOR and both half keepers of the wire.
 
 .. list-table:: Pins of ``gasp_and``
    :header-rows: 1
@@ -173,14 +254,14 @@ keepers.
      - Direction
      - Layer
      - Meaning
+   * - ``mc_n``
+     - input
+     - met1
+     - complement of master clear from the column, LO holds ``fire`` LO
    * - ``pred``
      - input
      - met1
      - predecessor state wire
-   * - ``mc``
-     - input
-     - met1
-     - master clear, HI holds ``fire`` LO
    * - ``succ``
      - input
      - met1
@@ -189,6 +270,11 @@ keepers.
      - output
      - met1
      - fire pulse, on the fire track
+   * - ``pred_n``
+     - output
+     - met1
+     - complement of ``pred``, to ``gasp_pred_drv`` of this stage and
+       ``gasp_succ_drv`` of the stage before
    * - ``VPWR``
      - inout
      - met1
@@ -211,76 +297,132 @@ keepers.
 
    * - Device
      - Type
-     - Fingers
      - Gate
+     - Between
+     - Sleep full
+     - Sleep empty
      - Role
    * - ``inv_pred_n``
      - nfet
-     - 1
      - ``pred``
+     - ``pred_n``, ``VGND``
+     - on
+     - off, full
      - ``pred`` inverter, pulls ``pred_n`` LO (forward edge)
    * - ``inv_pred_p``
      - pfet
-     - 1
      - ``pred``
+     - ``pred_n``, ``VPWR``
+     - off, full
+     - on
      - ``pred`` inverter, raises ``pred_n`` (reset edge)
    * - ``nor_pred_n``
      - nfet
-     - 1
      - ``pred_n``
+     - ``nor``, ``VGND``
+     - off, none
+     - on
      - NOR, pulls ``nor`` LO when ``pred`` empties
    * - ``nor_succ_n``
      - nfet
-     - 1
      - ``succ``
+     - ``nor``, ``VGND``
+     - on
+     - off, none
      - NOR, pulls ``nor`` LO when ``succ`` fills
-   * - ``nor_mc_n``
-     - nfet
-     - 1
-     - ``mc``
-     - NOR, holds ``nor`` LO while ``mc`` is HI
-   * - ``nor_mc_p``
+   * - ``nor_succ_p_1``, ``nor_succ_p_2``, ``nor_succ_p_3``
      - pfet
-     - 1
-     - ``mc``
-     - NOR pfet stack at ``VPWR``
-   * - ``nor_succ_p``
-     - pfet
-     - 1
      - ``succ``
-     - NOR pfet stack, middle
-   * - ``nor_pred_p``
+     - ``VPWR``, ``nor_mid_N``
+     - off, full
+     - on
+     - NOR pull-up stack N at ``VPWR``
+   * - ``nor_pred_p_1``, ``nor_pred_p_2``, ``nor_pred_p_3``
      - pfet
-     - 1
      - ``pred_n``
-     - NOR pfet stack at ``nor``
-   * - ``inv1_n``
+     - ``nor_mid_N``, ``nor``
+     - on
+     - off, full
+     - NOR pull-up stack N at ``nor``
+   * - ``nand_nor_n_1``, ``nand_nor_n_2``, ``nand_nor_n_3``
      - nfet
-     - 1
      - ``nor``
-     - first inverter, ``nor`` to ``fire_b``
-   * - ``inv1_p``
-     - pfet
-     - 1
-     - ``nor``
-     - first inverter
-   * - ``inv2_n``
+     - ``fire_b``, ``nand_mid_N``
+     - off, full
+     - off, full
+     - NAND pull-down stack N at ``fire_b``
+   * - ``nand_mc_n_1``, ``nand_mc_n_2``, ``nand_mc_n_3``
      - nfet
-     - 1
-     - ``fire_b``
-     - second inverter, ``fire_b`` to ``fire``
-   * - ``inv2_p``
+     - ``mc_n``
+     - ``nand_mid_N``, ``VGND``
+     - on
+     - on
+     - NAND pull-down stack N at ``VGND``
+   * - ``nand_nor_p``
      - pfet
-     - 1
+     - ``nor``
+     - ``fire_b``, ``VPWR``
+     - on
+     - on
+     - NAND, raises ``fire_b`` when ``nor`` falls
+   * - ``nand_mc_p``
+     - pfet
+     - ``mc_n``
+     - ``fire_b``, ``VPWR``
+     - off, none
+     - off, none
+     - NAND, holds ``fire_b`` HI while ``mc_n`` is LO
+   * - ``out_n``
+     - nfet
      - ``fire_b``
-     - second inverter, raises ``fire``
+     - ``fire``, ``VGND``
+     - on
+     - on
+     - output inverter, pulls ``fire`` LO
+   * - ``out_p``
+     - pfet
+     - ``fire_b``
+     - ``fire``, ``VPWR``
+     - off, full
+     - off, full
+     - output inverter, raises ``fire``
+
+The columns run from left to right as the ``pred`` inverter with its extra
+pfet fingers first, the three NOR stacks with the two NOR nfets under the
+first two NOR gates, the three NAND stacks with ``nand_nor_p`` and
+``nand_mc_p`` above their gates, and the output inverter on the last ground
+of the NAND, with its extra pfet fingers last. The script draws
+``inv_pred_p`` and ``out_p`` in any finger count, ``nand_nor_p`` in two or
+three fingers, three stacks of each series pair and one finger of every other
+device, and refuses other counts.
+
+The nets are joined as follows:
+
+* The ``pred`` gates are joined on li1 at the middle poly-contact level, and
+  the ``pred_n`` drains of the inverter by a met1 strap at ``top_track_y``.
+* ``pred_n`` reaches the first NOR stack on li1 at the middle level, the
+  second on met1 at ``upper_track_y`` and the third on li1 again.
+* ``succ`` reaches the second NOR stack on li1 over the shared supply
+  contact and the third on met1 at ``low_track_y``.
+* The NOR's nfet drain joins its first pfet drain on li1 at that contact's
+  height, and a met1 strap at ``top_track_y`` joins both pfet drains. From
+  there ``nor`` runs on met1 at ``upper_track_y`` to the three NAND gates.
+* ``mc_n`` reaches the second NAND stack on li1 over the shared ground
+  contact and the third on met1 at ``low_track_y``.
+* A met1 strap at ``top_track_y`` joins the three ``fire_b`` drains and
+  runs on to the first output gate. The second output gate is reached on
+  met1 at ``upper_track_y``, because the first ``fire`` drain crosses the gap,
+  and the others on li1 at the middle level.
+* ``fire`` leaves the cell on the fire track itself. Each ``fire`` drain of
+  the output inverter is taken up on li1 to the track, and a met1 bar along
+  the track joins them. The ``fire`` pin reaches right from the first drain.
 
 gasp_succ_drv
 -------------
 
-``gasp_succ_drv`` fills the successor state wire. It drives ``succ`` HI for
-the duration of ``fire``, and its half keeper holds ``succ`` LO while
-``fire`` is LO.
+``gasp_succ_drv`` fills the successor state wire. It drives ``succ`` HI for the
+duration of ``fire``. Its half keeper is a stack of two nfets that holds
+``succ`` LO while ``fire`` is LO and ``succ_n`` is HI.
 
 .. list-table:: Pins of ``gasp_succ_drv``
    :header-rows: 1
@@ -293,6 +435,11 @@ the duration of ``fire``, and its half keeper holds ``succ`` LO while
      - inout
      - met1
      - successor state wire, three-state (see below)
+   * - ``succ_n``
+     - input
+     - met1
+     - complement of ``succ``, the ``pred_n`` of the next stage, HI turns the
+       half keeper on
    * - ``fire``
      - input
      - met1
@@ -319,151 +466,188 @@ the duration of ``fire``, and its half keeper holds ``succ`` LO while
 
    * - Device
      - Type
-     - Fingers
      - Gate
+     - Between
+     - Sleep full
+     - Sleep empty
      - Role
    * - ``inv_fire_n``
      - nfet
-     - 1
      - ``fire``
+     - ``fire_n``, ``VGND``
+     - off, full
+     - off, full
      - ``fire`` inverter, pulls ``fire_n`` LO (forward edge)
    * - ``inv_fire_p``
      - pfet
-     - 1
      - ``fire``
-     - ``fire`` inverter, raises ``fire_n`` (reset edge)
+     - ``fire_n``, ``VPWR``
+     - on
+     - on
+     - ``fire`` inverter, weak, raises ``fire_n`` at the end of ``fire``
    * - ``pull_up``
      - pfet
-     - 3
      - ``fire_n``
+     - ``succ``, ``VPWR``
+     - off, none
+     - off, full
      - pull-up E, drives ``succ`` HI while ``fire`` is HI
-   * - ``inv_succ_n``
-     - nfet
-     - 1
-     - ``succ``
-     - keeper inverter, ``succ_n`` is the inverse of ``succ``
-   * - ``inv_succ_p``
-     - pfet
-     - 1
-     - ``succ``
-     - keeper inverter
    * - ``keep_succ_n``
      - nfet
-     - 1
      - ``succ_n``
+     - ``succ``, ``keep``
+     - off, full
+     - on
      - keeper stack at ``succ``, on while ``succ`` is LO
    * - ``keep_fire_n``
      - nfet
-     - 1
      - ``fire_n``
+     - ``keep``, ``VGND``
+     - on
+     - on
      - keeper stack at ``VGND``, off while ``fire`` is HI
 
-``pull_up`` is drawn in three equal fingers, and its W in
-``sizing/sizes.tcl`` is their total. The schematic carries it as one device of
-that W, and signoff's LVS merges the three parallel fingers of the layout into
-it.
+``inv_fire_p`` is weak on purpose. It is on neither the forward nor the reverse
+path, and it is on in sleep, so it costs no leakage. A slow ``fire_n`` rise
+couples less charge through ``pull_up`` into the state wire and keeps its
+overshoot down (the design review of the orderchain plan, section "Review of
+the stage revision", entry 18).
+
+``pull_up`` is drawn in as many fingers as ``sizing/sizes.tcl`` gives, two at
+least. Its first finger shares a gate column with ``keep_fire_n``, and the
+others stand right of the keeper, sharing contact columns whose drains
+alternate between ``VPWR`` and ``succ``. The keeper gate ``succ_n`` has no
+pfet, so the pfet diffusion is split into two strips there. ``fire_n`` runs
+from the inverter to the first finger on met1 at ``low_track_y``, on to the
+second at ``upper_track_y`` and along the others on li1 at the middle
+poly-contact level. A met1 strap at ``top_track_y`` joins the ``succ`` drains
+and carries the ``succ`` pin.
+
+The LO keeper is cut by ``fire_n`` while ``pull_up`` drives, and by ``succ_n``
+once the next stage has seen ``succ`` FULL. At the end of ``fire`` the two
+race. ``succ_n`` falls one gate after ``succ`` rises, while ``keep_fire_n``
+turns on again only after the NOR, the NAND and the output inverter of this
+stage and the ``fire`` inverter, which leaves about three gate delays of margin
+(the design review of the orderchain plan, section "Review of the stage
+revision").
 
 Three-state pins
 ----------------
 
-``pred`` of ``gasp_pred_drv`` and ``succ`` of ``gasp_succ_drv`` are driven
-only part of the time, and each is held by its half keeper in one state only.
+``pred`` of ``gasp_pred_drv`` and ``succ`` of ``gasp_succ_drv`` are driven by
+the driver during ``fire`` (and ``mc`` for ``pred``), by the half keeper in one
+state when the complement pin allows it, and float otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
-     - Driven
-     - Held by the cell's half keeper
-     - Floating
-     - Verilog model
+     - Driven HI while
+     - Driven LO while
+     - Floats while
    * - ``pred`` of ``gasp_pred_drv``
-     - LO while ``fire`` or ``mc`` is HI
-     - HI, while ``pred`` is HI and ``fire`` and ``mc`` are LO
-     - while LO and not driven
-     - ``bufif1 pull_down (pred, 1'b0, drive)`` with ``drive = fire | mc``
+     - ``!pred_n & !fire & !mc`` (half keeper)
+     - ``fire | mc`` (``pull_down``, ``master_clear``)
+     - ``pred_n & !fire & !mc``
    * - ``succ`` of ``gasp_succ_drv``
-     - HI while ``fire`` is HI
-     - LO, while ``succ`` is LO and ``fire`` is LO
-     - while HI and not driven
-     - ``bufif1 pull_up (succ, 1'b1, fire)``
+     - ``fire`` (``pull_up``)
+     - ``!fire & succ_n`` (half keeper)
+     - ``!fire & !succ_n``
 
-In the column a wire that floats in one cell is held by the half keeper at its
-other end, so every state wire is held in both states. The Verilog models
-leave the pin at ``z`` whenever it is not driven, because they do not model
-the keepers. The Liberty views will describe both pins as three-state outputs,
-``pred`` with function 0 enabled by ``fire`` or ``mc`` and ``succ`` with
-function 1 enabled by ``fire``, once the characteriser exists (orderchain
-architecture, section "Liberty").
+The Verilog models state the same functions, and the Liberty views will state
+them as a function and a ``three_state`` condition (the orderchain
+architecture, section "Liberty"). Liberty is not written yet, because the
+characteriser does not exist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Verilog model
+     - Liberty ``function``
+     - Liberty ``three_state``
+   * - ``pred``
+     - ``assign pred = drive ? 1'b0 : (pred_n ? 1'bz : 1'b1)``, with
+       ``drive = fire | mc``
+     - ``!(fire | mc)``
+     - ``pred_n & !fire & !mc``
+   * - ``succ``
+     - ``assign succ = fire ? 1'b1 : (succ_n ? 1'b0 : 1'bz)``
+     - ``fire``
+     - ``!fire & !succ_n``
+
+In the column ``pred_n`` and ``succ_n`` are the complement of the wire, so a
+pin floats only in the state that the half keeper at the other end holds.
+``pred`` of ``gasp_pred_drv`` floats while the wire is LO, and
+``gasp_succ_drv`` of the stage before holds it there. ``succ`` floats while
+the wire is HI, and ``gasp_pred_drv`` of the next stage holds it. Every state
+wire is therefore held in both states.
 
 Sleep
 -----
 
-In sleep the column is full, so every state wire is HI (FULL), every ``fire``
-is LO and ``mc`` is LO. A device leaks in sleep when it is off with the full
-supply across it. The table lists those devices of one stage. Every other
-device is either on or off with both ends at the same rail (``pull_up``, with
-``succ`` HI, and ``nor_pred_n`` and ``nor_mc_n``, with ``nor`` LO).
+In sleep the column is stalled full, so every state wire is HI (FULL), every
+``fire`` is LO, ``mc`` is LO and ``mc_n`` is HI. The ``leak`` study also
+stalls chains empty, with every state wire LO. The table below gives the
+nominal level of every node of one stage in both stalls, and the device
+tables above give the state of every device. Both were derived by hand from
+the schematics. A device that is off with the full supply across it leaks
+through its channel and by gate-induced drain leakage. A device that is on,
+or off with no voltage across it, does not. Junction leakage follows the node
+levels instead.
 
-.. list-table:: Devices off with the full supply across them in sleep
+.. list-table:: Nodes of one stage in sleep
    :header-rows: 1
 
-   * - Cell
-     - Device
-     - Type
-     - State in sleep
-   * - ``gasp_pred_drv``
-     - ``pull_down``
-     - nfet
-     - gate ``fire`` LO, drain ``pred`` HI
-   * - ``gasp_pred_drv``
-     - ``master_clear``
-     - nfet
-     - gate ``mc`` LO, drain ``pred`` HI
-   * - ``gasp_pred_drv``
-     - ``inv_pred_p``
-     - pfet
-     - gate ``pred`` HI, drain ``pred_k`` LO
-   * - ``gasp_and``
-     - ``inv_pred_p``
-     - pfet
-     - gate ``pred`` HI, drain ``pred_n`` LO
-   * - ``gasp_and``
-     - ``nor_succ_p``
-     - pfet
-     - gate ``succ`` HI, the only device of the NOR stack that is off,
-       between ``VPWR`` (through ``nor_mc_p``) and ``nor`` LO (through
-       ``nor_pred_p``)
-   * - ``gasp_and``
-     - ``inv1_n``
-     - nfet
-     - gate ``nor`` LO, drain ``fire_b`` HI
-   * - ``gasp_and``
-     - ``inv2_p``
-     - pfet
-     - gate ``fire_b`` HI, drain ``fire`` LO
-   * - ``gasp_succ_drv``
-     - ``inv_fire_n``
-     - nfet
-     - gate ``fire`` LO, drain ``fire_n`` HI
-   * - ``gasp_succ_drv``
-     - ``inv_succ_p``
-     - pfet
-     - gate ``succ`` HI, drain ``succ_n`` LO
-   * - ``gasp_succ_drv``
-     - ``keep_succ_n``
-     - nfet
-     - gate ``succ_n`` LO, between ``succ`` HI and ``VGND`` (through
-       ``keep_fire_n``, which is on)
+   * - Node
+     - Stalled full
+     - Stalled empty
+   * - ``pred``, ``succ``
+     - HI
+     - LO
+   * - ``pred_n``, ``succ_n``
+     - LO
+     - HI
+   * - ``fire``, ``mc``
+     - LO
+     - LO
+   * - ``fire_n``, ``fire_b``, ``mc_n``
+     - HI
+     - HI
+   * - ``nor``, ``nand_mid_1`` to ``nand_mid_3``, ``keep``
+     - LO
+     - LO
+   * - ``nor_mid_1`` to ``nor_mid_3``
+     - LO
+     - HI
+   * - ``keep_a``, ``keep_b``
+     - HI
+     - LO
 
-In sleep the ``pred`` keeper of every state wire is on and holds the wire HI,
-and the ``succ`` keeper is off. The ``leak`` bench will measure sleep leakage
-per held bit. It is not built yet.
+Stalled full, the ``pred`` half keeper of every state wire is on and holds the
+wire HI, and the ``succ`` half keeper is cut by ``keep_succ_n``. Stalled empty,
+the ``succ`` half keeper holds the wire LO, and the ``pred`` half keeper is cut
+by ``keep_pred_n``. Stalled full, twelve schematic devices of a stage are off
+with the full supply across them, and stalled empty, eleven. Five of them are
+the same in both stalls (``nand_nor_n_1`` to ``nand_nor_n_3``, ``out_p`` and
+``inv_fire_n``), because ``mc_n``, the NOR's output and every node after it
+are at the same level in both stalls.
+
+The levels are nominal. A node that an on pfet joins to a LO node, or an on
+nfet to a HI one, does not reach the rail. Stalled full, the ``nor_pred_p``
+stacks pass the LO of ``nor`` to the ``nor_mid`` nodes in this way, so the
+``nor_succ_p`` stacks above them have less than the full supply across them.
+The sizing study counts every "off, full" device at the full supply and so
+overstates the stage. The ``leak`` study measures the extracted stage. See
+"Sizing study" (``doc/sizing.rst``) and "Sleep leakage" (``doc/leakage.rst``).
 
 Checks
 ------
 
-These cells pass signoff's ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``,
-``original`` and ``logic`` checks (``logic`` against the Verilog models at
-``tt`` and ``ss``) in the run of ``make check`` of 2026-12-19. The
-``liberty`` and ``arcs`` checks wait for the characteriser.
+Signoff judges these cells with its ``drc``, ``abutment``, ``lvs``, ``pex``,
+``lef``, ``original`` and ``logic`` checks. The ``logic`` check compares the
+transistors of each cell in ngspice with its Verilog model at ``tt`` and
+``ss``, on ``pred``, ``fire``, ``pred_n`` and ``succ``. A run of
+``signoff run signoff/orderchain.toml --only drc,abutment,lvs,pex,lef,original,logic``
+on commit a297d2e, on 2026-12-20, passed all seven checks. The ``liberty``
+and ``arcs`` checks wait for the characteriser.

@@ -281,8 +281,11 @@ check that will cover it. Every such item has its own row in
      - medium
      - Not fixed. The sizer weighs each finger at two sites of the 24-site
        budget against its leakage, and the layouts share drains between
-       fingers.
-     - ``release1:stage_revision_width`` in ``signoff/pending``.
+       fingers. Even so the three NOR stacks carry 401 of the 464 uA asked
+       (stage effort 3.47), and a fourth stack, tried in a sizing probe, made
+       ``inv_pred_n`` short and the drivers grow in turn.
+     - ``release1:stage_revision_width`` and ``release1:stage_revision_nor``
+       in ``signoff/pending``.
    * - 25
      - The logical-effort sizes take the cells' wiring from their extraction,
        and the layouts are drawn from the sizes, so either can go stale.
@@ -303,7 +306,7 @@ check that will cover it. Every such item has its own row in
        median.
    * - 27
      - The sizer's sleep figure, a sum of per-device table entries with the
-       full supply across each, overstates the stage (5.33 against a
+       full supply across each, overstates the stage (5.31 against a
        measured 1.006 pA at ``tt``), because series devices share the supply.
      - low
      - The sizer's figure only ranks choices. The stage's figure is the

@@ -153,9 +153,29 @@ proc ::slice::rules {table} {
     if {$fire - $wire - $rail < $space - 1e-9 || $height - $rail - ($fire + $wire) < $space - 1e-9} {
         lappend problems "the fire track at $fire does not clear the rails by $space um"
     }
-    set track [get $table nor_track_y]
-    if {$track - $wire - $rail < $space - 1e-9} {
-        lappend problems "nor_track_y does not clear the VGND rail"
+    # Check the met1 runs inside the cells: the low run with its contact
+    # pads clears the VGND rail and the pads at the middle poly level, the
+    # upper run clears those pads, and the top run with its contact pads
+    # clears the upper run and the fire track
+    set pad [expr {$contact / 2.0 + [get $table mcon_enclosure]}]
+    set middle [get $table poly_mid_y]
+    set low [get $table low_track_y]
+    set upper [get $table upper_track_y]
+    set top [get $table top_track_y]
+    if {$low - $pad - $rail < $space - 1e-9} {
+        lappend problems "low_track_y does not clear the VGND rail"
+    }
+    if {($middle - $pad) - ($low + $pad) < $space - 1e-9} {
+        lappend problems "low_track_y does not clear the pads at poly_mid_y"
+    }
+    if {($upper - $wire) - ($middle + $pad) < $space - 1e-9} {
+        lappend problems "upper_track_y does not clear the pads at poly_mid_y"
+    }
+    if {($top - $pad) - ($upper + $wire) < $space - 1e-9} {
+        lappend problems "top_track_y does not clear upper_track_y"
+    }
+    if {($fire - $wire) - ($top + $pad) < $space - 1e-9} {
+        lappend problems "top_track_y does not clear the fire track"
     }
 
     # Check whole sites, and every point of a slice near a tap

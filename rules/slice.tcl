@@ -65,10 +65,9 @@ namespace eval ::slice {
         met2_pitch        0.46
         met2_offset       0.23
         fire_y            2.21
-        nor_track_y       0.55
-        succ_track_y      1.87
-        mc_n_track_y      1.53
         low_track_y       0.62
+        upper_track_y     1.53
+        top_track_y       1.87
 
         tap_distance      15.0
         layers            {locali viali metal1}

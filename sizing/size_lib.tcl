@@ -939,8 +939,8 @@ proc ::sizing::state_leakage {table row state corner} {
     if {[dict get $row $state] ne "full"} {
         return 0.0
     }
-    return [expr {[dict get $row fingers] * [finger_leakage $table [dict get $row type] \
-        [dict get $row width] [dict get $row length] $corner]}]
+    return [device_leakage $table [dict get $row type] [dict get $row width] \
+        [dict get $row length] [dict get $row fingers] $corner]
 }
 
 # Sum the sleep leakage of every cell and of the stage

@@ -410,6 +410,12 @@ test size-file-1 {generated sizes file names its generator and gives W, L and F}
 } -result {1 {0.65 0.15 1} {0.84 0.15 2}}
 
 # Sleep table
+test size-sleep-2 {the sleep table counts a shared drain's junction once for two fingers} -body {
+    set rows [dict create cell [dict create pull [dict create type nfet_01v8 width 0.42 length 0.15 \
+        fingers 3 full full empty on]]]
+    format %.3f [expr {[sizing::state_leakage [shared_table] [dict get $rows cell pull] full tt] * 1e12}]
+} -result 5.000
+
 test size-sleep-1 {sleep leakage counts only the states with the supply across a device} -body {
     set rows [dict get [hand_solve 6.0 [hand_inverter full on]] rows]
     dict set rows cell inv_n empty none

@@ -142,6 +142,40 @@ test fire-past-low-limit {the fire track too close to VGND is refused} -body {
     problems_about [with fire_y 0.445] {does not clear the rails}
 } -result 1
 
+test track-low-at-limit {the low run exactly clear of the VGND rail passes} -body {
+    problems_about [with low_track_y 0.495] low_track_y
+} -result 0
+
+test track-low-rail {the low run 5 nm too close to the VGND rail is refused} -body {
+    problems_about [with low_track_y 0.49] {low_track_y does not clear the VGND rail}
+} -result 1
+
+test track-low-pads {the low run 5 nm too close to the middle pads is refused} -body {
+    problems_about [with low_track_y 0.795] {low_track_y does not clear the pads}
+} -result 1
+
+test track-upper-at-limit {the upper run exactly clear of the middle pads passes} -body {
+    problems_about [with upper_track_y 1.485 top_track_y 1.87] upper_track_y
+} -result 0
+
+test track-upper-pads {the upper run 5 nm too close to the middle pads is refused} -body {
+    problems_about [with upper_track_y 1.48] {upper_track_y does not clear the pads}
+} -result 1
+
+test track-top-upper {the top run 5 nm too close to the upper run is refused} -body {
+    problems_about [with top_track_y 1.85] {top_track_y does not clear upper_track_y}
+} -result 1
+
+test track-top-fire {the top run 5 nm too close to the fire track is refused} -body {
+    problems_about [with top_track_y 1.89] {top_track_y does not clear the fire track}
+} -result 1
+
+test track-missing {a missing run entry is refused, not a crash} -body {
+    set table $::slice::table
+    dict unset table upper_track_y
+    problems_about $table {upper_track_y is missing}
+} -result 1
+
 test sites-whole {a width of half a site is refused} -body {
     problems_about [with {cell_sites gasp_and} 21.5] {not a whole number}
 } -result 1

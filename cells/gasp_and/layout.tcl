@@ -79,8 +79,8 @@ devices $columns
 supply_ties $columns
 set mid [rule poly_mid_y]
 set low [rule low_track_y]
-set high [rule mc_n_track_y]
-set top [rule succ_track_y]
+set high [rule upper_track_y]
+set top [rule top_track_y]
 foreach name {pred_n_out fire_b_a fire_b_b fire_out_1} {
     cross $columns $name
 }

@@ -4,20 +4,14 @@ set cell gasp_pred_drv
 source tcl/draw.tcl
 namespace import ::draw::*
 
-# List the columns from left to right, the extra pull-down fingers first
+# List the columns from left to right, the extra pull-down fingers first;
+# their contacts alternate VGND and pred so that the last one is VGND
 set count [fingers $cell pull_down]
 set finger [device $cell pull_down fire]
-set nets {VGND pred}
-set columns [list [dict create name chain_$count kind c n [lindex $nets [expr {$count % 2}]]]]
+set columns {}
 for {set index $count} {$index > 1} {incr index -1} {
-    lappend columns [dict create name pull_down_$index kind g n $finger]
-    if {$index > 2} {
-        lappend columns [dict create name chain_[expr {$index - 1}] kind c n [lindex $nets [expr {($index - 1) % 2}]]]
-    }
-}
-if {$count > 1} {
-    set columns [lreplace $columns end end]
-    lappend columns [dict create name pull_down_2 kind g n $finger]
+    lappend columns [dict create name chain_$index kind c n [expr {$index % 2 ? "pred" : "VGND"}]] \
+        [dict create name pull_down_$index kind g n $finger]
 }
 lappend columns \
     [dict create name pred_a kind c n pred p pred] \
@@ -27,9 +21,6 @@ lappend columns \
     [dict create name pred_b kind c n pred p =] \
     [dict create name pred_n_gate kind g p [device $cell keep_pred_n pred_n]] \
     [dict create name supply kind c p VPWR]
-if {$count == 1} {
-    set columns [lrange $columns 1 end]
-}
 
 # Draw the frame, the devices and the supply ties
 begin $cell

@@ -4,10 +4,16 @@ set cell gasp_succ_drv
 source tcl/draw.tcl
 namespace import ::draw::*
 
-# Check the pull-up has a finger for each side of the keeper gate
+# Check the pull-up has a finger for each side of the keeper gate, and the
+# fire inverter one finger
 set count [fingers $cell pull_up]
 if {$count < 2} {
     error "the pull-up has $count finger and the layout draws at least 2"
+}
+foreach name {inv_fire_n inv_fire_p keep_succ_n keep_fire_n} {
+    if {[fingers $cell $name] != 1} {
+        error "$name has [fingers $cell $name] fingers and the layout draws 1"
+    }
 }
 set finger [device $cell pull_up fire_n]
 
@@ -46,7 +52,7 @@ for {set index 2} {$index <= $count} {incr index} {
 # Run fire_n below the gap to the first finger and above it to the second,
 # and hop it along the rest
 set low [rule low_track_y]
-set high [rule mc_n_track_y]
+set high [rule upper_track_y]
 li [list [x fire_n_out] [contact_y $columns fire_n_out n] [x fire_n_out] $low]
 mcon [x fire_n_out] $low h
 foreach name {finger_1 finger_2} {
@@ -56,7 +62,7 @@ m1 [list [x fire_n_out] $low [x finger_1] $low [x finger_1] $high [x finger_2] $
 li [list [x finger_2] $mid [x finger_$count] $mid]
 
 # Join the succ drains above the gap and bring succ to its pin
-set track [rule succ_track_y]
+set track [rule top_track_y]
 set drains {succ_a succ_b}
 for {set index 3} {$index <= $count} {incr index 2} {
     lappend drains drain_$index
