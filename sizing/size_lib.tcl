@@ -472,30 +472,27 @@ proc ::sizing::net_loads {circuits shared fixed wires chosen measured} {
     return $loads
 }
 
+# Read one figure of a table entry, refusing a missing or unusable one
+proc ::sizing::table_figure {table type corner width length key label {where ""}} {
+    set entry [::leakage::entry $table $type $corner $width $length]
+    if {![dict exists $entry $key]} {
+        error "the off table gives no $label for $type at W = $width um, L = $length um$where"
+    }
+    set value [dict get $entry $key]
+    if {![string is double -strict $value] || $value < 0 || ($value == 0 && $key ne "junction")} {
+        error "the off table gives $type at W = $width um, L = $length um$where the $label \"$value\""
+    }
+    return $value
+}
+
 # On current of one finger in A, from the table's tt entry
 proc ::sizing::drive {table type width length} {
-    set entry [::leakage::entry $table $type tt $width $length]
-    if {![dict exists $entry on]} {
-        error "the off table gives no on current for $type at W = $width um, L = $length um"
-    }
-    set on [dict get $entry on]
-    if {![string is double -strict $on] || $on <= 0} {
-        error "the off table gives $type at W = $width um, L = $length um an on current of \"$on\""
-    }
-    return $on
+    return [table_figure $table $type tt $width $length on "on current"]
 }
 
 # Off leakage of one finger in A at one corner
 proc ::sizing::finger_leakage {table type width length corner} {
-    set entry [::leakage::entry $table $type $corner $width $length]
-    if {![dict exists $entry total]} {
-        error "the off table gives no total for $type at W = $width um, L = $length um, $corner"
-    }
-    set total [dict get $entry total]
-    if {![string is double -strict $total] || $total <= 0} {
-        error "the off table gives $type at W = $width um, L = $length um, $corner a total of \"$total\""
-    }
-    return $total
+    return [table_figure $table $type $corner $width $length total total ", $corner"]
 }
 
 # Sleep leakage in A of a device of several fingers at one corner. Two
@@ -504,11 +501,7 @@ proc ::sizing::finger_leakage {table type width length corner} {
 # every finger.
 proc ::sizing::device_leakage {table type width length fingers corner} {
     set total [finger_leakage $table $type $width $length $corner]
-    set entry [::leakage::entry $table $type $corner $width $length]
-    if {![dict exists $entry junction]} {
-        error "the off table gives no junction part for $type at W = $width um, L = $length um, $corner"
-    }
-    set junction [dict get $entry junction]
+    set junction [table_figure $table $type $corner $width $length junction "junction part" ", $corner"]
     set drains [expr {($fingers + 1) / 2}]
     return [expr {$fingers * ($total - $junction) + $drains * $junction}]
 }

@@ -158,6 +158,18 @@ test size-share-2 {a table point without a junction part stops the choice} -body
     sizing::device_leakage $table nfet_01v8 0.42 0.15 2 tt
 } -returnCodes error -result {the off table gives no junction part for nfet_01v8 at W = 0.42 um, L = 0.15 um, tt}
 
+test size-share-2b {a garbled or zero figure stops the choice, a zero junction part does not} -body {
+    set table [shared_table]
+    dict set table nfet_01v8 tt {0.42 0.15} on 0
+    set zero [catch {sizing::drive $table nfet_01v8 0.42 0.15} message]
+    set table [shared_table]
+    dict set table nfet_01v8 ss {0.42 0.15} total 1x
+    set garbled [catch {sizing::finger_leakage $table nfet_01v8 0.42 0.15 ss} other]
+    set table [shared_table]
+    dict set table nfet_01v8 tt {0.42 0.15} junction 0
+    list $zero $message $garbled $other [format %.2e [sizing::device_leakage $table nfet_01v8 0.42 0.15 2 tt]]
+} -result {1 {the off table gives nfet_01v8 at W = 0.42 um, L = 0.15 um the on current "0"} 1 {the off table gives nfet_01v8 at W = 0.42 um, L = 0.15 um, ss the total "1x"} 4.00e-12}
+
 test size-share-3 {the cost adds leakage over each budget and fingers over the site budget} -body {
     lassign [sizing::device_cost [shared_table] nfet_01v8 0.42 0.15 2 1 {tt 0.5e12 ss 0.1e12 finger 0.25}] cost leakage
     list [format %.3f $cost] [format %.2e $leakage]
