@@ -133,9 +133,11 @@ proc ::study::pipeline {cells vdd stages ring} {
     # Give the tail's keeper the complement of its own wire, since no stage
     # follows the chain to drive it
     if {!$ring} {
-        set delay [expr {[get end_inverter_ps] * 1e-12}]
-        lappend lines "btail wntd 0 v = [expr {$vdd / 2.0}] * (1 - tanh(40 * (v(wiret) - [expr {$vdd / 2.0}])))" \
-            "rtail wntd wnt [expr {$delay / 1e-15}]" "ctail wnt 0 1f"
+        set half [expr {$vdd / 2.0}]
+        set load [expr {[get complement_load_ff] * 1e-15}]
+        set resistance [expr {[get end_inverter_ps] * 1e-12 / $load}]
+        lappend lines "btail wntd 0 v = $half * (1 - tanh([get end_inverter_gain] * (v(wiret) - $half)))" \
+            "rtail wntd wnt $resistance" "ctail wnt 0 [get complement_load_ff]f"
     }
     foreach wire $wires {
         lappend lines "c$wire $wire 0 [get wire_load_ff]f"

@@ -24,6 +24,7 @@ namespace eval ::study {
         wire_load_ff      1
         complement_load_ff 1
         end_inverter_ps   50
+        end_inverter_gain 40
         fire_load_ff      3
         max_step_ps       10
 
