@@ -297,16 +297,20 @@ proc ::study::folder {root corner kind} {
     return $dir
 }
 
+# Supply, run folder and extracted netlists of one study at one corner
+proc ::study::start {root corner kind} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set dir [folder $root $corner $kind]
+    return [list $vdd $dir [extract $root [file join $dir extracted]]]
+}
+
 proc ::study::ps {seconds} {
     return [format %.1f [expr {$seconds * 1e12}]]
 }
 
 # Ring and latency study at one corner
 proc ::study::ring {root corner} {
-    set conditions [::corners::get $corner]
-    set vdd [dict get $conditions vdd]
-    set dir [folder $root $corner ring]
-    set netlists [extract $root [file join $dir extracted]]
+    lassign [start $root $corner ring] vdd dir netlists
     set cells [dict get $netlists cells]
     set paths [dict get $netlists paths]
     set stages [get chain_stages]
@@ -629,10 +633,7 @@ proc ::study::pa {amperes} {
 
 # Sleep leakage at one corner
 proc ::study::leak {root corner} {
-    set conditions [::corners::get $corner]
-    set vdd [dict get $conditions vdd]
-    set dir [folder $root $corner leak]
-    set netlists [extract $root [file join $dir extracted]]
+    lassign [start $root $corner leak] vdd dir netlists
     set circuits [leak_circuits [dict get $netlists cells] $vdd]
     set gmins [get gmins]
 

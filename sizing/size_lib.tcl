@@ -582,21 +582,11 @@ proc ::sizing::choice {table type width length fingers leaks weights} {
 proc ::sizing::offered {table type band longest} {
     variable tolerance
     lassign [::leakage::table_points $table $type] widths lengths
-    set fitting {}
-    foreach width $widths {
-        if {$width <= $band + $tolerance} {
-            lappend fitting $width
-        }
-    }
+    set fitting [lmap width $widths {expr {$width <= $band + $tolerance ? $width : [continue]}}]
     if {[llength $fitting] == 0} {
         error "no width of $type in the off table fits its [format %.3f $band] um band"
     }
-    set short {}
-    foreach length $lengths {
-        if {$length <= $longest + $tolerance} {
-            lappend short $length
-        }
-    }
+    set short [lmap length $lengths {expr {$length <= $longest + $tolerance ? $length : [continue]}}]
     if {[llength $short] == 0} {
         error "no length of $type in the off table is at most $longest um"
     }
