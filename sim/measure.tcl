@@ -89,8 +89,32 @@ proc ::measure::pulses {times values level} {
     return $result
 }
 
-# Cycle of one node from its rises, over the steady window
-proc ::measure::cycle {rises stop settle window stall_gap} {
+# Fewest periods whose every run of that length sums to the same time, within
+# a fraction of the mean sum, and the spread of those sums over their mean; a
+# repeat must show at least twice in the list
+proc ::measure::repeat {periods tolerance} {
+    set count [llength $periods]
+    for {set length 1} {2 * $length <= $count} {incr length} {
+        set sums {}
+        for {set start 0} {$start + $length <= $count} {incr start} {
+            set sum 0.0
+            foreach period [lrange $periods $start [expr {$start + $length - 1}]] {
+                set sum [expr {$sum + $period}]
+            }
+            lappend sums $sum
+        }
+        set mean [lindex [spread $sums "period sums"] 0]
+        set range [expr {[tcl::mathfunc::max {*}$sums] - [tcl::mathfunc::min {*}$sums]}]
+        if {$range <= $tolerance * $mean} {
+            return [list $length [expr {$range / $mean}]]
+        }
+    }
+    error "no repeat in $count periods: no run of 1 to [expr {$count / 2}] periods\
+        sums to the same time within [format %g [expr {$tolerance * 100}]]%" {} {RING REPEAT}
+}
+
+# Cycle of one node from its rises, over a window of whole repeats
+proc ::measure::cycle {rises stop settle window stall_gap tolerance} {
     set needed [expr {$settle + $window + 1}]
     set count [llength $rises]
     if {$count < $needed} {
@@ -110,6 +134,11 @@ proc ::measure::cycle {rises stop settle window stall_gap} {
     foreach earlier [lrange $steady 0 end-1] later [lrange $steady 1 end] {
         lappend periods [expr {$later - $earlier}]
     }
+    lassign [repeat $periods $tolerance] repeat repeat_spread
+    if {$window % $repeat != 0} {
+        error "the window of $window periods holds no whole number of the\
+            $repeat-period repeat" {} {RING REPEAT}
+    }
     set sum 0.0
     foreach period $periods {
         set sum [expr {$sum + $period}]
@@ -117,6 +146,8 @@ proc ::measure::cycle {rises stop settle window stall_gap} {
     return [dict create \
         rises $count \
         cycle $cycle \
+        repeat $repeat \
+        repeat_spread $repeat_spread \
         steady_cycle [expr {$sum / [llength $periods]}] \
         steady_periods [llength $periods] \
         shortest [tcl::mathfunc::min {*}$periods] \
@@ -140,12 +171,12 @@ proc ::measure::spread {values what} {
 }
 
 # Figures of one ring run
-proc ::measure::ring {waves stages vdd stop settle window stall_gap} {
+proc ::measure::ring {waves stages vdd stop settle window stall_gap tolerance} {
     set times [dict get $waves times]
     set values [dict get $waves values]
     set level [expr {$vdd / 2.0}]
     set cycle [cycle [crossings $times [dict get $values fire0] $level rise] \
-        $stop $settle $window $stall_gap]
+        $stop $settle $window $stall_gap $tolerance]
     set from [dict get $cycle window_start]
     set to [dict get $cycle window_end]
 
@@ -192,29 +223,40 @@ proc ::measure::ring {waves stages vdd stop settle window stall_gap} {
         }
     }
 
-    # Highest and lowest level of every state wire in the window
+    # Highest and lowest level of every state wire and complement in the window
     set levels {}
+    set complements {}
     for {set wire 0} {$wire < $stages} {incr wire} {
-        set high -1e9
-        set low 1e9
-        foreach time $times value [dict get $values wire$wire] {
-            if {$time < $from || $time > $to} {
-                continue
-            }
-            set high [expr {max($high, $value)}]
-            set low [expr {min($low, $value)}]
-        }
-        if {$high < $low} {
-            error "wire$wire has no point in the steady window" {} {MEASURE MISSING}
-        }
-        dict set levels $wire [list $high $low]
+        dict set levels $wire [extremes $waves wire$wire $from $to]
+        dict set complements $wire [extremes $waves wn$wire $from $to]
     }
 
     return [dict merge $cycle [dict create \
         throughput [expr {1e-9 / [dict get $cycle cycle]}] \
         width [spread $widths "fire pulses"] \
         overlap [spread $overlaps "fire overlaps"] \
-        levels $levels]]
+        levels $levels \
+        complements $complements]]
+}
+
+# Highest and lowest level of one node between two times
+proc ::measure::extremes {waves node from to} {
+    if {![dict exists $waves values $node]} {
+        error "no waveform for $node" {} {MEASURE MISSING}
+    }
+    set high -1e9
+    set low 1e9
+    foreach time [dict get $waves times] value [dict get $waves values $node] {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        set high [expr {max($high, $value)}]
+        set low [expr {min($low, $value)}]
+    }
+    if {$high < $low} {
+        error "$node has no point in the steady window" {} {MEASURE MISSING}
+    }
+    return [list $high $low]
 }
 
 # Occupancy of the highest throughput, the fewer items on a tie
@@ -290,6 +332,36 @@ proc ::measure::power {sources currents} {
         set total [expr {$total - $voltage * [dict get $currents $name]}]
     }
     return $total
+}
+
+# Current out of the sources at VDD and into the sources at 0 V
+proc ::measure::balance {sources currents vdd} {
+    set out 0.0
+    set into 0.0
+    dict for {name voltage} $sources {
+        if {![dict exists $currents $name]} {
+            error "no current for source $name" {} {MEASURE MISSING}
+        }
+        set current [dict get $currents $name]
+        if {$voltage == $vdd} {
+            set out [expr {$out - $current}]
+        } elseif {$voltage == 0} {
+            set into [expr {$into + $current}]
+        } else {
+            error "source $name sits at $voltage V, on neither rail" {} {MEASURE INPUT}
+        }
+    }
+    return [list $out $into]
+}
+
+# A balance whose sides differ by more than a fraction of the larger one
+proc ::measure::unbalanced {out into limit} {
+    if {[disagreement $out $into] <= $limit} {
+        return ""
+    }
+    return [format "%.3f pA out at VDD and %.3f pA in at 0 V differ by %.2f%%, more than %g%%" \
+        [expr {$out * 1e12}] [expr {$into * 1e12}] [expr {100 * [disagreement $out $into]}] \
+        [expr {$limit * 100}]]
 }
 
 # Leakage per stage from a long and a short chain

@@ -182,7 +182,7 @@ proc ::study::ring_deck {cells paths corner items stop} {
     for {set stage 0} {$stage < $stages} {incr stage} {
         lappend nodes fire$stage
     }
-    lappend nodes {*}$wires
+    lappend nodes {*}$wires {*}[lmap wire $wires {string map {wire wn} $wire}]
     lappend deck {*}[transient $stop $nodes ring_$items.txt]
     return [join $deck \n]
 }
@@ -365,19 +365,20 @@ proc ::study::ring {root corner} {
     set outputs [run_decks $dir $jobs]
     set names {}
     for {set stage 0} {$stage < $ring_stages} {incr stage} {
-        lappend names fire$stage wire$stage
+        lappend names fire$stage wire$stage wn$stage
     }
     set results {}
-    set stalled {}
+    set undecided {}
     foreach items [get occupancies] {
         ngspice_check [dict get $outputs ring_$items]
         set waves [::measure::waves [read_file [file join $dir ring_$items.txt]] $names]
         if {[catch {::measure::ring $waves $ring_stages $vdd [dict get $stops $items] \
-                [get settle_periods] [get window_periods] [get stall_gap_cycles]} result options]} {
-            if {[lindex [dict get $options -errorcode] 1] ne "STALL"} {
+                [get settle_periods] [get window_periods] [get stall_gap_cycles] \
+                [get repeat_tolerance]} result options]} {
+            if {[lindex [dict get $options -errorcode] 1] ni {STALL REPEAT}} {
                 return -options $options $result
             }
-            lappend stalled "$items items: $result"
+            lappend undecided "$items items: $result"
             set result [dict create throughput 0.0]
         }
         dict set results $items $result
@@ -385,57 +386,68 @@ proc ::study::ring {root corner} {
     set report [ring_report $corner $vdd $results $latency $stops]
     write_file [file join $dir report.txt] $report
     say $report
-    if {[llength $stalled] > 0} {
-        error "ring $corner: [join $stalled {; }]"
+    if {[llength $undecided] > 0} {
+        error "ring $corner: [join $undecided {; }]"
     }
     return $results
 }
 
 # Tables of the ring study
 proc ::study::ring_report {corner vdd results latency stops} {
+    set window [get window_periods]
     set lines {}
     lappend lines "" "Ring of [get ring_stages] stages at $corner (VDD $vdd V),\
         [get wire_load_ff] fF on each state wire and [get fire_load_ff] fF on each fire"
-    lappend lines [format "%5s %8s %9s %9s %9s %9s %8s %10s %10s %9s %9s" \
-        items run_ns rises cycle_ps steady_ps spread_ps GDI/s width_ps overlap_ps wire_max wire_min]
-    lappend lines "  width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative)"
+    set columns "%5s %8s %6s %7s %8s %9s %9s %9s %8s %9s %10s %8s %8s %8s %8s"
+    lappend lines [format $columns items run_ns rises repeat sums_% cycle_ps steady_ps spread_ps \
+        GDI/s width_ps overlap_ps wire_max wire_min wn_max wn_min]
+    lappend lines "  cycle is the mean of the last $window periods, a whole number of repeats, whose sums\
+        agree within sums_%;" "  width is the mean fire pulse, overlap the greatest of neighbouring fire\
+        pulses (a gap is negative), wn the complements"
     dict for {items result} $results {
         if {[dict get $result throughput] == 0} {
-            lappend lines [format "%5d %8.2f %9s %9s %9s %9s %8.3f %10s %10s %9s %9s" $items \
-                [expr {[dict get $stops $items] * 1e9}] - - - - 0 - - - -]
+            lappend lines [format $columns $items [format %.2f [expr {[dict get $stops $items] * 1e9}]] \
+                - - - - - - 0.000 - - - - - -]
             continue
         }
-        set high -1e9
-        set low 1e9
-        dict for {wire pair} [dict get $result levels] {
-            set high [expr {max($high, [lindex $pair 0])}]
-            set low [expr {min($low, [lindex $pair 1])}]
+        set extremes {}
+        foreach key {levels complements} {
+            set high -1e9
+            set low 1e9
+            dict for {wire pair} [dict get $result $key] {
+                set high [expr {max($high, [lindex $pair 0])}]
+                set low [expr {min($low, [lindex $pair 1])}]
+            }
+            lappend extremes [format %.3f $high] [format %.3f $low]
         }
-        lappend lines [format "%5d %8.2f %9d %9s %9s %9s %8.3f %10s %10s %9.3f %9.3f" $items \
-            [expr {[dict get $stops $items] * 1e9}] [dict get $result rises] \
+        lappend lines [format $columns $items [format %.2f [expr {[dict get $stops $items] * 1e9}]] \
+            [dict get $result rises] [dict get $result repeat] \
+            [format %.3f [expr {100 * [dict get $result repeat_spread]}]] \
             [ps [dict get $result cycle]] [ps [dict get $result steady_cycle]] \
             [ps [expr {[dict get $result longest] - [dict get $result shortest]}]] \
-            [dict get $result throughput] \
+            [format %.3f [dict get $result throughput]] \
             [ps [lindex [dict get $result width] 0]] [ps [lindex [dict get $result overlap] 2]] \
-            $high $low]
+            {*}$extremes]
     }
 
-    # Levels of every wire at every occupancy that ran
+    # Levels of every wire and complement at every occupancy that ran
     set best [::measure::best $results]
     set result [dict get $results $best]
-    set wires {}
-    for {set wire 0} {$wire < [get ring_stages]} {incr wire} {
-        lappend wires [format %13s wire$wire]
-    }
-    lappend lines "" "Highest and lowest level of each state wire in steady state, V"
-    lappend lines [format "%5s %s" items [join $wires {}]]
-    dict for {items each} $results {
-        if {[dict get $each throughput] == 0} {
-            continue
+    foreach key {levels complements} title {{state wire} complement} prefix {wire wn} {
+        set names {}
+        for {set wire 0} {$wire < [get ring_stages]} {incr wire} {
+            lappend names [format %13s $prefix$wire]
         }
-        lappend lines [format "%5d %s" $items [join [lmap {wire pair} [dict get $each levels] {
-            format %13s [format "%.3f/%.3f" {*}$pair]
-        }] {}]]
+        lappend lines "" "Highest and lowest level of each $title in steady state, V"
+        lappend lines [format "%5s %s" items [join $names {}]]
+        dict for {items each} $results {
+            if {[dict get $each throughput] == 0} {
+                continue
+            }
+            lappend lines [format "%5d %s" $items [join [lmap {wire pair} [dict get $each $key] {
+                format %13s [format "%.3f/%.3f" {*}$pair]
+            }] {}]]
+        }
     }
 
     lappend lines "" "Latency per stage over [get chain_stages] stages, ps (mean, least, greatest)"
@@ -451,14 +463,15 @@ proc ::study::ring_report {corner vdd results latency stops} {
 
     # Headline, with the raw rises that give it
     if {[dict get $result throughput] == 0} {
-        lappend lines "" [format "ring %s: every occupancy stalled, 0.000 GDI/s" $corner]
+        lappend lines "" [format "ring %s: no occupancy gave a cycle, 0.000 GDI/s" $corner]
         return [join $lines \n]
     }
     lappend lines "" [format "fire0 rises %s ps and %s ps, %d periods apart" \
-        [ps [dict get $result first_counted]] [ps [dict get $result window_end]] \
-        [get window_periods]]
-    lappend lines [format "ring %s: best occupancy %d items, cycle %s ps, %.3f GDI/s" \
-        $corner $best [ps [dict get $result cycle]] [dict get $result throughput]]
+        [ps [dict get $result first_counted]] [ps [dict get $result window_end]] $window]
+    lappend lines [format "ring %s: best occupancy %d items, cycle %s ps over %d periods\
+        (%d repeats of %d), %.3f GDI/s" $corner $best [ps [dict get $result cycle]] $window \
+        [expr {$window / [dict get $result repeat]}] [dict get $result repeat] \
+        [dict get $result throughput]]
     return [join $lines \n]
 }
 
@@ -673,8 +686,13 @@ proc ::study::leak {root corner} {
                     $vdd [get rail_tolerance]] {
                 lappend problems "gmin $gmin, $name: $problem"
             }
+            set balance [::measure::balance $sources $currents $vdd]
+            set problem [::measure::unbalanced {*}$balance [get balance_limit]]
+            if {$problem ne ""} {
+                lappend problems "gmin $gmin, $name: $problem"
+            }
             dict set figures $gmin circuits $name [dict create voltages $voltages \
-                currents $currents power [::measure::power $sources $currents]]
+                currents $currents power [::measure::power $sources $currents] balance $balance]
         }
 
         # Per stage from the long and the short chain
@@ -683,6 +701,9 @@ proc ::study::leak {root corner} {
             dict set figures $gmin stage $state [::measure::per_stage \
                 [dict get $figures $gmin circuits "chain $long $state" power] $long \
                 [dict get $figures $gmin circuits "chain $short $state" power] $short $vdd]
+            dict set figures $gmin ground $state [::measure::per_stage \
+                [lindex [dict get $figures $gmin circuits "chain $long $state" balance] 1] $long \
+                [lindex [dict get $figures $gmin circuits "chain $short $state" balance] 1] $short 1.0]
         }
         foreach cell [get kit_cells] {
             set short_name [lindex [split $cell _] end-1]
@@ -794,12 +815,28 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
             format %12s [pa [expr {[dict get $figures $gmin circuits $name power] / $vdd}]]}] { }]]
     }
 
+    # Both sides of each circuit's current balance
+    lappend lines "" "Balance of the sources, pA: out of those at VDD, into those at 0 V, and the\
+        difference (limit [expr {[get balance_limit] * 100}]% of the larger side)"
+    lappend lines [format "%-16s %s" circuit [join [lmap gmin $gmins {format "%-30s" "gmin $gmin"}] {   }]]
+    lappend lines [format "%-16s %s" "" [join [lmap gmin $gmins {format "%9s %9s %10s" out in difference}] {   }]]
+    dict for {name circuit} $circuits {
+        lappend lines [format "%-16s %s" $name [join [lmap gmin $gmins {
+            lassign [dict get $figures $gmin circuits $name balance] out into
+            format "%9s %9s %10s" [pa $out] [pa $into] [pa [expr {$out - $into}]]
+        }] {   }]]
+    }
+
     # Per stage and per kit cell
     lassign [lsort -integer [get leak_chains]] short long
     lappend lines "" "Leakage per stage, ($long-stage chain - $short-stage chain) / [expr {$long - $short}], pA"
     foreach state {full empty} {
         lappend lines [format "%-16s %s" "stage $state" [join [lmap gmin $gmins {
             format %12s [pa [dict get $figures $gmin stage $state]]}] { }]]
+    }
+    foreach state {full empty} {
+        lappend lines [format "%-16s %s   into the sources at 0 V" "stage $state" [join [lmap gmin $gmins {
+            format %12s [pa [dict get $figures $gmin ground $state]]}] { }]]
     }
     foreach cell [dict keys [dict get $figures $first kit]] {
         lappend lines [format "%-16s %s" "$cell mean" [join [lmap gmin $gmins {

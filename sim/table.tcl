@@ -3,6 +3,20 @@
 # max_step_ps bounds the transient step. Left free, ngspice took steps so long
 # that a ring ran several times slower, and halving it to 5 ps moved the cycle
 # by 0.05%.
+#
+# A ring's cycle is read over window_periods periods, which must hold a whole
+# number of the periods' repeat. At five items of eight the period of fire0
+# repeats every three periods, so 10 periods read about 0.8% fast, and 12 hold
+# whole repeats of 1, 2, 3, 4 or 6. With few items the items drift apart
+# slowly (three items at tt: single periods move by 1% a cycle while every
+# three periods sum to within 0.43%), so a repeat is a run of periods whose
+# sums agree within repeat_tolerance, not a run of equal periods.
+#
+# ngspice leaves a few hundredths of a pA between the current out of a
+# circuit's sources at VDD and the current into its sources at 0 V. The
+# figure per stage is a quarter of the difference of two chains that carry
+# about 12 and 8 times it at tt, so an imbalance of balance_limit (1%) in
+# each chain moves it by at most 5%, the gmin rule's limit.
 namespace eval ::study {
     variable table {
         parts             {gasp_pred_drv gasp_and gasp_succ_drv}
@@ -30,8 +44,9 @@ namespace eval ::study {
 
         ring_stages       8
         occupancies       {1 2 3 4 5 6 7}
-        settle_periods    2
-        window_periods    10
+        settle_periods    4
+        window_periods    12
+        repeat_tolerance  0.005
         run_margin        1.2
         stall_gap_cycles  2
 
@@ -44,6 +59,7 @@ namespace eval ::study {
         abstol            1e-17
         rail_tolerance    0.10
         gmin_agreement    0.05
+        balance_limit     0.01
         breakdown_stage   4
         breakdown_agreement 0.02
     }

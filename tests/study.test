@@ -73,38 +73,107 @@ test study-pulses-1 {a fall before the first rise is left out} -body {
 
 # Cycle and the steady window
 test study-cycle-1 {thirteen rises are enough for 2 to settle and 10 to measure} -body {
-    set cycle [measure::cycle [rises 13] 13e-9 2 10 2]
+    set cycle [measure::cycle [rises 13] 13e-9 2 10 2 0.005]
     format %.4e [dict get $cycle cycle]
 } -result 1.0000e-09
 
 test study-cycle-2 {twelve rises are one short and stall the ring} -body {
-    measure::cycle [rises 12] 12e-9 2 10 2
+    measure::cycle [rises 12] 12e-9 2 10 2 0.005
 } -returnCodes error -match glob -result {ring stalled: 12 rises of fire\[0\] where the run needs 13*}
 
 test study-cycle-3 {a stall error carries its code} -body {
-    catch {measure::cycle [rises 12] 12e-9 2 10 2} message options
+    catch {measure::cycle [rises 12] 12e-9 2 10 2 0.005} message options
     dict get $options -errorcode
 } -result {RING STALL}
 
 test study-cycle-4 {a run that ends two cycles after the last rise still counts} -body {
     set last [lindex [rises 13] end]
-    dict get [measure::cycle [rises 13] [expr {$last + 2e-9}] 2 10 2] rises
+    dict get [measure::cycle [rises 13] [expr {$last + 2e-9}] 2 10 2 0.005] rises
 } -result 13
 
 test study-cycle-5 {a run that ends just over two cycles after the last rise is a stall} -body {
     set last [lindex [rises 13] end]
-    measure::cycle [rises 13] [expr {$last + 2.01e-9}] 2 10 2
+    measure::cycle [rises 13] [expr {$last + 2.01e-9}] 2 10 2 0.005
 } -returnCodes error -match glob -result {ring stalled: no rise of fire\[0\] in the last 2010 ps*}
 
-test study-cycle-6 {the last ten periods and the steady mean differ when the ring slows} -body {
+test study-cycle-6 {a ring that slows in its last period has no repeat and is refused} -body {
     set times [rises 13]
     lappend times [expr {[lindex $times end] + 2e-9}]
-    set cycle [measure::cycle $times [expr {[lindex $times end] + 1e-9}] 2 10 2]
-    list [format %.2f [expr {[dict get $cycle cycle] * 1e9}]] \
-        [format %.4f [expr {[dict get $cycle steady_cycle] * 1e9}]] \
-        [format %.2f [expr {[dict get $cycle longest] * 1e9}]] \
-        [format %.2f [expr {[dict get $cycle shortest] * 1e9}]]
-} -result {1.10 1.0909 2.00 1.00}
+    catch {measure::cycle $times [expr {[lindex $times end] + 1e-9}] 2 10 2 0.005} message options
+    list [dict get $options -errorcode] $message
+} -result {{RING REPEAT} {no repeat in 11 periods: no run of 1 to 5 periods sums to the same time within 0.5%}}
+
+# Rises from a list of periods in ps, the first at 0.5 ns
+proc periods {list count} {
+    set time 0.5e-9
+    set result [list $time]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$time + [lindex $list [expr {$index % [llength $list]}]] * 1e-12}]
+        lappend result $time
+    }
+    return $result
+}
+
+test study-cycle-7 {periods that alternate repeat every two and read their mean} -body {
+    set times [periods {900 1100} 14]
+    set cycle [measure::cycle $times [lindex $times end] 2 10 2 0.005]
+    list [dict get $cycle repeat] [study::ps [dict get $cycle cycle]] [study::ps [dict get $cycle steady_cycle]] \
+        [study::ps [dict get $cycle longest]] [study::ps [dict get $cycle shortest]]
+} -result {2 1000.0 1000.0 1100.0 900.0}
+
+# Repeat of the periods and the window
+test study-repeat-1 {the five-item ring at tt over 10 periods holds no whole repeat} -body {
+    set times [periods {880.3 707.3 711.0} 15]
+    measure::cycle $times [lindex $times end] 4 10 2 0.005
+} -returnCodes error -result {the window of 10 periods holds no whole number of the 3-period repeat}
+
+test study-repeat-2 {the five-item ring at tt over 12 periods reads 766.2 ps, 1.305 GDI/s} -body {
+    set times [periods {880.3 707.3 711.0} 17]
+    set cycle [measure::cycle $times [lindex $times end] 4 12 2 0.005]
+
+    # By hand: (880.3 + 707.3 + 711.0) / 3 = 766.20 ps, 1 / 0.76620 ns = 1.3051
+    list [dict get $cycle repeat] [study::ps [dict get $cycle cycle]] \
+        [format %.4f [expr {1e-9 / [dict get $cycle cycle]}]]
+} -result {3 766.2 1.3051}
+
+test study-repeat-3 {a repeat of five periods does not fit a window of 12} -body {
+    set times [periods {800 820 840 860 880} 17]
+    measure::cycle $times [lindex $times end] 4 12 2 0.005
+} -returnCodes error -result {the window of 12 periods holds no whole number of the 5-period repeat}
+
+test study-repeat-4 {a repeat of seven periods, one more than 12 periods can show twice, is refused} -body {
+    set times [periods {800 820 840 860 880 900 920} 16]
+    catch {measure::cycle $times [lindex $times end] 4 12 2 0.005} message options
+    list [dict get $options -errorcode] $message
+} -result {{RING REPEAT} {no repeat in 12 periods: no run of 1 to 6 periods sums to the same time within 0.5%}}
+
+test study-repeat-5 {periods that keep growing have no repeat} -body {
+    set periods {}
+    for {set index 0} {$index < 12} {incr index} {
+        lappend periods [expr {(1000 + 10 * $index) * 1e-12}]
+    }
+    measure::repeat $periods 0.005
+} -returnCodes error -match glob -result {no repeat in 12 periods*}
+
+test study-repeat-6 {sums that spread just within the tolerance make a repeat} -body {
+    lindex [measure::repeat {1000 1005.0 1000 1005.0 1000 1005.0} 0.005] 0
+} -result 1
+
+test study-repeat-7 {sums that spread just past the tolerance take the next length} -body {
+    lindex [measure::repeat {1000 1005.1 1000 1005.1 1000 1005.1} 0.005] 0
+} -result 2
+
+test study-repeat-8 {drifting periods whose sums agree repeat, with the spread of the sums} -body {
+
+    # By hand: the ten sums of three are 3000 seven times and 2990 three
+    # times, mean 2997, spread 10 / 2997 = 0.3337%
+    lassign [measure::repeat {1000 1200 800 1000 1190 800 1010 1190 800 1010 1180 810} 0.005] length spread
+    list $length [format %.4f [expr {$spread * 100}]]
+} -result {3 0.3337}
+
+test study-repeat-9 {an empty list has no repeat} -body {
+    measure::repeat {} 0.005
+} -returnCodes error -result {no repeat in 0 periods: no run of 1 to 0 periods sums to the same time within 0.5%}
 
 # Ring figures on square pulses
 test study-ring-1 {width and gap of two stages firing in turn} -body {
@@ -115,14 +184,16 @@ test study-ring-1 {width and gap of two stages firing in turn} -body {
         dict lappend pulses fire1 [list [expr {$start + 0.6e-9}] [expr {$start + 0.9e-9}]]
         dict lappend pulses wire0 [list [expr {$start + 0.5e-9}] [expr {$start + 0.95e-9}]]
         dict lappend pulses wire1 [list [expr {$start}] [expr {$start + 0.45e-9}]]
+        dict lappend pulses wn1 [list [expr {$start + 0.45e-9}] [expr {$start + 0.9e-9}]]
     }
-    set waves [square 15e-9 {fire0 fire1 wire0 wire1} $pulses]
-    set result [measure::ring $waves 2 1.8 15e-9 2 10 2]
-    list [format %.3f [dict get $result throughput]] \
+    dict set pulses wn0 {}
+    set waves [square 15e-9 {fire0 fire1 wire0 wire1 wn0 wn1} $pulses]
+    set result [measure::ring $waves 2 1.8 15e-9 2 10 2 0.005]
+    list [format %.3f [dict get $result throughput]] [dict get $result repeat] \
         [lmap value [dict get $result width] {format %.0f [expr {$value * 1e12}]}] \
         [lmap value [dict get $result overlap] {format %.0f [expr {$value * 1e12}]}] \
-        [dict get $result levels 0]
-} -result {1.000 {300 300 300} {-200 -200 -200} {1.8 0.0}}
+        [dict get $result levels 0] [dict get $result complements]
+} -result {1.000 1 {300 300 300} {-200 -200 -200} {1.8 0.0} {0 {0.0 0.0} 1 {1.8 0.0}}}
 
 test study-ring-2 {a fire node without a pulse in the window fails} -body {
     set pulses {}
@@ -133,8 +204,20 @@ test study-ring-2 {a fire node without a pulse in the window fails} -body {
     }
     dict set pulses fire1 {{0.6e-9 0.9e-9}}
     dict set pulses wire1 {{0.0 0.45e-9}}
-    measure::ring [square 15e-9 {fire0 fire1 wire0 wire1} $pulses] 2 1.8 15e-9 2 10 2
+    measure::ring [square 15e-9 {fire0 fire1 wire0 wire1} $pulses] 2 1.8 15e-9 2 10 2 0.005
 } -returnCodes error -result {fire1 has no whole pulse in the steady window}
+
+test study-ring-3 {a ring without its complements' waveforms fails} -body {
+    set pulses {}
+    for {set item 0} {$item < 15} {incr item} {
+        set start [expr {$item * 1e-9}]
+        dict lappend pulses fire0 [list [expr {$start + 0.1e-9}] [expr {$start + 0.4e-9}]]
+        dict lappend pulses fire1 [list [expr {$start + 0.6e-9}] [expr {$start + 0.9e-9}]]
+        dict lappend pulses wire0 [list [expr {$start + 0.5e-9}] [expr {$start + 0.95e-9}]]
+        dict lappend pulses wire1 [list [expr {$start}] [expr {$start + 0.45e-9}]]
+    }
+    measure::ring [square 15e-9 {fire0 fire1 wire0 wire1} $pulses] 2 1.8 15e-9 2 10 2 0.005
+} -returnCodes error -result {no waveform for wn0}
 
 test study-spread-1 {mean, least and greatest, in either order} -body {
     list [measure::spread {1.0 3.0 2.0} x] [measure::spread {3.0 1.0 2.0} x]
@@ -145,17 +228,33 @@ test study-spread-2 {an empty list fails} -body {
 } -returnCodes error -result {no fire pulses in the steady window}
 
 test study-report-1 {a stalled occupancy prints zero throughput and the best of the rest} -body {
-    set good [dict create rises 13 cycle 1e-9 steady_cycle 1e-9 shortest 1e-9 longest 1e-9 \
-        throughput 1.0 width {3e-10 3e-10 3e-10} overlap {-2e-10 -2e-10 -2e-10} \
-        levels {0 {1.9 -0.02} 1 {1.8 0.0}} first_counted 2e-9 window_end 12e-9]
+    set good [dict create rises 17 cycle 1e-9 repeat 3 repeat_spread 0.0004 steady_cycle 1e-9 \
+        shortest 0.9e-9 longest 1.1e-9 throughput 1.0 width {3e-10 3e-10 3e-10} \
+        overlap {-2e-10 -2e-10 -2e-10} levels {0 {1.9 -0.02} 1 {1.8 0.0}} \
+        complements {0 {1.95 -0.03} 1 {1.7 0.01}} first_counted 4e-9 window_end 16e-9]
     set latency {}
     foreach direction {forward reverse} {
         dict set latency $direction {input {3e-10 3e-10 3e-10} output {1e-10 1e-10 1e-10} stage {4e-10 4e-10 4e-10}}
     }
     set report [study::ring_report tt 1.8 [dict create 1 {throughput 0.0} 2 $good] $latency {1 20e-9 2 16e-9}]
     list [lsearch -inline -regexp [split $report \n] {^\s+1 }] \
+        [lsearch -inline -regexp [split $report \n] {^\s+2 \s+16}] \
         [lindex [split $report \n] end]
-} -result {{    1    20.00         -         -         -         -    0.000          -          -         -         -} {ring tt: best occupancy 2 items, cycle 1000.0 ps, 1.000 GDI/s}}
+} -result {{    1    20.00      -       -        -         -         -         -    0.000         -          -        -        -        -        -} {    2    16.00     17       3    0.040    1000.0    1000.0     200.0    1.000     300.0     -200.0    1.900   -0.020    1.950   -0.030} {ring tt: best occupancy 2 items, cycle 1000.0 ps over 12 periods (4 repeats of 3), 1.000 GDI/s}}
+
+test study-report-3 {the complements' table gives each complement's levels} -body {
+    set good [dict create rises 17 cycle 1e-9 repeat 1 repeat_spread 0.0 steady_cycle 1e-9 \
+        shortest 1e-9 longest 1e-9 throughput 1.0 width {3e-10 3e-10 3e-10} \
+        overlap {-2e-10 -2e-10 -2e-10} levels {0 {1.9 -0.02} 1 {1.8 0.0}} \
+        complements {0 {1.95 -0.03} 1 {1.7 0.01}} first_counted 4e-9 window_end 16e-9]
+    set latency {}
+    foreach direction {forward reverse} {
+        dict set latency $direction {input {3e-10 3e-10 3e-10} output {1e-10 1e-10 1e-10} stage {4e-10 4e-10 4e-10}}
+    }
+    set lines [split [study::ring_report tt 1.8 [dict create 2 $good] $latency {2 16e-9}] \n]
+    set at [lsearch -regexp $lines {^Highest and lowest level of each complement}]
+    lrange $lines $at [expr {$at + 2}]
+} -result {{Highest and lowest level of each complement in steady state, V} {items           wn0          wn1          wn2          wn3          wn4          wn5          wn6          wn7} {    2  1.950/-0.030  1.700/0.010}}
 
 test study-report-2 {a ring that stalls at every occupancy still prints its tables} -body {
     set latency {}
@@ -164,7 +263,7 @@ test study-report-2 {a ring that stalls at every occupancy still prints its tabl
     }
     set report [study::ring_report tt 1.8 {3 {throughput 0.0} 4 {throughput 0.0}} $latency {3 6e-9 4 5e-9}]
     lindex [split $report \n] end
-} -result {ring tt: every occupancy stalled, 0.000 GDI/s}
+} -result {ring tt: no occupancy gave a cycle, 0.000 GDI/s}
 
 # Best occupancy
 test study-best-1 {the higher throughput wins when it comes second} -body {
@@ -308,8 +407,57 @@ test study-throughput-1 {the tt headline, checked by hand from the printed rises
         lappend times [expr {(5181.6 + $rise * (15724.7 - 5181.6) / 10) * 1e-12}]
     }
     set times [concat 3.0e-9 4.1e-9 $times]
-    format %.4f [expr {1e-9 / [dict get [measure::cycle $times 16.07e-9 2 10 2] cycle]}]
+    format %.4f [expr {1e-9 / [dict get [measure::cycle $times 16.07e-9 2 10 2 0.005] cycle]}]
 } -result 0.9485
+
+# Current balance
+test study-balance-1 {sources at VDD give current out and sources at 0 V take it in} -body {
+    lmap side [measure::balance {va 1.8 vb 0 vc 1.8 vd 0} {va -3e-12 vb 2e-12 vc -1e-12 vd 1.5e-12} 1.8] {
+        format %.2e $side
+    }
+} -result {4.00e-12 3.50e-12}
+
+test study-balance-2 {a source on neither rail is refused} -body {
+    measure::balance {va 1.8 vb 0.9} {va -1e-12 vb 1e-12} 1.8
+} -returnCodes error -result {source vb sits at 0.9 V, on neither rail}
+
+test study-balance-3 {a source without a current fails} -body {
+    measure::balance {va 1.8 vb 0} {va -1e-12} 1.8
+} -returnCodes error -result {no current for source vb}
+
+test study-balance-4 {a balance just inside the limit passes, either side larger} -body {
+    list [measure::unbalanced 10.0e-12 9.901e-12 0.01] [measure::unbalanced 9.901e-12 10.0e-12 0.01]
+} -result {{} {}}
+
+test study-balance-5 {a balance just outside the limit fails, either side larger} -body {
+    list [measure::unbalanced 10.0e-12 9.899e-12 0.01] [measure::unbalanced 9.899e-12 10.0e-12 0.01]
+} -result {{10.000 pA out at VDD and 9.899 pA in at 0 V differ by 1.01%, more than 1%} {9.899 pA out at VDD and 10.000 pA in at 0 V differ by 1.01%, more than 1%}}
+
+test study-balance-6 {the first drawing's full chains at tt, checked by hand from the printed currents} -body {
+    set sides {}
+    foreach chain {c4f c8f} {
+        set names {}
+        set sources {}
+        foreach source {vpwr vgnd vpb vnb mc head tail} {
+            lappend names i(v${chain}_$source)
+            dict set sources v${chain}_$source [expr {$source in {vpwr vpb tail} ? 1.8 : 0}]
+        }
+        set values [ngspice_values [read_case leak_tt_printed.txt] $names]
+        set currents {}
+        foreach name [dict keys $sources] {
+            dict set currents $name [dict get $values i($name)]
+        }
+        dict set sides $chain [measure::balance $sources $currents 1.8]
+    }
+
+    # By hand, 8 stages: 1.003 + 56.212 + 0.009 = 57.224 pA out and
+    # 57.180 + 0.094 + 0.031 = 57.305 pA in; 4 stages: 27.327 out and
+    # 27.243 + 0.047 + 0.031 = 27.321 in; per stage from the 0 V side
+    # (57.305 - 27.321) / 4 = 7.496 pA
+    list {*}[lmap side [dict get $sides c8f] {format %.3f [expr {$side * 1e12}]}] \
+        [format %.3f [expr {1e12 * [measure::per_stage [lindex [dict get $sides c8f] 1] 8 \
+            [lindex [dict get $sides c4f] 1] 4 1.0]}]]
+} -result {57.224 57.305 7.496}
 
 # Rail check
 test study-rail-1 {levels just inside ten percent of the rail pass} -body {
@@ -421,6 +569,11 @@ test study-deck-8 {the chain's tail keeper gets the complement of its wire from 
 test study-deck-9 {every complement of the ring carries its stated load} -body {
     llength [lsearch -all -regexp [split [study::ring_deck $parts {} tt 3 20e-9] \n] {^cwn[0-7] wn[0-7] 0 1f$}]
 } -result 8
+
+test study-deck-10 {the ring writes every complement beside its state wire} -body {
+    set line [lsearch -inline -regexp [split [study::ring_deck $parts {} tt 3 20e-9] \n] {^wrdata }]
+    list [regexp {v\(wire7\) v\(wn0\)} $line] [llength [regexp -all -inline {v\(wn[0-7]\)} $line]]
+} -result {1 8}
 
 # Parallel runs
 proc with_path {folder script} {
