@@ -818,7 +818,8 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
     # Both sides of each circuit's current balance
     lappend lines "" "Balance of the sources, pA: out of those at VDD, into those at 0 V, and the\
         difference (limit [expr {[get balance_limit] * 100}]% of the larger side)"
-    lappend lines [format "%-16s %s" circuit [join [lmap gmin $gmins {format "%-30s" "gmin $gmin"}] {   }]]
+    lappend lines [string trimright [format "%-16s %s" circuit [join [lmap gmin $gmins {
+        format "%-30s" "gmin $gmin"}] {   }]]]
     lappend lines [format "%-16s %s" "" [join [lmap gmin $gmins {format "%9s %9s %10s" out in difference}] {   }]]
     dict for {name circuit} $circuits {
         lappend lines [format "%-16s %s" $name [join [lmap gmin $gmins {
