@@ -5,8 +5,10 @@ This table keeps every fault that was found in the plan before design work,
 one row per failing case, with its severity, its fix and the test or run that
 covers it. Rows 1 to 9 come from the first design review, rows 10 to 13
 from the second, which adds rules to benches that are not built yet, rows
-14 to 18 from the first measurement of the three drawn GasP parts, and rows
-19 to 27 from the stage revision and its measurement.
+14 to 18 from the first measurement of the three drawn GasP parts, rows
+19 to 27 from the stage revision and its measurement, and rows 28 to 30 from
+a second set of decks, written apart from the project, that ran the revised
+stage's ring and leakage.
 
 Where a covering test is not built yet, the row says so and names the bench or
 check that will cover it. Every such item has its own row in
@@ -182,8 +184,9 @@ check that will cover it. Every such item has its own row in
      - The stage revision takes ``mc`` out of the NOR's pull-up, sizes both
        paths by logical effort and draws fingers where a band is too short.
      - The ring study (``doc/ring.rst``) measures the revised stage at
-       1.315 GDI/s at ``tt`` and 0.795 GDI/s at ``ss`` (commit a297d2e),
-       above the revision's targets of 1.3 and 0.75.
+       1.305 GDI/s at ``tt`` and 0.788 GDI/s at ``ss`` over whole repeats
+       of the period (commit 5d00348), above the revision's targets of 1.3
+       and 0.75, by 0.4% at ``tt``.
    * - 15
      - One stage leaks about one and a half kit ``dlxtp_1`` in the same
        bench, almost all of it gate-induced drain leakage of pfets with gate
@@ -219,8 +222,9 @@ check that will cover it. Every such item has its own row in
      - low
      - The ring study and the column study report the highest and lowest
        level of every state wire.
-     - The ring study prints both levels of every wire at every occupancy.
-       The column study is not written (``release1:sim_fifo``).
+     - The ring study prints both levels of every wire and of every
+       complement at every occupancy (row 30). The column study is not
+       written (``release1:sim_fifo``).
    * - 19
      - With the keepers' complement as an input pin, a keeper drives its
        wire whenever that pin and the control allow, so a model that gives
@@ -312,3 +316,43 @@ check that will cover it. Every such item has its own row in
      - The sizer's figure only ranks choices. The stage's figure is the
        ``leak`` command's.
      - ``doc/sizing.rst`` states both figures.
+   * - 28
+     - At five items the period of ``fire`` repeats every three periods
+       (880.3, 707.3 and 711.0 ps at ``tt``), so a window of 10 periods holds
+       three repeats and one short period and read 760.7 ps (1.315 GDI/s)
+       against 766.2 ps (1.305 GDI/s) over whole repeats, 0.7% fast at
+       ``tt`` and 0.9% at ``ss``. A window of whole ring rotations does not
+       help, because the 10 periods were already two rotations.
+     - medium
+     - The cycle is read over 12 periods, which must hold whole repeats of
+       the periods. The repeat is found from the sums of runs of periods,
+       and a ring with no repeat, or one that does not divide the window,
+       fails like a stalled one.
+     - ``tests/study.test`` reads the five-item list over 12 periods and
+       refuses it over 10, and refuses repeats of five and seven periods and
+       a list with no repeat. The ring study reads 1.305 GDI/s at ``tt`` and
+       0.788 GDI/s at ``ss`` (commit 5d00348).
+   * - 29
+     - In the second set of decks the sources of an 8-stage full chain at
+       ``tt`` left 0.25 pA unbalanced, and the stage read 0.987 pA from the
+       currents into VGND and VNB against 1.006 pA from the power of the
+       sources. The command printed neither side.
+     - low
+     - The ``leak`` command prints, for every circuit at each ``gmin``, the
+       current out of the sources at VDD, the current into the sources at
+       0 V and their difference, fails where the difference is more than 1%
+       of the larger side, and prints the stage read from the 0 V side.
+     - ``tests/study.test`` holds balances just inside and just outside the
+       limit with either side larger, and a hand check of the first
+       drawing's chains. ``leak`` reads at most 0.55% at ``tt`` and 0.06% at
+       ``ss`` (commit b8ba441). The 0.25 pA comes back with ngspice's KLU
+       solver, and ``doc/leakage.rst`` says so.
+   * - 30
+     - The ring reported the state wires' levels but not their complements',
+       which overshoot further: ``pred_n`` reaches 1.960 V at ``tt``
+       against 1.898 V on the state wires.
+     - low
+     - The ring tables give the highest and lowest level of every
+       complement beside the state wires.
+     - The ring study reads 1.960 V and -75 mV at ``tt`` and 1.749 V and
+       -69 mV at ``ss`` (commit 5d00348). No target covers the complements.

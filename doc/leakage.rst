@@ -56,6 +56,17 @@ the same run. The kit's own Liberty values, the mean of the states with
 ``GATE`` or ``CLK`` LO divided by VDD, are printed as a second source for the
 kit cells and do not gate.
 
+The current out of a circuit's sources at VDD and the current into its
+sources at 0 V should be equal, and the power figure reads only the first.
+For every circuit at each ``gmin`` the command prints both and their
+difference, and it fails where the difference is more than
+``balance_limit`` (1%) of the larger side. ngspice leaves up to about a
+tenth of a pA unbalanced in a chain, and a stage's figure is a quarter of the
+difference of two chains that carry about 12 and 8 times as much at ``tt``,
+so 1% of each chain would move the stage by up to 5%, the limit of the
+``gmin`` rule below. The command also prints the figure per stage read from
+the currents into the sources at 0 V.
+
 The operating point is taken at ``gmin`` 1e-16 and 1e-15 with ``abstol``
 1e-17, in two runs side by side. The command fails where the full or the
 empty stage, or a kit cell's mean, moves by more than ``gmin_agreement``
@@ -110,6 +121,59 @@ e5d7f20, which a297d2e contains unchanged. Every state wire, complement,
 the levels printed at ``gmin`` 1e-16 sit exactly on the rails. The levels and
 the raw source currents are in ``report.txt``. The device tables are cut
 after the devices that carry some leakage.
+
+The balance of the sources was added at commit 5d00348. ``make leak-tt`` and
+``make leak-ss`` on commit b8ba441 gave every figure below again to the last
+digit printed, with these balances and figures from the 0 V side. At
+``tt``::
+
+    Balance of the sources, pA: out of those at VDD, into those at 0 V, and the difference (limit 1.0% of the larger side)
+    circuit          gmin 1e-16                       gmin 1e-15
+                           out        in difference         out        in difference
+    chain 4 full         7.925     7.962     -0.037       8.057     8.100     -0.044
+    chain 4 empty       44.064    44.089     -0.025      44.182    44.216     -0.034
+    chain 8 full        11.951    11.912      0.039      12.264    12.197      0.067
+    chain 8 empty       88.214    88.178      0.036      88.528    88.432      0.096
+    dlxtp D0 Q0          5.448     5.448      0.000       5.461     5.461      0.000
+    dlxtp D0 Q1          3.188     3.188     -0.000       3.202     3.202     -0.000
+    dlxtp D1 Q0          6.853     6.853     -0.000       6.866     6.866     -0.000
+    dlxtp D1 Q1          4.554     4.554     -0.000       4.568     4.568     -0.000
+    dfxtp D0 Q0          9.154     9.154      0.000       9.175     9.175     -0.000
+    dfxtp D0 Q1          6.890     6.890      0.000       6.912     6.912      0.000
+    dfxtp D1 Q0         10.071    10.071      0.001      10.092    10.092     -0.000
+    dfxtp D1 Q1          7.721     7.721      0.001       7.743     7.743      0.000
+
+    Leakage per stage, (8-stage chain - 4-stage chain) / 4, pA
+    stage full              1.006        1.052
+    stage empty            11.038       11.086
+    stage full              0.987        1.024   into the sources at 0 V
+    stage empty            11.022       11.054   into the sources at 0 V
+
+At ``ss``::
+
+    Balance of the sources, pA: out of those at VDD, into those at 0 V, and the difference (limit 1.0% of the larger side)
+    circuit          gmin 1e-16                       gmin 1e-15
+                           out        in difference         out        in difference
+    chain 4 full        83.148    83.146      0.002      83.280    83.273      0.007
+    chain 4 empty      105.610   105.619     -0.009     105.732   105.734     -0.002
+    chain 8 full       167.393   167.299      0.094     167.637   167.562      0.075
+    chain 8 empty      211.324   211.238      0.086     211.572   211.468      0.104
+    dlxtp D0 Q0         12.721    12.720      0.001      12.733    12.733      0.000
+    dlxtp D0 Q1         12.816    12.815      0.000      12.828    12.827      0.000
+    dlxtp D1 Q0         13.709    13.709      0.000      13.721    13.721      0.000
+    dlxtp D1 Q1         13.705    13.704      0.001      13.717    13.716      0.000
+    dfxtp D0 Q0         16.456    16.455      0.001      16.475    16.475      0.001
+    dfxtp D0 Q1         16.606    16.605      0.001      16.625    16.625      0.001
+    dfxtp D1 Q0         18.870    18.870      0.001      18.889    18.889      0.000
+    dfxtp D1 Q1         18.243    18.242      0.001      18.262    18.262      0.000
+
+    Leakage per stage, (8-stage chain - 4-stage chain) / 4, pA
+    stage full             21.061       21.089
+    stage empty            26.428       26.460
+    stage full             21.038       21.072   into the sources at 0 V
+    stage empty            26.405       26.434   into the sources at 0 V
+
+The tables of commit a297d2e follow.
 
 At ``tt``::
 
@@ -525,6 +589,21 @@ limit. At ``ss`` they are 0.13% apart. The sum over the devices of one stage
 is 1.94% below the chain figure at ``tt``, also close to its 2% limit, and
 0.11% at ``ss``.
 
+Every circuit's sources balance within the limit, by at most 0.55% at
+``tt`` and 0.06% at ``ss``. At ``tt`` and ``gmin`` 1e-16 the 8-stage full
+chain gives 0.039 pA (0.33%) more out at VDD than in at 0 V, and the 4-stage
+full chain 0.037 pA (0.47%) less, so a full stage reads 1.006 pA from the
+power of the sources and 0.987 pA from the 0 V side, 1.9% apart. The 0 V
+side equals the sum of the devices' own currents, 0.987 pA, and at ``ss`` it
+gives 21.038 pA against the devices' 21.038 pA and the power figure's
+21.061 pA. The kit cells balance to 0.001 pA. A probe outside the project,
+the ``tt`` deck at ``gmin`` 1e-16 with ``.option klu`` added by hand, read
+the 8-stage full chain at 12.160 pA out and 11.912 pA in, 2.0% apart and
+over the limit. ngspice's other solver moved the side at VDD by 0.21 pA and
+left the 0 V side unchanged to 0.1 fA. The same deck with ``reltol`` 1e-6
+and ``vntol`` 1e-12 gave the balance of the default run to 0.1 fA. The
+command keeps ngspice's default solver.
+
 The kit's ``tt`` Liberty gives 4.412 pA for ``dlxtp_1``, 12% below this
 bench, and 4.698 pA for ``dfxtp_1``, 44% below it. The cause of the
 difference for ``dfxtp_1`` was not found. The kit's ``ss`` Liberty reads
@@ -536,7 +615,9 @@ To check the ``tt`` figure by hand from the printed source currents at
 the tail, with ``mc_n`` at 0.000): 2.452 + 9.493 + 0.007 = 11.952 pA for
 8 stages and 1.261 + 6.657 + 0.007 = 7.925 pA for 4 stages. The difference
 over 4 stages is 1.00675 pA, against 1.006 pA printed, because each printed
-current is rounded to 1 fA. At ``ss`` the same sum at 1.6 V gives
+current is rounded to 1 fA. From the 0 V side, VGND, VNB and the head take
+11.821 + 0.051 + 0.040 = 11.912 pA for 8 stages and 7.898 + 0.025 + 0.040 =
+7.963 pA for 4 stages, and (11.912 - 7.963) / 4 = 0.987 pA. At ``ss`` the same sum at 1.6 V gives
 91.983 + 74.145 + 1.264 = 167.392 pA and 45.398 + 36.486 + 1.264 =
 83.148 pA, and (167.392 - 83.148) / 4 = 21.061 pA. ``tests/study.test``
 repeats the sum from the first drawing's printed currents.

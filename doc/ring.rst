@@ -45,19 +45,36 @@ that the measurement needs: ``settle_periods`` to settle and
 ``window_periods`` to measure, plus one. The runs go in parallel, one
 ngspice thread each, as many at once as ``nproc`` gives, the longest first.
 
-Every time is taken where a node crosses VDD/2. From the rises of stage 0's
-``fire``, the study reports:
+Every time is taken where a node crosses VDD/2. The steady window runs from
+the rise of stage 0's ``fire`` after the first ``settle_periods`` periods to
+its last rise. The period of ``fire`` need not be the same from one item to
+the next. At five items of eight, one long period follows two short ones, so
+a window that does not hold a whole number of these repeats reads fast or
+slow. The study therefore finds the repeat of
+the periods in the steady window: the fewest periods such that every run of
+that many periods sums to the same time, within ``repeat_tolerance`` of the
+mean sum, seen at least twice in the window. A run of sums is taken rather
+than a run of equal periods because with few items the items drift slowly
+against each other, and the single periods change from one repeat to the
+next while their sums do not. The cycle is the mean of the last
+``window_periods`` periods (12), which hold whole repeats of 1, 2, 3, 4 or 6
+periods.
+
+From the rises of stage 0's ``fire``, the study reports:
 
 .. list-table::
    :header-rows: 1
 
    * - Column
      - Meaning
+   * - ``repeat``, ``sums_%``
+     - Periods in one repeat, and how far the sums of every run of that
+       many periods spread, in percent of their mean
    * - ``cycle_ps``
      - Mean period over the last ``window_periods`` periods
    * - ``steady_ps``, ``spread_ps``
-     - Mean period over every period after the first ``settle_periods``
-       rises, and its longest minus its shortest period
+     - Mean period over every period of the steady window, and its longest
+       minus its shortest period
    * - ``GDI/s``
      - Items through one stage per ns, 1 / ``cycle_ps``
    * - ``width_ps``
@@ -68,14 +85,17 @@ Every time is taken where a node crosses VDD/2. From the rises of stage 0's
        negative
    * - ``wire_max``, ``wire_min``
      - Highest and lowest level of any state wire in the steady window
+   * - ``wn_max``, ``wn_min``
+     - Highest and lowest level of any complement in the steady window
 
-A second table gives the highest and lowest level of each state wire at each
-occupancy. The steady window runs from the rise after the first
-``settle_periods`` periods to the last rise. A ring with fewer rises than the
-run needs, or with no rise in the last ``stall_gap_cycles`` cycles of the
-run, has stalled. Its occupancy is given a throughput of 0, and the command
-prints its tables and then fails. The headline is the throughput at the best
-occupancy, and a tie goes to the fewer items.
+Two more tables give the highest and lowest level of each state wire and of
+each complement at each occupancy. A ring with fewer rises than the run
+needs, or with no rise in the last ``stall_gap_cycles`` cycles of the run,
+has stalled. A ring whose periods show no repeat, or a repeat that does not
+divide ``window_periods``, has no cycle that the window can read. Either way
+the occupancy is given a throughput of 0, and the command prints its tables
+and then fails. The headline is the throughput at the best occupancy, with
+the window and its repeats, and a tie goes to the fewer items.
 
 Latency chain
 -------------
@@ -108,32 +128,43 @@ Revised stage
 ~~~~~~~~~~~~~
 
 Each table below is the report of ``make ring-tt`` and ``make ring-ss`` on
-commit a297d2e, the revised stage as drawn (one inverter per state wire,
-``mc_n`` from the column into a NAND after the NOR, logical-effort sizes). The
-study code is that of commit e5d7f20, which a297d2e contains unchanged.
+commit 5d00348, the revised stage as drawn at commit a297d2e (one inverter
+per state wire, ``mc_n`` from the column into a NAND after the NOR,
+logical-effort sizes), read over a window of 12 periods.
 
 At ``tt``::
 
     Ring of 8 stages at tt (VDD 1.80 V), 1 fF on each state wire and 3 fF on each fire
-    items   run_ns     rises  cycle_ps steady_ps spread_ps    GDI/s   width_ps overlap_ps  wire_max  wire_min
-      width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative)
-        1    50.50        15    3235.6    3235.6       0.1    0.309      334.2      -70.2     1.835    -0.035
-        2    25.25        15    1617.6    1617.6       0.1    0.618      334.1      -70.2     1.835    -0.035
-        3    16.83        15    1045.8    1074.3     507.2    0.956      333.9      -16.1     1.835    -0.034
-        4    12.62        15     806.6     806.6       0.1    1.240      333.9      -69.3     1.835    -0.024
-        5    12.06        16     760.7     761.9     173.1    1.315      322.1       37.0     1.898    -0.068
-        6    18.10        16    1151.4    1151.4       0.1    0.869      318.0       30.2     1.887    -0.068
-        7    36.19        15    2301.7    2301.7       0.1    0.434      317.3       29.6     1.853    -0.067
+    items   run_ns  rises  repeat   sums_%  cycle_ps steady_ps spread_ps    GDI/s  width_ps overlap_ps wire_max wire_min   wn_max   wn_min
+      cycle is the mean of the last 12 periods, a whole number of repeats, whose sums agree within sums_%;
+      width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative), wn the complements
+        1    66.03     20       1    0.002    3235.6    3235.6       0.1    0.309     334.2      -70.2    1.835   -0.035    1.958   -0.049
+        2    33.02     20       1    0.003    1617.6    1617.6       0.0    0.618     334.1      -70.2    1.835   -0.035    1.958   -0.049
+        3    22.01     20       3    0.430    1078.5    1078.5     534.5    0.927     333.7       -3.8    1.835   -0.041    1.958   -0.050
+        4    16.51     20       1    0.009     806.6     806.6       0.1    1.240     333.9      -69.4    1.835   -0.024    1.942   -0.048
+        5    15.78     21       3    0.004     766.2     762.5     173.1    1.305     322.1       36.9    1.898   -0.068    1.960   -0.073
+        6    23.66     21       1    0.005    1151.4    1151.4       0.1    0.869     318.0       30.2    1.887   -0.068    1.959   -0.075
+        7    47.33     20       1    0.003    2301.7    2301.7       0.1    0.434     317.3       29.6    1.853   -0.067    1.959   -0.074
 
     Highest and lowest level of each state wire in steady state, V
     items         wire0        wire1        wire2        wire3        wire4        wire5        wire6        wire7
         1  1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035
         2  1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035 1.835/-0.035
-        3  1.835/-0.033 1.835/-0.034 1.835/-0.034 1.835/-0.034 1.835/-0.034 1.835/-0.033 1.835/-0.033 1.835/-0.033
+        3  1.835/-0.039 1.835/-0.038 1.835/-0.040 1.835/-0.040 1.835/-0.039 1.835/-0.041 1.835/-0.040 1.835/-0.041
         4  1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024 1.835/-0.024
-        5  1.898/-0.068 1.898/-0.068 1.897/-0.068 1.897/-0.067 1.898/-0.068 1.898/-0.068 1.898/-0.068 1.897/-0.067
+        5  1.898/-0.068 1.898/-0.068 1.898/-0.068 1.898/-0.068 1.898/-0.068 1.898/-0.068 1.898/-0.068 1.898/-0.068
         6  1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068 1.887/-0.068
         7  1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067 1.853/-0.067
+
+    Highest and lowest level of each complement in steady state, V
+    items           wn0          wn1          wn2          wn3          wn4          wn5          wn6          wn7
+        1  1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049
+        2  1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049 1.958/-0.049
+        3  1.958/-0.050 1.958/-0.050 1.958/-0.050 1.958/-0.050 1.958/-0.050 1.958/-0.050 1.958/-0.050 1.958/-0.050
+        4  1.942/-0.048 1.942/-0.048 1.942/-0.048 1.942/-0.048 1.942/-0.048 1.942/-0.048 1.942/-0.048 1.942/-0.048
+        5  1.960/-0.073 1.960/-0.073 1.959/-0.073 1.960/-0.073 1.960/-0.073 1.960/-0.073 1.959/-0.073 1.960/-0.073
+        6  1.959/-0.075 1.959/-0.075 1.959/-0.075 1.959/-0.075 1.959/-0.075 1.959/-0.075 1.959/-0.075 1.959/-0.075
+        7  1.959/-0.074 1.959/-0.074 1.959/-0.074 1.959/-0.074 1.959/-0.074 1.959/-0.074 1.959/-0.074 1.959/-0.074
 
     Latency per stage over 8 stages, ps (mean, least, greatest)
     direction input_to_fire          fire_to_wire           stage
@@ -141,21 +172,22 @@ At ``tt``::
     reverse  234.2/232.1/234.5      55.8/55.8/55.8         290.0/287.9/290.3
       forward input is pred rising, reverse input is succ falling
 
-    fire0 rises 4121.9 ps and 11728.4 ps, 10 periods apart
-    ring tt: best occupancy 5 items, cycle 760.7 ps, 1.315 GDI/s
+    fire0 rises 6420.4 ps and 15614.6 ps, 12 periods apart
+    ring tt: best occupancy 5 items, cycle 766.2 ps over 12 periods (4 repeats of 3), 1.305 GDI/s
 
 At ``ss``::
 
     Ring of 8 stages at ss (VDD 1.60 V), 1 fF on each state wire and 3 fF on each fire
-    items   run_ns     rises  cycle_ps steady_ps spread_ps    GDI/s   width_ps overlap_ps  wire_max  wire_min
-      width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative)
-        1    81.20        15    5203.3    5203.3       0.0    0.192      531.8     -118.6     1.630    -0.035
-        2    40.60        15    2601.3    2601.3       0.0    0.384      531.7     -118.6     1.630    -0.034
-        3    27.07        15    1686.9    1731.3     724.3    0.593      531.2      -79.9     1.630    -0.033
-        4    20.30        15    1298.9    1298.9       0.0    0.770      530.9     -118.4     1.630    -0.027
-        5    20.04        16    1257.9    1260.3     354.7    0.795      514.1       46.0     1.690    -0.065
-        6    30.06        16    1906.4    1906.4       0.1    0.525      507.8       31.3     1.676    -0.059
-        7    60.11        16    3815.6    3815.6       0.0    0.262      506.7       29.8     1.649    -0.058
+    items   run_ns  rises  repeat   sums_%  cycle_ps steady_ps spread_ps    GDI/s  width_ps overlap_ps wire_max wire_min   wn_max   wn_min
+      cycle is the mean of the last 12 periods, a whole number of repeats, whose sums agree within sums_%;
+      width is the mean fire pulse, overlap the greatest of neighbouring fire pulses (a gap is negative), wn the complements
+        1   106.18     20       1    0.000    5203.3    5203.3       0.0    0.192     531.8     -118.6    1.630   -0.035    1.748   -0.045
+        2    53.09     20       1    0.001    2601.3    2601.3       0.0    0.384     531.7     -118.6    1.630   -0.034    1.748   -0.045
+        3    35.39     20       3    0.195    1734.4    1734.4     754.2    0.577     531.2      -62.8    1.630   -0.033    1.748   -0.045
+        4    26.55     20       1    0.001    1298.9    1298.9       0.0    0.770     530.9     -118.5    1.630   -0.027    1.734   -0.045
+        5    26.20     21       3    0.005    1269.4    1262.0     354.7    0.788     514.1       41.9    1.689   -0.063    1.749   -0.068
+        6    39.30     21       1    0.003    1906.4    1906.4       0.1    0.525     507.8       31.3    1.676   -0.059    1.749   -0.069
+        7    78.61     20       1    0.001    3815.6    3815.6       0.0    0.262     506.7       29.8    1.649   -0.058    1.749   -0.068
 
     Highest and lowest level of each state wire in steady state, V
     items         wire0        wire1        wire2        wire3        wire4        wire5        wire6        wire7
@@ -163,9 +195,19 @@ At ``ss``::
         2  1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034 1.630/-0.034
         3  1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033 1.630/-0.033
         4  1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027 1.630/-0.027
-        5  1.689/-0.063 1.689/-0.064 1.690/-0.065 1.689/-0.065 1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.064
+        5  1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.063 1.689/-0.063
         6  1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059 1.676/-0.059
         7  1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058 1.649/-0.058
+
+    Highest and lowest level of each complement in steady state, V
+    items           wn0          wn1          wn2          wn3          wn4          wn5          wn6          wn7
+        1  1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045
+        2  1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045
+        3  1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045 1.748/-0.045
+        4  1.734/-0.045 1.734/-0.045 1.734/-0.045 1.734/-0.045 1.734/-0.045 1.734/-0.045 1.734/-0.045 1.734/-0.045
+        5  1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068
+        6  1.749/-0.069 1.749/-0.069 1.749/-0.069 1.749/-0.069 1.749/-0.069 1.749/-0.069 1.749/-0.069 1.749/-0.069
+        7  1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068 1.749/-0.068
 
     Latency per stage over 8 stages, ps (mean, least, greatest)
     direction input_to_fire          fire_to_wire           stage
@@ -173,8 +215,21 @@ At ``ss``::
     reverse  382.1/379.0/382.6      99.5/99.5/99.5         481.7/478.6/482.1
       forward input is pred rising, reverse input is succ falling
 
-    fire0 rises 6802.0 ps and 19380.6 ps, 10 periods apart
-    ring ss: best occupancy 5 items, cycle 1257.9 ps, 0.795 GDI/s
+    fire0 rises 10610.2 ps and 25843.4 ps, 12 periods apart
+    ring ss: best occupancy 5 items, cycle 1269.4 ps over 12 periods (4 repeats of 3), 0.788 GDI/s
+
+The same netlists read over the earlier window of 10 periods (commit a297d2e)
+gave 760.7 ps (1.315 GDI/s) at ``tt`` and 1257.9 ps (0.795 GDI/s) at ``ss``
+at five items, and 1045.8 ps and 1686.9 ps at three items. Each of those
+windows held three whole repeats of three periods and one short period more.
+At every other occupancy the periods repeat at every period, and the two
+windows read the same to 0.1 ps.
+
+At three items the three items drift against each other for the whole run.
+At ``tt`` the short period falls from 801 to 751 ps over 14 periods while
+the long one grows, and every three periods sum to within 0.430%, close to
+``repeat_tolerance`` (0.5%). The cycle there, 1078.5 ps, is 8 x 404.6 / 3 =
+1078.9 ps from the chain's forward latency to 0.04%.
 
 First drawing
 ~~~~~~~~~~~~~
@@ -184,7 +239,10 @@ that added the command, for the stage as drawn before the revision. That
 stage had no complement pins and took ``mc`` into ``gasp_and``, so its runs
 had neither the complement nets nor ``mc_n``. Its per-wire table is left out,
 because at every occupancy the eight state wires peaked and dipped within
-2 mV of each other.
+2 mV of each other. Those runs read a window of 10 periods with 2 periods to
+settle. At the best occupancy, four items, the periods were equal to 0.1 ps,
+so the headline does not depend on the window, but the rows of three and
+five items read fast, as the revised stage's did.
 
 At ``tt``::
 
@@ -233,7 +291,7 @@ At ``ss``::
 Comparison
 ~~~~~~~~~~
 
-.. list-table:: First drawing (``make ring``, commit 9460040) and revised stage (``make ring-tt`` and ``make ring-ss``, commit a297d2e)
+.. list-table:: First drawing (``make ring``, commit 9460040) and revised stage (``make ring-tt`` and ``make ring-ss``, commit 5d00348)
    :header-rows: 1
 
    * - Figure
@@ -243,12 +301,12 @@ Comparison
      - Met
    * - Throughput at the best occupancy, ``tt``
      - 0.948 GDI/s (4 items)
-     - 1.315 GDI/s (5 items)
+     - 1.305 GDI/s (5 items)
      - at least 1.3 GDI/s
      - yes
    * - Throughput at the best occupancy, ``ss``
      - 0.576 GDI/s (4 items)
-     - 0.795 GDI/s (5 items)
+     - 0.788 GDI/s (5 items)
      - at least 0.75 GDI/s
      - yes
    * - Forward latency per stage, ``tt``
@@ -283,7 +341,7 @@ Comparison
      -
    * - Greatest ``fire`` overlap at any occupancy, ``tt``
      - -139.0 ps (a gap)
-     - 37.0 ps
+     - 36.9 ps
      -
      -
    * - Highest state-wire level, ``tt``
@@ -301,21 +359,37 @@ Comparison
      - -0.068 V
      -
      -
+   * - Highest complement level, ``tt``
+     - not measured
+     - 1.960 V, 160 mV above VDD
+     -
+     -
+   * - Highest complement level, ``ss``
+     - not measured
+     - 1.749 V, 149 mV above VDD
+     -
+     -
+   * - Lowest complement level, ``tt``
+     - not measured
+     - -0.075 V
+     -
+     -
 
 What the figures say
 --------------------
 
-The revised stage meets its throughput targets at both corners: 1.315 GDI/s
-at ``tt`` and 0.795 GDI/s at ``ss``, each at five items of eight. At ``tt``
-this is 1.39 times the first drawing and above the column's floor of
-1.0 GDI/s before any latch is added.
+The revised stage meets its throughput targets at both corners: 1.305 GDI/s
+at ``tt`` and 0.788 GDI/s at ``ss``, each at five items of eight. The margin
+is small at ``tt``: 0.4% over the target of 1.3 GDI/s, and 5.1% at ``ss``
+over 0.75 GDI/s. At ``tt`` this is 1.38 times the first drawing and above the
+column's floor of 1.0 GDI/s before any latch is added.
 
 The reverse latency fell further than the forward one, so the ring is no
 longer balanced when half full. Forward is 1.40 times reverse at ``tt`` (404.6
 against 290.0 ps) and 1.35 times at ``ss``, so the best occupancy moves from
 four items to five, where the three bubbles set the cycle. The chain predicts
 8 x 290.0 / 3 = 773.3 ps at ``tt`` and 8 x 481.7 / 3 = 1284.5 ps at ``ss``,
-and the ring runs 1.6% and 2.1% faster (760.7 and 1257.9 ps). With fewer items
+and the ring runs 0.9% and 1.2% faster (766.2 and 1269.4 ps). With fewer items
 the cycle is close to eight forward latencies over the number of items (one
 item at ``tt``: 3235.6 ps against 8 x 404.6 = 3236.8 ps from the chain, a
 second simulation of the same figure), and with more items it is close to
@@ -332,25 +406,37 @@ gone from it. ``X`` pulls ``pred`` down in 56 ps against 118 ps.
 
 A ``fire`` pulse lasts 317 to 334 ps at ``tt`` and 507 to 532 ps at ``ss``,
 shorter when the ring holds five items or more. From one to four items
-neighbouring pulses are 16 to 70 ps apart at ``tt`` and 80 to 119 ps at
-``ss``. From five to seven items they overlap, by up to 37.0 ps at ``tt`` and
-46.0 ps at ``ss``, so a latch and the latch of the stage before it would be
+neighbouring pulses are 4 to 70 ps apart at ``tt`` and 63 to 119 ps at
+``ss``. From five to seven items they overlap, by up to 36.9 ps at ``tt`` and
+41.9 ps at ``ss``, so a latch and the latch of the stage before it would be
 transparent together for that long. The first drawing never overlapped. The
 race margin of the column must absorb this overlap with the latch's real
 ``G`` load, which the ``latch_margin`` bench will measure.
 
 HI state wires overshoot VDD by up to 98 mV at ``tt`` (1.898 V) and 90 mV at
 ``ss`` (1.690 V), both at five items, which meets the target of no more
-than the first drawing's 141 mV. From one to four items the overshoot is 35 mV at ``tt`` and 30 mV at
-``ss``. LO wires dip to -68 mV at ``tt`` and -65 mV at ``ss`` where the
-pulses overlap, about twice the first drawing's -36 mV. At every occupancy
-the eight state wires peak and dip within 2 mV of each other.
+than the first drawing's 141 mV. From one to four items the overshoot is
+35 mV at ``tt`` and 30 mV at ``ss``. LO wires dip to -68 mV at ``tt`` and
+-63 mV at ``ss`` where the pulses overlap, about twice the first drawing's
+-36 mV. At every occupancy the eight state wires peak and dip within 2 mV of
+each other.
+
+The complements swing further than their wires. At ``tt`` a complement
+peaks at 1.958 to 1.960 V at every occupancy but four items (1.942 V), 160 mV
+above VDD, and dips to -75 mV. At ``ss`` it peaks at 1.749 V, 149 mV above
+VDD, and dips to -69 mV. No target of the revision covers the complements,
+and at ``tt`` their overshoot is above the 141 mV that the state wires are
+held to.
 
 To check the headline by hand from the printed rises of stage 0's ``fire``,
-take (11728.4 - 4121.9) ps / 10 = 760.65 ps and 1 / 0.76065 ns = 1.3147
-items per ns, which the table gives as 760.7 ps and 1.315 GDI/s. At ``ss``,
-(19380.6 - 6802.0) ps / 10 = 1257.86 ps and 1 / 1.25786 ns = 0.7950 items
-per ns. ``tests/study.test`` repeats the same sum from the first drawing's
+take (15614.6 - 6420.4) ps / 12 = 766.18 ps and 1 / 0.76618 ns = 1.3052
+items per ns, which the table gives as 766.2 ps and 1.305 GDI/s. At ``ss``,
+(25843.4 - 10610.2) ps / 12 = 1269.43 ps and 1 / 1.26943 ns = 0.7878 items
+per ns. At five items the three periods of a repeat are 880.3, 707.3 and
+711.0 ps at ``tt``, and (880.3 + 707.3 + 711.0) / 3 = 766.2 ps. Over 10
+periods the same list reads (3 x 2298.6 + 711.0) / 10 = 760.7 ps, which was
+the earlier headline. ``tests/study.test`` holds this list, read over 12
+periods and refused over 10, and repeats the sum from the first drawing's
 printed rises.
 
 The first drawing's best occupancy was four items at both corners, and its

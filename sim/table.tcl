@@ -6,14 +6,14 @@
 #
 # A ring's cycle is read over window_periods periods, which must hold a whole
 # number of the periods' repeat. At five items of eight the period of fire0
-# repeats every three periods, so 10 periods read about 0.8% fast, and 12 hold
+# repeats every three periods, so 10 periods read 0.7% to 0.9% fast, and 12 hold
 # whole repeats of 1, 2, 3, 4 or 6. With few items the items drift apart
 # slowly (three items at tt: single periods move by 1% a cycle while every
 # three periods sum to within 0.43%), so a repeat is a run of periods whose
 # sums agree within repeat_tolerance, not a run of equal periods.
 #
-# ngspice leaves a few hundredths of a pA between the current out of a
-# circuit's sources at VDD and the current into its sources at 0 V. The
+# ngspice leaves up to about 0.1 pA between the current out of a chain's
+# sources at VDD and the current into its sources at 0 V. The
 # figure per stage is a quarter of the difference of two chains that carry
 # about 12 and 8 times it at tt, so an imbalance of balance_limit (1%) in
 # each chain moves it by at most 5%, the gmin rule's limit.

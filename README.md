@@ -27,4 +27,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn in their revised form (one inverter per state wire, `mc_n` from the column, logical-effort sizes) and pass signoff's drawn checks. The ring study measures 1.315 GDI/s at `tt` and 0.795 GDI/s at `ss`, and the leak command 0.20 times the kit's `dlxtp_1` per stage at `tt` and 1.59 times at `ss` (commit a297d2e). The `ss` leakage and the stage width (43 sites against 24) miss the revision's targets and stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
+The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn in their revised form (one inverter per state wire, `mc_n` from the column, logical-effort sizes) and pass signoff's drawn checks. The ring study measures 1.305 GDI/s at `tt` and 0.788 GDI/s at `ss` over a window of whole period repeats (commit 5d00348), and the leak command 0.20 times the kit's `dlxtp_1` per stage at `tt` and 1.59 times at `ss`, with every circuit's sources balanced within 1% (commit b8ba441). The `ss` leakage and the stage width (43 sites against 24) miss the revision's targets and stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
