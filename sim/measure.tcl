@@ -97,11 +97,7 @@ proc ::measure::repeat {periods tolerance} {
     for {set length 1} {2 * $length <= $count} {incr length} {
         set sums {}
         for {set start 0} {$start + $length <= $count} {incr start} {
-            set sum 0.0
-            foreach period [lrange $periods $start [expr {$start + $length - 1}]] {
-                set sum [expr {$sum + $period}]
-            }
-            lappend sums $sum
+            lappend sums [tcl::mathop::+ 0.0 {*}[lrange $periods $start [expr {$start + $length - 1}]]]
         }
         set mean [lindex [spread $sums "period sums"] 0]
         set range [expr {[tcl::mathfunc::max {*}$sums] - [tcl::mathfunc::min {*}$sums]}]
@@ -356,12 +352,12 @@ proc ::measure::balance {sources currents vdd} {
 
 # A balance whose sides differ by more than a fraction of the larger one
 proc ::measure::unbalanced {out into limit} {
-    if {[disagreement $out $into] <= $limit} {
+    set difference [disagreement $out $into]
+    if {$difference <= $limit} {
         return ""
     }
     return [format "%.3f pA out at VDD and %.3f pA in at 0 V differ by %.2f%%, more than %g%%" \
-        [expr {$out * 1e12}] [expr {$into * 1e12}] [expr {100 * [disagreement $out $into]}] \
-        [expr {$limit * 100}]]
+        [expr {$out * 1e12}] [expr {$into * 1e12}] [expr {100 * $difference}] [expr {$limit * 100}]]
 }
 
 # Leakage per stage from a long and a short chain
