@@ -8,6 +8,7 @@ source [file join $root sim study.tcl]
 proc usage {} {
     return "usage: tclsh orderchain.tcl views NAME|all
        tclsh orderchain.tcl sim ring -corner CORNER
+       tclsh orderchain.tcl sim pass -corner CORNER
        tclsh orderchain.tcl leak -corner CORNER
        tclsh orderchain.tcl help"
 }
@@ -51,11 +52,12 @@ proc main {root arguments} {
             return 0
         }
         sim {
-            if {[lindex $rest 0] ne "ring"} {
-                error "sim takes the study 'ring'\n[usage]"
+            set study [lindex $rest 0]
+            if {$study ni {ring pass}} {
+                error "sim takes the study 'ring' or 'pass'\n[usage]"
             }
             set corner [corner_option [lrange $rest 1 end]]
-            timed "sim ring -corner $corner" {::study::ring $root $corner}
+            timed "sim $study -corner $corner" {::study::$study $root $corner}
             return 0
         }
         leak {

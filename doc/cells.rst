@@ -1,5 +1,5 @@
-GasP stage cells
-================
+Central cells
+=============
 
 A 6-4 GasP stage of the column is three cells in one row, ``gasp_pred_drv``,
 ``gasp_and`` and ``gasp_succ_drv``, placed left to right and abutted. The fire
@@ -531,6 +531,148 @@ stage and the ``fire`` inverter, which leaves about three gate delays of margin
 (the design review of the orderchain plan, section "Review of the stage
 revision").
 
+cfg_latch_hvt
+-------------
+
+The configuration latch holds one bit. ``Q`` follows ``D`` while ``G`` (the
+stage's ``fire``) is HI and holds while ``G`` is LO, and ``Q_N`` is its
+complement. ``D`` comes from ``Q`` of the latch before on the data track, so
+``D`` and ``Q`` sit on the ``D_in`` and ``Q_out`` tracks of the rule table, and
+``G`` on the fire track.
+
+.. list-table:: Pins of cfg_latch_hvt
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Place
+   * - ``D``
+     - input
+     - local x 2.99 um, the ``D_in`` track
+   * - ``G``
+     - input
+     - fire track
+   * - ``Q``
+     - output
+     - local x 1.61 um, the ``Q_out`` track
+   * - ``Q_N``
+     - output
+     - local x 0.23 um
+
+A transmission gate (``pass_n``, ``pass_p``) writes ``D`` onto the storage
+node ``x`` while ``G`` is HI. ``inv_x`` drives ``Q_N`` from ``x``, ``out``
+drives ``Q`` from ``Q_N``, and a second transmission gate (``hold_n``,
+``hold_p``) closes the loop from ``Q`` back to ``x`` while ``G`` is LO. The
+feedback gate is off whenever the input gate is on, so a write never fights
+the loop. A clocked inverter in the loop would add a series pfet that sits
+with its gate HI over a LO node in one of the two stored values, and the
+transmission gate adds none.
+
+The complement ``g_n`` of ``G`` is made inside the latch by ``inv_g``. In
+sleep its nfet is off with the full supply across it and leaks 0.007 pA at
+``tt``, and its pfet is on. Taking ``fire_n`` from ``gasp_succ_drv`` instead
+would save these two devices but cost a pin and a track across the cell
+boundary, and ``fire_n`` rises slowly on purpose (design review entry 18),
+which would keep ``pass_p`` open after ``G`` falls and shorten the race
+margin of the latch.
+
+The two transmission gates take ``G`` and ``g_n`` in opposite rows, so each
+of their gates has a poly pad at the low and the high level, and every
+device beside them is drawn in the narrow band (n at most 0.42 um, p at most
+0.695 um). ``g_n`` crosses between the two gates in li1 and ``G`` in met1,
+and ``x`` reaches the gate of ``inv_x`` round the left of the cell.
+
+In sleep ``G`` is LO and ``g_n`` HI. Every pfet that leaks sits with its gate
+HI over a LO terminal, and each such terminal leaks 0.576 pA at ``tt`` by
+gate-induced drain leakage at 0.65/0.25 um. The nfets leak about 0.007 pA
+each. The table lists the devices off with the full supply across them.
+
+.. list-table:: Leaking devices of cfg_latch_hvt in sleep
+   :header-rows: 1
+
+   * - Stored value
+     - Devices
+     - ``tt``, ``D`` LO
+     - ``tt``, ``D`` HI
+   * - 1 (``x`` and ``Q`` HI, ``Q_N`` LO)
+     - ``inv_x_p``, ``out_n``, ``inv_g_n``, and ``pass_p`` and ``pass_n`` at the ``D`` side while ``D`` is LO
+     - 1.174 pA
+     - 0.592 pA
+   * - 0 (``x`` and ``Q`` LO, ``Q_N`` HI)
+     - ``out_p``, ``pass_p`` at the ``x`` side, ``inv_x_n``, ``inv_g_n``, ``pass_n`` while ``D`` is HI, and ``pass_p`` at the ``D`` side while ``D`` is LO
+     - 1.743 pA
+     - 1.174 pA
+
+The figures are the power of every source over VDD of one extracted latch
+in each state, from ``tclsh orderchain.tcl leak -corner tt`` on the commit
+that added this section (run of 2026-12-20). Their mean, 1.171 pA, is 0.23
+times the kit's ``dlxtp_1`` in the same bench. Every pfet of the latch is
+``pfet_01v8_hvt``.
+
+lut_mux2
+--------
+
+The LUT leaf passes ``A0`` to ``Y`` while ``S`` is LO and ``A1`` while ``S``
+is HI, through two transmission gates (``pass0``, ``pass1``). ``inv_s`` makes
+``s_n`` inside the cell. There is no restoring stage, so a tree of leaves
+needs ``out_buf`` after it. As in the latch, the two gates take ``S`` and
+``s_n`` in opposite rows, ``s_n`` crosses between them in li1 and ``S`` in
+met1, and the two sides of ``Y`` join on a met1 wire at the right of the cell.
+
+.. list-table:: Pins of lut_mux2
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Place (local x, y in um)
+   * - ``A0``
+     - input
+     - 1.15, 0.51
+   * - ``A1``
+     - input
+     - 2.99, 1.53
+   * - ``S``
+     - input
+     - 0.69, 1.53
+   * - ``Y``
+     - output
+     - 2.07, 1.87
+
+In sleep ``S`` and both inputs are static. ``inv_s`` leaks through its off
+device, and each pass gate that is off leaks where its two sides differ.
+
+sb_pass
+-------
+
+The switch-box pass cell joins ``A`` and ``B`` while ``EN`` is HI and
+``EN_N`` LO. It is one transmission gate drawn as F stacked pairs of
+fingers, with no inverter, and takes ``Q`` and ``Q_N`` of a latch. ``A`` and
+``B`` are ``inout``. The pins keep the first three sites for every F, so one
+rule-table entry serves every finger count.
+
+.. list-table:: Pins of sb_pass
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Place (local x, y in um)
+   * - ``A``
+     - inout
+     - 0.23, 0.85
+   * - ``B``
+     - inout
+     - 0.69, 1.87
+   * - ``EN``
+     - input
+     - 0.69, 0.85
+   * - ``EN_N``
+     - input
+     - 0.69, 1.53
+
+In sleep an open switch leaks nothing between equal sides. A closed switch
+leaks where its two sides differ, through both devices and by gate-induced
+drain leakage of ``pass_p`` at a LO side.
+
 Three-state pins
 ----------------
 
@@ -647,7 +789,16 @@ Checks
 Signoff judges these cells with its ``drc``, ``abutment``, ``lvs``, ``pex``,
 ``lef``, ``original`` and ``logic`` checks. The ``logic`` check compares the
 transistors of each cell in ngspice with its Verilog model at ``tt`` and
-``ss``, on ``pred``, ``fire``, ``pred_n`` and ``succ``. A run of
-``signoff run signoff/orderchain.toml --only drc,abutment,lvs,pex,lef,original,logic``
-on commit a297d2e, on 2026-12-20, passed all seven checks. The ``liberty``
+``ss``. A whole ``signoff run signoff/orderchain.toml`` on the commit that
+drew the latch, the leaf and the pass cell (2026-12-20) passed ``drc``,
+``abutment``, ``lvs``, ``pex``, ``lef`` and ``original`` on all six cells, and
+``logic`` on every cell but ``sb_pass``.
+
+Signoff's ``logic`` check drives only input pins, and its ``vectors`` refuse
+a level on ``A`` or ``B``, so it never gives the ``inout`` pins of
+``sb_pass`` a level to pass. That item stays open with a 'tool:' row in
+``signoff/pending``, and ``tclsh orderchain.tcl sim pass -corner C`` stands
+in. It drives each side of the extracted cell at each level with the switch
+on and off, pulls the other side to the opposite rail through 1 Gohm, and
+fails where that side is not within 10% of the rail meant. The ``liberty``
 and ``arcs`` checks wait for the characteriser.

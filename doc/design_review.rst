@@ -8,7 +8,9 @@ from the second, which adds rules to benches that are not built yet, rows
 14 to 18 from the first measurement of the three drawn GasP parts, rows
 19 to 27 from the stage revision and its measurement, and rows 28 to 30 from
 a second set of decks, written apart from the project, that ran the revised
-stage's ring and leakage.
+stage's ring and leakage. Rows 31 to 35 come from drawing the latch, the LUT
+leaf and the pass cell and running the ring and leakage with a latch on every
+``fire``.
 
 Where a covering test is not built yet, the row says so and names the bench or
 check that will cover it. Every such item has its own row in
@@ -356,3 +358,49 @@ check that will cover it. Every such item has its own row in
        complement beside the state wires.
      - The ring study reads 1.960 V and -75 mV at ``tt`` and 1.749 V and
        -69 mV at ``ss`` (commit 5d00348). No target covers the complements.
+   * - 31
+     - A transmission gate takes its gates in opposite rows, so its pads sit
+       at the low and the high level and every device beside it must fit the
+       narrow band. In one such finger the latch's and the leaf's pfets give
+       51.6 of the 188 to 244 uA that logical effort asks, and the strongest
+       choice (L = 0.15 um) leaks 1.43 pA at ``tt`` against 0.58 pA.
+     - medium
+     - A data device short of its drive keeps its least-cost size. The
+       latch leaks 1.171 pA at ``tt``, 0.23 times ``dlxtp_1``, and its
+       ``D`` to ``Q`` delay is slower than logical effort would make it.
+     - ``release1:latch_drive`` in ``signoff/pending``, then the
+       ``latch_margin`` bench.
+   * - 32
+     - With the latch's ``G`` on ``fire``, two choices of the NAND pull-down
+       lay 0.1% apart in drive, and the 0.01 fF by which ``fire_b`` wiring
+       moved with the sizes flipped them on every run of the sizer.
+     - medium
+     - A drive within 1% of the one asked counts as carried, the agreement
+       of the sizer's on currents with the off table.
+     - ``make sizing-current``: the sizes settle in one run.
+   * - 33
+     - Signoff's ``logic`` check drives only input pins, so the ``inout``
+       ``A`` and ``B`` of ``sb_pass`` never get a level to pass.
+     - medium
+     - A 'tool:' row keeps the item open, and ``sim pass`` drives each side
+       of the extracted cell in eight cases at ``tt`` and ``ss``.
+     - ``orderchain:logic:sb_pass/*`` in ``signoff/pending`` and
+       ``tests/study.test`` (``study-pass-1`` to ``-5``).
+   * - 34
+     - With a latch on every ``fire``, the leak chains' sources at VDD and
+       at 0 V disagree by 2.8% a held bit at ``tt`` (1.988 against
+       1.933 pA), and the devices' own currents match the 0 V side. The
+       same pattern, half as large, was there before the latch.
+     - medium
+     - Not fixed. Neither tighter tolerances nor a lower ``gmin`` nor a
+       deck of one chain changed the difference, so its cause is not found.
+       ``leak -corner tt`` fails its 2% breakdown check.
+     - ``release1:leak_breakdown_tt`` in ``signoff/pending``.
+   * - 35
+     - With the latch's ``G`` on every ``fire``, the 3-item ring at ``tt``
+       drifts by about 20 ps a repeat of three for more than 60 periods, so
+       its window holds no repeat within 0.5% and ``sim ring -corner tt``
+       fails, although 5 items give 1.311 GDI/s.
+     - medium
+     - Not fixed. A run of 70 ns showed the items still bunching.
+     - ``release1:ring_three_items`` in ``signoff/pending``.

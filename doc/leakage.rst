@@ -635,3 +635,52 @@ which the revision removed. At ``ss`` junction leakage was 13.29 of the
 ``gmin`` values moved the stage by 2.4% at ``tt`` and 1.0% at ``ss``. By
 hand, 1.003 + 56.212 + 0.009 = 57.224 pA for 8 stages and 0.495 + 26.823 +
 0.009 = 27.327 pA for 4 stages give 7.474 pA per stage.
+
+Leakage per held bit
+--------------------
+
+Every stage of the leak chains now carries a ``cfg_latch_hvt`` on its
+``fire``, whose ``D`` takes ``Q`` of the latch before (the first latch's
+``D`` is on a source). The latches hold a fixed pattern drawn from
+``leak_seed`` (11), the same in every chain, and the command refuses a
+pattern whose added stages hold one value only. The difference of the two
+chains is then the leakage of a held bit, a stage and its latch. The latch
+alone is measured beside the kit cells in its four states (``D`` and the
+stored value), with ``G`` LO.
+
+.. list-table:: Leakage per held bit (``leak -corner C``, run of 2026-12-20 on the commit that added this section)
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss``
+   * - held bit, chains stalled full
+     - 1.988 pA
+     - 27.328 pA
+   * - held bit over ``dlxtp_1``
+     - 0.40
+     - 2.06
+   * - held bit over ``dfxtp_1``
+     - 0.24
+     - 1.56
+   * - latch, mean of four states
+     - 1.171 pA
+     - 7.107 pA
+   * - latch over ``dlxtp_1``
+     - 0.23
+     - 0.54
+
+At ``tt`` the latch's four states read 1.743, 1.174, 1.174 and 0.592 pA
+(``D`` LO and 0 stored, then ``D`` LO and 1, ``D`` HI and 0, ``D`` HI and 1),
+which is one, two or three pfet terminals at 0.576 pA each by gate-induced
+drain leakage (see "cfg_latch_hvt" in ``doc/cells.rst``). In the device
+breakdown, the latch of stage 4 stores 0 with ``D`` HI, and its ``out_p`` and
+``pass_p`` give 0.576 pA each, two terminals as in the bench of one latch.
+
+At ``ss`` the held bit is 1.56 times ``dfxtp_1``, against a target below 1.0,
+and junction leakage of the stage dominates as before. At ``tt`` the command
+fails: its sources at VDD give 1.988 pA a bit and those at 0 V 1.933 pA, the
+devices' own currents sum to 1.933 pA, and 2.8% is more than the breakdown
+check's 2%. Tighter tolerances, a ``gmin`` of 1e-17 or 1e-18 and a deck of one
+chain did not change the difference. Both stay open in ``signoff/pending``
+(``release1:per_bit_ss`` and ``release1:leak_breakdown_tt``).

@@ -455,3 +455,20 @@ with a lowest level of -38 mV, so at 10 ps every cycle was about 0.05%
 longer. By hand,
 (15724.7 - 5181.6) ps / 10 = 1054.31 ps and 1 / 1.05431 ns = 0.9485 items per
 ns, which the table rounds to 0.948 GDI/s.
+
+Ring with the latch
+-------------------
+
+Every ``fire`` now drives the ``G`` of a ``cfg_latch_hvt`` and 1.2 fF of
+strap instead of 3 fF, and every latch's ``Q`` drives the next latch's ``D``
+over 1 fF of data track, round the ring. The latches start with alternating
+bits. A run of ``sim ring -corner tt`` on the commit that added this section
+(2026-12-20) gave 1.311 GDI/s at 5 items (cycle 762.5 ps over 12 periods, 4
+repeats of 3), against a target of at least 1.2 GDI/s.
+
+The same run found no repeat at 3 items, so the command failed. The periods
+of ``fire0`` drift by about 20 ps every three periods (1202, 801 and 1232 ps
+at first, 1078, 772 and 1385 ps after 20 periods), while three periods in a
+row keep summing to 3235 ps in one phase and 3211 ps in another, 0.8% apart.
+A run of 70 ns showed the items still bunching after 60 periods. This stays
+open as ``release1:ring_three_items``.

@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-``sizing/size.tcl`` sizes the devices of the three GasP parts and writes
+``sizing/size.tcl`` sizes the devices of the six central cells and writes
 ``sizing/sizes.tcl``, which gives every device as ``name {W L F}``: the width
 of one finger, the drawn length and the finger count. The layout scripts read
 that file through ``tcl/draw.tcl`` and draw F fingers of width W. A series
@@ -381,10 +381,22 @@ loads for the wiring between the parts and for the latch.
      - strap
      - 1.2
      - met1 strap along the fire track from the ``fire`` pins to the latch
-   * - ``fire``
-     - latch ``G``
+   * - data track
+     - wire
+     - 1.0
+     - met2 from ``Q`` of one latch to ``D`` of the next, over about one row
+   * - ``Q_N``
+     - wire
+     - 1.0
+     - met1 from ``Q_N`` to the pass cell's ``EN_N``
+   * - LUT leaf ``Y``
+     - wire
+     - 1.0
+     - from ``Y`` of one leaf to ``A0`` of the next
+   * - pass cell ``B``
+     - wire
      - 2.0
-     - the ``G`` input of ``cfg_latch_hvt``, assumed until the latch is drawn
+     - a short switch-box wire, for the smallest drive of ``sb_pass``
 
 Extracted wiring
 ~~~~~~~~~~~~~~~~
@@ -1076,3 +1088,106 @@ The parsing, sizing and choice code is tested without the kit's models by:
 
    tclsh tests/leakage.test
    tclsh tests/size.test
+
+Latch, LUT leaf and pass cell
+-----------------------------
+
+``cfg_latch_hvt``, ``lut_mux2`` and ``sb_pass`` are sized in the same run as
+the stage, so the latch's ``G`` is part of the load on ``fire`` (10.77 fF in
+all, of which 5.51 fF are gates) instead of a stated 2.0 fF. A latch's ``Q``
+drives the next latch's ``D`` on the data track and the ``EN`` of one pass
+cell, and its ``Q_N`` that pass cell's ``EN_N``. A leaf's ``Y`` drives the
+next leaf's ``A0``.
+
+.. list-table:: Loads of the data cells (``tclsh sizing/size.tcl``, run of 2026-12-20)
+   :header-rows: 1
+
+   * - Net
+     - Stated fF
+     - Wire fF
+     - Gates fF
+     - Drains fF
+     - Total fF
+   * - ``data`` (``Q``, ``D``, ``EN``)
+     - 1.000
+     - 2.204
+     - 2.323
+     - 1.918
+     - 7.445
+   * - ``data_n`` (``Q_N``, ``EN_N``)
+     - 1.000
+     - 2.169
+     - 4.533
+     - 0.000
+     - 7.701
+   * - ``leaf`` (``Y``, ``A0``)
+     - 1.000
+     - 1.368
+     - 0.000
+     - 1.343
+     - 3.711
+   * - ``route`` (``B``)
+     - 2.000
+     - 1.094
+     - 0.000
+     - 1.291
+     - 4.384
+
+Their devices have the path kind ``data``. A data device's leakage counts in
+both stored values (the columns full and empty stand for a held 1 and a held
+0, and for the leaf for ``S`` HI and LO), while a stage device's counts in
+the full chain only. A transmission gate's two devices are in series with
+the gate that drives them, so they are sized as a stack of two, and the two
+halves of the pass cell are paired like a series stack, at one finger count.
+
+Each transmission gate of the latch and the leaf takes its gates in opposite
+rows, so its pads sit at the low and the high level, and the sizer keeps it
+and every device that shares a contact with it in the narrow band (a
+``band narrow`` entry: n at most 0.42 um, p at most 0.695 um). In one finger
+of that band the latch's and the leaf's pfets reach 51.6 uA of the 188 to
+244 uA that logical effort asks, and their nfets 171 uA of 189 to 244 uA. A
+stage device that is short of its drive takes the strongest size, but a data
+device takes its least-cost one, because it is off the GasP paths and the
+strongest size (L = 0.15 um) leaks 1.43 pA at ``tt`` against 0.58 pA at
+L = 0.25 um. The latch's ``D`` to ``Q`` delay is therefore slower than logical
+effort would make it, and the ``latch_margin`` bench will measure it.
+
+.. list-table:: Sizes of the data cells (``sizing/sizes.tcl``)
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - W / L in um, fingers
+   * - ``cfg_latch_hvt``
+     - ``pass_p``, ``inv_x_p``, ``out_p``
+     - 0.65 / 0.25, 1
+   * - ``cfg_latch_hvt``
+     - ``pass_n``, ``inv_x_n``, ``out_n``, ``inv_g_n``
+     - 0.42 / 0.17, 1
+   * - ``cfg_latch_hvt``
+     - ``inv_g_p``
+     - 0.65 / 0.15, 1
+   * - ``cfg_latch_hvt``
+     - ``hold_n``, ``hold_p``
+     - 0.42 / 0.15, 1 (least width, on in sleep)
+   * - ``lut_mux2``
+     - ``pass0_p``, ``pass1_p``, ``inv_s_p``
+     - 0.65 / 0.25, 1
+   * - ``lut_mux2``
+     - ``pass0_n``, ``pass1_n``, ``inv_s_n``
+     - 0.42 / 0.17, 1
+   * - ``sb_pass``
+     - ``pass_n``
+     - 0.42 / 0.17, 4
+   * - ``sb_pass``
+     - ``pass_p``
+     - 0.65 / 0.18, 4
+
+With the latch drawn, ``fire`` grew from the stated load and the sizes of
+``gasp_and`` moved: ``nand_nor_p`` to 0.70 um, ``out_p`` to L = 0.22 um, and
+the NOR and NAND nfets to 0.50 and 0.42 um. Two choices of the NAND
+pull-down then lay 0.1% apart in drive, and the 0.01 fF by which the
+extracted ``fire_b`` wiring moved with the sizes flipped them on every run.
+The sizer therefore counts a drive within ``drive_slack`` (1%, the agreement
+of its on currents with the off table) of the one asked as carrying it, and
+the sizes now settle in one run after the cells are redrawn.

@@ -12,15 +12,15 @@ rect -38 261 2430 582
 rect 0 -17 2392 203
 << nmos >>
 rect 277 47 307 177
-rect 497 47 527 157
-rect 633 47 663 157
-rect 1235 47 1269 147
-rect 1333 47 1363 147
-rect 1429 47 1459 147
-rect 1531 47 1565 147
-rect 1667 47 1701 147
-rect 1765 47 1795 147
-rect 1874 47 1904 177
+rect 497 47 527 147
+rect 633 47 663 147
+rect 1237 47 1267 131
+rect 1333 47 1363 131
+rect 1429 47 1459 131
+rect 1533 47 1563 131
+rect 1669 47 1699 131
+rect 1765 47 1795 131
+rect 1871 47 1901 177
 << pmoshvt >>
 rect 80 297 120 497
 rect 176 297 216 497
@@ -31,14 +31,14 @@ rect 729 297 759 497
 rect 825 297 855 497
 rect 921 297 951 497
 rect 1017 297 1047 497
-rect 1237 347 1267 497
+rect 1237 357 1267 497
 rect 1333 413 1363 497
-rect 1533 347 1563 497
-rect 1669 347 1699 497
-rect 1864 297 1914 497
-rect 2000 297 2050 497
-rect 2106 297 2156 497
-rect 2212 297 2262 497
+rect 1533 357 1563 497
+rect 1669 357 1699 497
+rect 1864 297 1908 497
+rect 2000 297 2044 497
+rect 2100 297 2144 497
+rect 2200 297 2244 497
 << ndiff >>
 rect 219 149 277 177
 rect 219 115 227 149
@@ -48,42 +48,42 @@ rect 307 165 385 177
 rect 307 131 343 165
 rect 377 131 385 165
 rect 307 47 385 131
-rect 439 145 497 157
-rect 439 111 447 145
-rect 481 111 497 145
-rect 439 47 497 111
-rect 527 145 633 157
-rect 527 111 563 145
-rect 597 111 633 145
-rect 527 47 633 111
-rect 663 145 721 157
-rect 1811 147 1874 177
-rect 663 111 679 145
-rect 713 111 721 145
-rect 663 47 721 111
-rect 1159 135 1235 147
-rect 1159 101 1167 135
-rect 1201 101 1235 135
-rect 1159 47 1235 101
-rect 1269 47 1333 147
-rect 1363 135 1429 147
-rect 1363 101 1379 135
-rect 1413 101 1429 135
-rect 1363 47 1429 101
-rect 1459 47 1531 147
-rect 1565 135 1667 147
-rect 1565 101 1599 135
-rect 1633 101 1667 135
-rect 1565 47 1667 101
-rect 1701 47 1765 147
-rect 1795 135 1874 147
-rect 1795 101 1819 135
-rect 1853 101 1874 135
-rect 1795 47 1874 101
-rect 1904 165 1982 177
-rect 1904 131 1940 165
-rect 1974 131 1982 165
-rect 1904 47 1982 131
+rect 439 135 497 147
+rect 439 101 447 135
+rect 481 101 497 135
+rect 439 47 497 101
+rect 527 135 633 147
+rect 527 101 563 135
+rect 597 101 633 135
+rect 527 47 633 101
+rect 663 135 721 147
+rect 663 101 679 135
+rect 713 101 721 135
+rect 1811 131 1871 177
+rect 663 47 721 101
+rect 1159 119 1237 131
+rect 1159 85 1167 119
+rect 1201 85 1237 119
+rect 1159 47 1237 85
+rect 1267 47 1333 131
+rect 1363 119 1429 131
+rect 1363 85 1379 119
+rect 1413 85 1429 119
+rect 1363 47 1429 85
+rect 1459 47 1533 131
+rect 1563 119 1669 131
+rect 1563 85 1599 119
+rect 1633 85 1669 119
+rect 1563 47 1669 85
+rect 1699 47 1765 131
+rect 1795 119 1871 131
+rect 1795 85 1819 119
+rect 1853 85 1871 119
+rect 1795 47 1871 85
+rect 1901 165 1979 177
+rect 1901 131 1937 165
+rect 1971 131 1979 165
+rect 1901 47 1979 131
 << pdiff >>
 rect 27 417 80 497
 rect 27 383 35 417
@@ -141,15 +141,13 @@ rect 1047 417 1105 497
 rect 1047 383 1063 417
 rect 1097 383 1105 417
 rect 1047 349 1105 383
-rect 1047 315 1063 349
-rect 1097 315 1105 349
-rect 1159 461 1237 497
-rect 1159 427 1167 461
-rect 1201 427 1237 461
-rect 1159 393 1237 427
-rect 1159 359 1167 393
-rect 1201 359 1237 393
-rect 1159 347 1237 359
+rect 1159 471 1237 497
+rect 1159 437 1167 471
+rect 1201 437 1237 471
+rect 1159 403 1237 437
+rect 1159 369 1167 403
+rect 1201 369 1237 403
+rect 1159 357 1237 369
 rect 1267 459 1333 497
 rect 1267 425 1283 459
 rect 1317 425 1333 459
@@ -158,29 +156,31 @@ rect 1363 459 1421 497
 rect 1363 425 1379 459
 rect 1413 425 1421 459
 rect 1363 413 1421 425
-rect 1475 461 1533 497
-rect 1475 427 1483 461
-rect 1517 427 1533 461
-rect 1267 347 1318 413
+rect 1475 471 1533 497
+rect 1475 437 1483 471
+rect 1517 437 1533 471
+rect 1267 357 1318 413
+rect 1047 315 1063 349
+rect 1097 315 1105 349
 rect 1047 297 1105 315
-rect 1475 393 1533 427
-rect 1475 359 1483 393
-rect 1517 359 1533 393
-rect 1475 347 1533 359
-rect 1563 461 1669 497
-rect 1563 427 1599 461
-rect 1633 427 1669 461
-rect 1563 393 1669 427
-rect 1563 359 1599 393
-rect 1633 359 1669 393
-rect 1563 347 1669 359
-rect 1699 461 1757 497
-rect 1699 427 1715 461
-rect 1749 427 1757 461
-rect 1699 393 1757 427
-rect 1699 359 1715 393
-rect 1749 359 1757 393
-rect 1699 347 1757 359
+rect 1475 403 1533 437
+rect 1475 369 1483 403
+rect 1517 369 1533 403
+rect 1475 357 1533 369
+rect 1563 471 1669 497
+rect 1563 437 1599 471
+rect 1633 437 1669 471
+rect 1563 403 1669 437
+rect 1563 369 1599 403
+rect 1633 369 1669 403
+rect 1563 357 1669 369
+rect 1699 471 1757 497
+rect 1699 437 1715 471
+rect 1749 437 1757 471
+rect 1699 403 1757 437
+rect 1699 369 1715 403
+rect 1749 369 1757 403
+rect 1699 357 1757 369
 rect 1811 417 1864 497
 rect 1811 383 1819 417
 rect 1853 383 1864 417
@@ -188,45 +188,45 @@ rect 1811 349 1864 383
 rect 1811 315 1819 349
 rect 1853 315 1864 349
 rect 1811 297 1864 315
-rect 1914 411 2000 497
-rect 1914 377 1940 411
-rect 1974 377 2000 411
-rect 1914 343 2000 377
-rect 1914 309 1940 343
-rect 1974 309 2000 343
-rect 1914 297 2000 309
-rect 2050 417 2106 497
-rect 2050 383 2061 417
-rect 2095 383 2106 417
-rect 2050 349 2106 383
-rect 2050 315 2061 349
-rect 2095 315 2106 349
-rect 2050 297 2106 315
-rect 2156 417 2212 497
-rect 2156 383 2167 417
-rect 2201 383 2212 417
-rect 2156 349 2212 383
-rect 2156 315 2167 349
-rect 2201 315 2212 349
-rect 2156 297 2212 315
-rect 2262 417 2315 497
-rect 2262 383 2273 417
-rect 2307 383 2315 417
-rect 2262 349 2315 383
-rect 2262 315 2273 349
-rect 2307 315 2315 349
-rect 2262 297 2315 315
+rect 1908 411 2000 497
+rect 1908 377 1937 411
+rect 1971 377 2000 411
+rect 1908 343 2000 377
+rect 1908 309 1937 343
+rect 1971 309 2000 343
+rect 1908 297 2000 309
+rect 2044 417 2100 497
+rect 2044 383 2055 417
+rect 2089 383 2100 417
+rect 2044 349 2100 383
+rect 2044 315 2055 349
+rect 2089 315 2100 349
+rect 2044 297 2100 315
+rect 2144 417 2200 497
+rect 2144 383 2155 417
+rect 2189 383 2200 417
+rect 2144 349 2200 383
+rect 2144 315 2155 349
+rect 2189 315 2200 349
+rect 2144 297 2200 315
+rect 2244 417 2297 497
+rect 2244 383 2255 417
+rect 2289 383 2297 417
+rect 2244 349 2297 383
+rect 2244 315 2255 349
+rect 2289 315 2297 349
+rect 2244 297 2297 315
 << ndiffc >>
 rect 227 115 261 149
 rect 343 131 377 165
-rect 447 111 481 145
-rect 563 111 597 145
-rect 679 111 713 145
-rect 1167 101 1201 135
-rect 1379 101 1413 135
-rect 1599 101 1633 135
-rect 1819 101 1853 135
-rect 1940 131 1974 165
+rect 447 101 481 135
+rect 563 101 597 135
+rect 679 101 713 135
+rect 1167 85 1201 119
+rect 1379 85 1413 119
+rect 1599 85 1633 119
+rect 1819 85 1853 119
+rect 1937 131 1971 165
 << pdiffc >>
 rect 35 383 69 417
 rect 35 315 69 349
@@ -243,27 +243,27 @@ rect 679 315 713 349
 rect 871 383 905 417
 rect 871 315 905 349
 rect 1063 383 1097 417
-rect 1063 315 1097 349
-rect 1167 427 1201 461
-rect 1167 359 1201 393
+rect 1167 437 1201 471
+rect 1167 369 1201 403
 rect 1283 425 1317 459
 rect 1379 425 1413 459
-rect 1483 427 1517 461
-rect 1483 359 1517 393
-rect 1599 427 1633 461
-rect 1599 359 1633 393
-rect 1715 427 1749 461
-rect 1715 359 1749 393
+rect 1483 437 1517 471
+rect 1063 315 1097 349
+rect 1483 369 1517 403
+rect 1599 437 1633 471
+rect 1599 369 1633 403
+rect 1715 437 1749 471
+rect 1715 369 1749 403
 rect 1819 383 1853 417
 rect 1819 315 1853 349
-rect 1940 377 1974 411
-rect 1940 309 1974 343
-rect 2061 383 2095 417
-rect 2061 315 2095 349
-rect 2167 383 2201 417
-rect 2167 315 2201 349
-rect 2273 383 2307 417
-rect 2273 315 2307 349
+rect 1937 377 1971 411
+rect 1937 309 1971 343
+rect 2055 383 2089 417
+rect 2055 315 2089 349
+rect 2155 383 2189 417
+rect 2155 315 2189 349
+rect 2255 383 2289 417
+rect 2255 315 2289 349
 << poly >>
 rect 80 497 120 523
 rect 176 497 216 523
@@ -278,11 +278,10 @@ rect 1237 497 1267 523
 rect 1333 497 1363 523
 rect 1533 497 1563 523
 rect 1669 497 1699 523
-rect 1864 497 1914 523
-rect 2000 497 2050 523
-rect 2106 497 2156 523
-rect 2212 497 2262 523
-rect 1237 332 1267 347
+rect 1864 497 1908 523
+rect 2000 497 2044 523
+rect 2100 497 2144 523
+rect 2200 497 2244 523
 rect 80 265 120 297
 rect 176 265 216 297
 rect 272 265 312 297
@@ -292,16 +291,14 @@ rect 729 265 759 297
 rect 825 265 855 297
 rect 921 265 951 297
 rect 1017 265 1047 297
-rect 1235 265 1269 332
+rect 1237 265 1267 357
 rect 1333 265 1363 413
-rect 1533 332 1563 347
-rect 1669 332 1699 347
-rect 1531 265 1565 332
-rect 1667 265 1701 332
-rect 1864 265 1914 297
-rect 2000 265 2050 297
-rect 2106 265 2156 297
-rect 2212 265 2262 297
+rect 1533 265 1563 357
+rect 1669 265 1699 357
+rect 1864 265 1908 297
+rect 2000 265 2044 297
+rect 2100 265 2144 297
+rect 2200 265 2244 297
 rect 73 249 127 265
 rect 73 215 83 249
 rect 117 215 127 249
@@ -362,44 +359,44 @@ rect 1753 249 1807 265
 rect 1753 215 1763 249
 rect 1797 215 1807 249
 rect 1753 199 1807 215
-rect 1862 249 1916 265
-rect 1862 215 1872 249
-rect 1906 215 1916 249
-rect 1862 199 1916 215
-rect 1998 249 2052 265
-rect 1998 215 2008 249
-rect 2042 215 2052 249
-rect 1998 199 2052 215
-rect 2104 249 2158 265
-rect 2104 215 2114 249
-rect 2148 215 2158 249
-rect 2104 199 2158 215
-rect 2210 249 2264 265
-rect 2210 215 2220 249
-rect 2254 215 2264 249
-rect 2210 199 2264 215
+rect 1859 249 1913 265
+rect 1859 215 1869 249
+rect 1903 215 1913 249
+rect 1859 199 1913 215
+rect 1995 249 2049 265
+rect 1995 215 2005 249
+rect 2039 215 2049 249
+rect 1995 199 2049 215
+rect 2095 249 2149 265
+rect 2095 215 2105 249
+rect 2139 215 2149 249
+rect 2095 199 2149 215
+rect 2195 249 2249 265
+rect 2195 215 2205 249
+rect 2239 215 2249 249
+rect 2195 199 2249 215
 rect 272 192 312 199
 rect 277 177 307 192
-rect 497 157 527 199
-rect 633 157 663 199
-rect 1235 147 1269 199
-rect 1333 147 1363 199
-rect 1429 147 1459 199
-rect 1531 147 1565 199
-rect 1667 147 1701 199
-rect 1765 147 1795 199
-rect 1864 192 1914 199
-rect 1874 177 1904 192
+rect 497 147 527 199
+rect 633 147 663 199
+rect 1237 131 1267 199
+rect 1333 131 1363 199
+rect 1429 131 1459 199
+rect 1533 131 1563 199
+rect 1669 131 1699 199
+rect 1765 131 1795 199
+rect 1864 192 1908 199
+rect 1871 177 1901 192
 rect 277 21 307 47
 rect 497 21 527 47
 rect 633 21 663 47
-rect 1235 21 1269 47
+rect 1237 21 1267 47
 rect 1333 21 1363 47
 rect 1429 21 1459 47
-rect 1531 21 1565 47
-rect 1667 21 1701 47
+rect 1533 21 1563 47
+rect 1669 21 1699 47
 rect 1765 21 1795 47
-rect 1874 21 1904 47
+rect 1871 21 1901 47
 << polycont >>
 rect 83 215 117 249
 rect 179 215 213 249
@@ -416,10 +413,10 @@ rect 1427 215 1461 249
 rect 1531 215 1565 249
 rect 1667 215 1701 249
 rect 1763 215 1797 249
-rect 1872 215 1906 249
-rect 2008 215 2042 249
-rect 2114 215 2148 249
-rect 2220 215 2254 249
+rect 1869 215 1903 249
+rect 2005 215 2039 249
+rect 2105 215 2139 249
+rect 2205 215 2239 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -480,10 +477,10 @@ rect 343 165 377 215
 rect 495 199 529 215
 rect 227 149 261 165
 rect 343 115 377 131
-rect 447 145 481 161
+rect 447 135 481 151
 rect 227 17 261 115
-rect 447 17 481 111
-rect 563 145 597 315
+rect 447 17 481 101
+rect 563 135 597 315
 rect 679 299 713 315
 rect 871 417 905 433
 rect 871 349 905 357
@@ -491,14 +488,14 @@ rect 871 299 905 315
 rect 1063 417 1097 527
 rect 1063 349 1097 383
 rect 1063 299 1097 315
-rect 1167 461 1201 477
-rect 1167 393 1201 427
+rect 1167 471 1201 487
+rect 1167 403 1201 437
 rect 1283 459 1317 527
 rect 1283 409 1317 425
 rect 1379 459 1413 475
 rect 1379 391 1413 425
-rect 1483 461 1517 527
-rect 1483 393 1517 427
+rect 1483 471 1517 527
+rect 1483 403 1517 437
 rect 631 249 665 265
 rect 727 249 761 265
 rect 665 215 727 249
@@ -511,13 +508,13 @@ rect 823 199 857 215
 rect 919 199 953 215
 rect 1015 249 1049 265
 rect 1015 199 1049 215
-rect 563 95 597 111
-rect 679 145 713 161
-rect 679 17 713 111
-rect 1167 135 1201 357
-rect 1483 343 1517 359
-rect 1599 461 1633 477
-rect 1599 393 1633 427
+rect 563 85 597 101
+rect 679 135 713 151
+rect 679 17 713 101
+rect 1167 119 1201 357
+rect 1483 353 1517 369
+rect 1599 471 1633 487
+rect 1599 403 1633 437
 rect 1235 249 1269 265
 rect 1235 199 1269 215
 rect 1331 249 1365 265
@@ -527,46 +524,46 @@ rect 1331 199 1365 215
 rect 1427 199 1461 215
 rect 1531 249 1565 265
 rect 1531 199 1565 215
-rect 1167 85 1201 101
-rect 1379 135 1413 151
-rect 1379 17 1413 101
-rect 1599 135 1633 357
-rect 1715 461 1749 527
-rect 1715 393 1749 427
-rect 1715 343 1749 359
+rect 1167 69 1201 85
+rect 1379 119 1413 135
+rect 1379 17 1413 85
+rect 1599 119 1633 357
+rect 1715 471 1749 527
+rect 1715 403 1749 437
+rect 1715 353 1749 369
 rect 1819 417 1853 527
 rect 1819 349 1853 383
 rect 1819 299 1853 315
-rect 1940 411 1974 425
-rect 1940 343 1974 377
+rect 1937 411 1971 425
+rect 1937 343 1971 377
 rect 1667 249 1701 265
 rect 1667 199 1701 215
 rect 1763 249 1797 265
 rect 1763 199 1797 215
-rect 1872 249 1906 265
-rect 1872 199 1906 215
-rect 1940 165 1974 309
-rect 2061 417 2095 527
-rect 2061 349 2095 383
-rect 2061 299 2095 315
-rect 2167 417 2201 425
-rect 2167 349 2201 383
-rect 2167 299 2201 315
-rect 2273 417 2307 527
-rect 2273 349 2307 383
-rect 2273 299 2307 315
-rect 2008 249 2042 265
-rect 2114 249 2148 265
-rect 2220 249 2254 265
-rect 2042 215 2114 249
-rect 2148 215 2220 249
-rect 2008 199 2042 215
-rect 2114 199 2148 215
-rect 2220 199 2254 215
-rect 1599 85 1633 101
-rect 1819 135 1853 151
-rect 1940 115 1974 131
-rect 1819 17 1853 101
+rect 1869 249 1903 265
+rect 1869 199 1903 215
+rect 1937 165 1971 309
+rect 2055 417 2089 527
+rect 2055 349 2089 383
+rect 2055 299 2089 315
+rect 2155 417 2189 425
+rect 2155 349 2189 383
+rect 2155 299 2189 315
+rect 2255 417 2289 527
+rect 2255 349 2289 383
+rect 2255 299 2289 315
+rect 2005 249 2039 265
+rect 2105 249 2139 265
+rect 2205 249 2239 265
+rect 2039 215 2105 249
+rect 2139 215 2205 249
+rect 2005 199 2039 215
+rect 2105 199 2139 215
+rect 2205 199 2239 215
+rect 1599 69 1633 85
+rect 1819 119 1853 135
+rect 1937 115 1971 131
+rect 1819 17 1853 85
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -632,24 +629,24 @@ rect 489 215 495 249
 rect 495 215 529 249
 rect 871 383 905 391
 rect 871 357 905 383
-rect 1167 359 1201 391
-rect 1167 357 1201 359
+rect 1167 369 1201 391
+rect 1167 357 1201 369
 rect 1379 357 1413 391
 rect 631 215 665 249
 rect 727 215 761 249
 rect 823 215 857 249
 rect 1015 215 1049 249
-rect 1599 359 1633 391
-rect 1599 357 1633 359
+rect 1599 369 1633 391
+rect 1599 357 1633 369
 rect 1235 215 1269 249
 rect 1427 215 1461 249
 rect 1531 215 1565 249
-rect 1940 425 1974 459
+rect 1937 425 1971 459
 rect 1667 215 1701 249
 rect 1763 215 1797 249
-rect 1872 215 1906 249
-rect 2167 425 2201 459
-rect 2008 215 2042 249
+rect 1869 215 1903 249
+rect 2155 425 2189 459
+rect 2005 215 2039 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -706,17 +703,17 @@ rect 2179 527 2237 561
 rect 2271 527 2329 561
 rect 2363 527 2392 561
 rect 0 496 2392 527
-rect 1928 459 1986 465
-rect 1928 425 1940 459
-rect 1974 456 1986 459
-rect 2155 459 2213 465
-rect 2155 456 2167 459
-rect 1974 428 2167 456
-rect 1974 425 1986 428
-rect 1928 419 1986 425
-rect 2155 425 2167 428
-rect 2201 425 2213 459
-rect 2155 419 2213 425
+rect 1925 459 1983 465
+rect 1925 425 1937 459
+rect 1971 456 1983 459
+rect 2143 459 2201 465
+rect 2143 456 2155 459
+rect 1971 428 2155 456
+rect 1971 425 1983 428
+rect 1925 419 1983 425
+rect 2143 425 2155 428
+rect 2189 425 2201 459
+rect 2143 419 2201 425
 rect 119 391 177 397
 rect 119 357 131 391
 rect 165 388 177 391
@@ -759,10 +756,10 @@ rect 1413 357 1425 360
 rect 1367 351 1425 357
 rect 1587 357 1599 360
 rect 1633 388 1645 391
-rect 1633 360 1903 388
+rect 1633 360 1900 388
 rect 1633 357 1645 360
 rect 1587 351 1645 357
-rect 1875 320 1903 360
+rect 1872 320 1900 360
 rect 498 292 854 320
 rect 1066 292 1698 320
 rect 498 262 526 292
@@ -778,9 +775,9 @@ rect 1238 255 1266 292
 rect 1391 255 1461 262
 rect 1534 255 1562 292
 rect 1670 255 1698 292
-rect 1875 292 2039 320
-rect 1875 255 1903 292
-rect 2011 255 2039 292
+rect 1872 292 2036 320
+rect 1872 255 1900 292
+rect 2008 255 2036 292
 rect 471 215 489 249
 rect 529 215 541 249
 rect 471 214 541 215
@@ -822,14 +819,14 @@ rect 1751 249 1809 255
 rect 1751 215 1763 249
 rect 1797 215 1809 249
 rect 1751 209 1809 215
-rect 1860 249 1918 255
-rect 1860 215 1872 249
-rect 1906 215 1918 249
-rect 1860 209 1918 215
-rect 1996 249 2054 255
-rect 1996 215 2008 249
-rect 2042 215 2054 249
-rect 1996 209 2054 215
+rect 1857 249 1915 255
+rect 1857 215 1869 249
+rect 1903 215 1915 249
+rect 1857 209 1915 215
+rect 1993 249 2051 255
+rect 1993 215 2005 249
+rect 2039 215 2051 249
+rect 1993 209 2051 215
 rect 730 138 758 209
 rect 1018 138 1046 209
 rect 730 110 1046 138
@@ -866,7 +863,7 @@ rect 2271 -17 2329 17
 rect 2363 -17 2392 17
 rect 0 -48 2392 -17
 << labels >>
-flabel metal1 1943 428 2063 456 0 FreeSans 320 0 0 0 fire
+flabel metal1 1940 428 2060 456 0 FreeSans 320 0 0 0 fire
 port 8 nsew signal output
 flabel metal1 287 214 357 262 0 FreeSans 320 0 0 0 pred
 port 2 nsew signal input

@@ -10,8 +10,10 @@ source [file join [file dirname $::study::here] rules corners.tcl]
 source [file join [file dirname $::study::here] tcl ngspice.tcl]
 
 # Extract the parts and the kit cells with signoff
-proc ::study::extract {root dir} {
-    set names [concat [get parts] [get kit_cells]]
+proc ::study::extract {root dir {names {}}} {
+    if {[llength $names] == 0} {
+        set names [concat [get parts] [get latch] [get kit_cells]]
+    }
     file mkdir $dir
     say "extract: signoff extract [join $names { }]"
     if {[catch {exec signoff extract [file join $root signoff orderchain.toml] {*}$names \
@@ -45,11 +47,11 @@ proc ::study::part_nets {cells part nets supplies} {
     return $result
 }
 
-# Instances and devices of one stage
+# Instances and devices of one stage and its latch
 proc ::study::stage {cells prefix index nets supplies} {
     set lines {}
     set devices {}
-    foreach part [get parts] letter {p a s} {
+    foreach part [concat [get parts] [get latch]] letter {p a s l} {
         set instance "x${prefix}${letter}$index"
         set connections [part_nets $cells $part $nets $supplies]
         lappend lines "$instance [join $connections { }] $part"
@@ -121,11 +123,22 @@ proc ::study::pipeline {cells vdd stages ring} {
     }
     set complements [lmap wire $ends {string map {wire wn} $wire}]
 
+    # Join each latch's D to the Q before it, round the ring or from a
+    # source at 0 V at the head of a chain
+    set data [lmap index $indices {format data%s $index}]
+    if {$ring} {
+        set inputs [list [lindex $data end] {*}[lrange $data 0 end-1]]
+    } else {
+        set inputs [list datain {*}[lrange $data 0 end-1]]
+        dict set sources vdatain [list datain 0]
+    }
+
     set lines {}
     foreach index $indices pred [lrange $ends 0 end-1] succ [lrange $ends 1 end] \
-            pred_n [lrange $complements 0 end-1] succ_n [lrange $complements 1 end] {
+            pred_n [lrange $complements 0 end-1] succ_n [lrange $complements 1 end] \
+            input $inputs output $data {
         set nets [dict create pred $pred succ $succ fire fire$index mc mc mc_n mc_n \
-            pred_n $pred_n succ_n $succ_n]
+            pred_n $pred_n succ_n $succ_n data_in $input data_out $output data_n dn$index]
         lassign [stage $cells "" $index $nets $supplies] stage_lines
         lappend lines {*}$stage_lines
     }
@@ -146,9 +159,20 @@ proc ::study::pipeline {cells vdd stages ring} {
         lappend lines "c$complement $complement 0 [get complement_load_ff]f"
     }
     foreach index $indices {
-        lappend lines "cfire$index fire$index 0 [get fire_load_ff]f"
+        lappend lines "cfire$index fire$index 0 [get fire_strap_ff]f" "cdata$index data$index 0 [get data_load_ff]f"
     }
-    return [list [concat [source_lines $sources] $lines] $wires]
+    return [list [concat [source_lines $sources] $lines] $wires $data]
+}
+
+# Initial levels of the latches' Q, alternating so that neighbours differ
+proc ::study::data_levels {data vdd} {
+    set levels {}
+    set level 0
+    foreach net $data {
+        lappend levels "v($net)=[expr {$level ? $vdd : 0}]"
+        set level [expr {!$level}]
+    }
+    return $levels
 }
 
 # Transient control block that writes the waveforms
@@ -164,7 +188,7 @@ proc ::study::transient {stop nodes file} {
 proc ::study::ring_deck {cells paths corner items stop} {
     set vdd [dict get [::corners::get $corner] vdd]
     set stages [get ring_stages]
-    lassign [pipeline $cells $vdd $stages 1] lines wires
+    lassign [pipeline $cells $vdd $stages 1] lines wires data
 
     # Spread the items evenly round the ring
     set full {}
@@ -177,7 +201,7 @@ proc ::study::ring_deck {cells paths corner items stop} {
     }
 
     set deck [head "orderchain ring of $stages stages with $items items" $corner $paths]
-    lappend deck {*}$lines ".ic [join $levels { }]"
+    lappend deck {*}$lines ".ic [join [concat $levels [data_levels $data $vdd]] { }]"
     set nodes {}
     for {set stage 0} {$stage < $stages} {incr stage} {
         lappend nodes fire$stage
@@ -191,7 +215,7 @@ proc ::study::ring_deck {cells paths corner items stop} {
 proc ::study::chain_deck {cells paths corner direction} {
     set vdd [dict get [::corners::get $corner] vdd]
     set stages [get chain_stages]
-    lassign [pipeline $cells $vdd $stages 0] lines wires
+    lassign [pipeline $cells $vdd $stages 0] lines wires data
 
     # Forward: one item at the head. Reverse: every wire full but the last.
     set levels {}
@@ -204,7 +228,7 @@ proc ::study::chain_deck {cells paths corner direction} {
         lappend levels "v($wire)=[expr {$full ? $vdd : 0}]"
     }
     set deck [head "orderchain $direction latency of $stages stages" $corner $paths]
-    lappend deck {*}$lines ".ic [join $levels { }]"
+    lappend deck {*}$lines ".ic [join [concat $levels [data_levels $data $vdd]] { }]"
     set nodes [list fireh]
     for {set stage 0} {$stage < $stages} {incr stage} {
         lappend nodes fire$stage
@@ -397,7 +421,8 @@ proc ::study::ring_report {corner vdd results latency stops} {
     set window [get window_periods]
     set lines {}
     lappend lines "" "Ring of [get ring_stages] stages at $corner (VDD $vdd V),\
-        [get wire_load_ff] fF on each state wire and [get fire_load_ff] fF on each fire"
+        [get wire_load_ff] fF on each state wire, and [get latch]'s G and\
+        [get fire_strap_ff] fF of strap on each fire"
     set columns "%5s %8s %6s %7s %8s %9s %9s %9s %8s %9s %10s %8s %8s %8s %8s"
     lappend lines [format $columns items run_ns rises repeat sums_% cycle_ps steady_ps spread_ps \
         GDI/s width_ps overlap_ps wire_max wire_min wn_max wn_min]
@@ -475,8 +500,32 @@ proc ::study::ring_report {corner vdd results latency stops} {
     return [join $lines \n]
 }
 
+# Bits of a leak chain's latches, the head's D first: a fixed draw from a
+# seed, so that every chain holds the same bits in the same stages
+proc ::study::leak_bits {count seed} {
+    expr {srand($seed)}
+    set bits {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend bits [expr {rand() < 0.5 ? 1 : 0}]
+    }
+    return $bits
+}
+
+# Refuse bits that hold one value only in the stages that a difference of
+# chains covers, since the figure per held bit must count both values
+proc ::study::check_bits {bits first last} {
+    if {[llength $bits] <= $last + 1} {
+        error "the pattern has [llength $bits] bits, too few for stage $last"
+    }
+    set held [lrange $bits [expr {$first + 1}] [expr {$last + 1}]]
+    if {0 ni $held || 1 ni $held} {
+        error "the latches of stages $first to $last all hold [lindex $held 0]"
+    }
+    return $held
+}
+
 # One stalled chain: nets, sources, devices and the levels meant
-proc ::study::leak_chain {cells vdd prefix stages full} {
+proc ::study::leak_chain {cells vdd prefix stages full bits} {
     lassign [supply_sources $prefix $vdd] supplies sources
     set fixed [source_levels $sources]
     dict for {net level} [get clears] {
@@ -501,18 +550,27 @@ proc ::study::leak_chain {cells vdd prefix stages full} {
     dict set sources v${prefix}tail_n [list $net [expr {$level ? $vdd : 0}]]
     dict set fixed $net $level
 
+    # Hold the first latch's D on a source at the pattern's first bit
+    set net ${prefix}din
+    dict set sources v$net [list $net [expr {[lindex $bits 0] ? $vdd : 0}]]
+    dict set fixed $net [lindex $bits 0]
+
     set lines {}
     set devices {}
+    set input $net
     for {set stage 0} {$stage < $stages} {incr stage} {
         set next [expr {$stage + 1}]
         set nets [dict create pred ${prefix}wire$stage succ ${prefix}wire$next \
             fire ${prefix}fire$stage mc ${prefix}mc mc_n ${prefix}mc_n \
-            pred_n ${prefix}wn$stage succ_n ${prefix}wn$next]
+            pred_n ${prefix}wn$stage succ_n ${prefix}wn$next \
+            data_in $input data_out ${prefix}data$stage data_n ${prefix}dn$stage]
         lassign [stage $cells $prefix $stage $nets $supplies] stage_lines stage_devices
         lappend lines {*}$stage_lines
         lappend devices {*}$stage_devices
         dict set meant ${prefix}fire$stage 0
         dict set meant ${prefix}wn$stage [expr {![dict get $meant ${prefix}wire$stage]}]
+        dict set meant ${prefix}data$stage [lindex $bits $next]
+        set input ${prefix}data$stage
     }
     set inner [dict filter $meant script {net level} {expr {![dict exists $fixed $net]}}]
     set values [::state::resolve $devices [dict merge $fixed $inner]]
@@ -551,13 +609,16 @@ proc ::study::leak_kit {cells vdd prefix cell data stored} {
 # Every circuit of the leakage deck
 proc ::study::leak_circuits {cells vdd} {
     set circuits {}
+    lassign [lsort -integer [get leak_chains]] short long
+    set bits [leak_bits $long [get leak_seed]]
+    check_bits $bits $short [expr {$long - 1}]
     foreach stages [get leak_chains] {
         foreach state {full empty} {
-            dict set circuits "chain $stages $state" \
-                [leak_chain $cells $vdd c$stages[string index $state 0]_ $stages [expr {$state eq "full"}]]
+            dict set circuits "chain $stages $state" [leak_chain $cells $vdd \
+                c$stages[string index $state 0]_ $stages [expr {$state eq "full"}] $bits]
         }
     }
-    foreach cell [get kit_cells] {
+    foreach cell [concat [get kit_cells] [get latch]] {
         set short [lindex [split $cell _] end-1]
         foreach data {0 1} {
             foreach stored {0 1} {
@@ -569,19 +630,19 @@ proc ::study::leak_circuits {cells vdd} {
     return $circuits
 }
 
-# Devices of the stage whose breakdown is printed
+# Devices of the stages and latches that the long full chain adds to the
+# short one, each with its stage number
 proc ::study::breakdown_devices {circuits} {
-    set stage [get breakdown_stage]
-    set long [tcl::mathfunc::max {*}[get leak_chains]]
+    lassign [lsort -integer [get leak_chains]] short long
     set prefix c${long}f_
     set result {}
     foreach device [dict get $circuits "chain $long full" devices] {
-        if {[regexp "^x${prefix}\[pas\]$stage\\." [lindex $device 0]]} {
+        if {[regexp "^x${prefix}\[pasl\](\\d+)\\." [lindex $device 0] -> stage] && $stage >= $short} {
             lappend result $device
         }
     }
     if {[llength $result] == 0} {
-        error "stage $stage of the $long-stage chain has no devices"
+        error "stages $short to [expr {$long - 1}] of the $long-stage chain have no devices"
     }
     return $result
 }
@@ -650,8 +711,9 @@ proc ::study::leak {root corner} {
     set circuits [leak_circuits [dict get $netlists cells] $vdd]
     set gmins [get gmins]
 
-    say "leak $corner: chains of [join [get leak_chains] { and }] stages full and empty,\
-        [join [get kit_cells] { and }] in four states each, op at gmin [join $gmins { and }]"
+    say "leak $corner: chains of [join [get leak_chains] { and }] stages full and empty, a\
+        [get latch] on every fire, [join [concat [get kit_cells] [get latch]] {, }] in four states\
+        each, op at gmin [join $gmins { and }]"
     set jobs {}
     set printed {}
     foreach gmin $gmins {
@@ -705,7 +767,7 @@ proc ::study::leak {root corner} {
                 [lindex [dict get $figures $gmin circuits "chain $long $state" balance] 1] $long \
                 [lindex [dict get $figures $gmin circuits "chain $short $state" balance] 1] $short 1.0]
         }
-        foreach cell [get kit_cells] {
+        foreach cell [concat [get kit_cells] [get latch]] {
             set short_name [lindex [split $cell _] end-1]
             set sum 0.0
             foreach state {D0\ Q0 D0\ Q1 D1\ Q0 D1\ Q1} {
@@ -751,7 +813,7 @@ proc ::study::leak {root corner} {
 
     # Checks that fail the command
     set failures $problems
-    foreach pair [list [list stage full] [list stage empty] {*}[lmap cell [get kit_cells] {
+    foreach pair [list [list stage full] [list stage empty] {*}[lmap cell [concat [get kit_cells] [get latch]] {
             list kit [lindex [split $cell _] end-1]}]] {
         set a [dict get $figures $first {*}$pair]
         set b [dict get $figures [lindex $gmins 1] {*}$pair]
@@ -760,20 +822,26 @@ proc ::study::leak {root corner} {
                 at gmin [lindex $gmins 1], more than [expr {[get gmin_agreement] * 100}]% apart"
         }
     }
-    set sum 0.0
-    foreach row $rows {
-        set sum [expr {$sum + [lindex $row 2]}]
-    }
-    set sum [expr {$sum / $vdd}]
+    set sum [breakdown_mean $rows $vdd]
     set stage [dict get $figures $first stage full]
     if {[::measure::disagreement $sum $stage] > [get breakdown_agreement]} {
-        lappend failures "the devices of one stage sum to [pa $sum] pA and the chains give\
-            [pa $stage] pA, more than [expr {[get breakdown_agreement] * 100}]% apart"
+        lappend failures "the devices of the added stages and latches sum to [pa $sum] pA a bit\
+            and the chains give [pa $stage] pA, more than [expr {[get breakdown_agreement] * 100}]% apart"
     }
     if {[llength $failures] > 0} {
         error "leak $corner: [join $failures {; }]"
     }
     return $figures
+}
+
+# Mean leakage per held bit of the breakdown's devices, in A
+proc ::study::breakdown_mean {rows vdd} {
+    lassign [lsort -integer [get leak_chains]] short long
+    set sum 0.0
+    foreach row $rows {
+        set sum [expr {$sum + [lindex $row 2]}]
+    }
+    return [expr {$sum / $vdd / ($long - $short)}]
 }
 
 # Tables of the leakage study
@@ -786,7 +854,7 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
     lappend lines "" "Levels at gmin $first, V, from the first node"
     dict for {name circuit} $circuits {
         set voltages [dict get $figures $first circuits $name voltages]
-        foreach kind {wire wn fire q} {
+        foreach kind {wire wn fire data q} {
             set nodes [lsort -dictionary [lsearch -all -inline -regexp [dict keys $voltages] "_$kind\\d*\$"]]
             if {[llength $nodes] == 0} {
                 continue
@@ -830,13 +898,14 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
 
     # Per stage and per kit cell
     lassign [lsort -integer [get leak_chains]] short long
-    lappend lines "" "Leakage per stage, ($long-stage chain - $short-stage chain) / [expr {$long - $short}], pA"
+    lappend lines "" "Leakage per held bit, a stage and its latch, ($long-stage chain - $short-stage chain)\
+        / [expr {$long - $short}], pA"
     foreach state {full empty} {
-        lappend lines [format "%-16s %s" "stage $state" [join [lmap gmin $gmins {
+        lappend lines [format "%-16s %s" "bit $state" [join [lmap gmin $gmins {
             format %12s [pa [dict get $figures $gmin stage $state]]}] { }]]
     }
     foreach state {full empty} {
-        lappend lines [format "%-16s %s   into the sources at 0 V" "stage $state" [join [lmap gmin $gmins {
+        lappend lines [format "%-16s %s   into the sources at 0 V" "bit $state" [join [lmap gmin $gmins {
             format %12s [pa [dict get $figures $gmin ground $state]]}] { }]]
     }
     foreach cell [dict keys [dict get $figures $first kit]] {
@@ -861,10 +930,13 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
         set difference [expr {-([dict get $long_currents $source] - [dict get $short_currents $other]) / ($long - $short)}]
         lappend split [format "%s %s pA (%s V)" $kind [pa $difference] $voltage]
     }
-    lappend lines "Current out of each source per full stage at gmin $first: [join $split {, }]"
+    lappend lines "Current out of each source per full held bit at gmin $first: [join $split {, }]"
 
-    # Device breakdown
-    lappend lines "" "Devices of stage [get breakdown_stage] of the full $long-stage chain at gmin $first,\
+    # Device breakdown of one stage and its latch
+    set stage_number [get breakdown_stage]
+    set bits [leak_bits $long [get leak_seed]]
+    lappend lines "" "Devices of stage $stage_number of the full $long-stage chain, whose latch holds\
+        [lindex $bits [expr {$stage_number + 1}]] with D at [lindex $bits $stage_number], at gmin $first,\
         power over VDD in pA"
     lappend lines [format "%-22s %-26s %-28s %9s %9s %9s %9s %9s" device model nets \
         channel gidl junction gate total]
@@ -872,9 +944,12 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
     foreach row $rows {
         lassign $row device parts total
         lassign $device name type drain gate source body model sizes
+        regexp {^x[^_]+_([pasl])([0-9]+)\.(.*)$} $name -> letter number local
+        if {$number != $stage_number} {
+            continue
+        }
         set sum [expr {$sum + $total}]
-        regexp {^x[^_]+_([pas])[0-9]+\.(.*)$} $name -> letter local
-        set part [lindex [get parts] [string first $letter pas]]
+        set part [lindex [concat [get parts] [get latch]] [string first $letter pasl]]
         set nets [lmap node [list $gate $drain $source] {regsub {^[^.]*\.|^c[0-9]+[fe]_} $node {}}]
         lappend lines [format "%-22s %-26s %-28s %9s %9s %9s %9s %9s" "$part [string toupper $local]" \
             "[regsub {sky130_fd_pr__} $model {}] [dict get $sizes w]/[dict get $sizes l]" \
@@ -883,15 +958,119 @@ proc ::study::leak_report {corner vdd circuits figures rows} {
             [pa [expr {$total / $vdd}]]]
     }
     set stage [dict get $figures $first stage full]
-    lappend lines [format "sum of devices %s pA against %s pA from the chains (%.2f%% apart)" \
-        [pa [expr {$sum / $vdd}]] [pa $stage] [expr {100 * [::measure::disagreement [expr {$sum / $vdd}] $stage]}]]
+    set mean [breakdown_mean $rows $vdd]
+    lappend lines [format "sum of the devices of stage %d %s pA; of stages %d to %d %s pA a bit, against\
+        %s pA from the chains (%.2f%% apart)" $stage_number [pa [expr {$sum / $vdd}]] $short \
+        [expr {$long - 1}] [pa $mean] [pa $stage] [expr {100 * [::measure::disagreement $mean $stage]}]]
 
     set ratios {}
-    foreach cell [dict keys [dict get $figures $first kit]] {
+    set latch [dict get $figures $first kit latch]
+    foreach cell [lsearch -all -inline -not -exact [dict keys [dict get $figures $first kit]] latch] {
         lappend ratios [format "%.2f x %s (%s pA)" \
             [expr {$stage / [dict get $figures $first kit $cell]}] $cell [pa [dict get $figures $first kit $cell]]]
     }
-    lappend lines [format "leak %s: stage %s pA full, %s pA empty, %s" $corner [pa $stage] \
-        [pa [dict get $figures $first stage empty]] [join $ratios {, }]]
+    lappend lines [format "leak %s: per held bit %s pA full, %s pA empty, %s; latch %s pA, %.2f x dlxtp" \
+        $corner [pa $stage] [pa [dict get $figures $first stage empty]] [join $ratios {, }] [pa $latch] \
+        [expr {$latch / [dict get $figures $first kit dlxtp]}]]
     return [join $lines \n]
+}
+
+# Cases of the pass check: enable, driven side and its level. The other side
+# is pulled to the opposite rail and must follow while the switch is on.
+proc ::study::pass_cases {} {
+    set cases {}
+    foreach on {1 0} {
+        foreach side {A B} {
+            foreach level {0 1} {
+                set other [expr {$side eq "A" ? "B" : "A"}]
+                set expected [expr {$on ? $level : !$level}]
+                lappend cases [dict create name "en$on [string tolower $side]$level" on $on \
+                    side $side level $level other $other expected $expected]
+            }
+        }
+    }
+    return $cases
+}
+
+# Operating-point deck of every pass case, and the node each case reads
+proc ::study::pass_deck {cells paths corner} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set cell [get pass_cell]
+    set deck [head "orderchain $cell function" $corner $paths]
+    set read {}
+    foreach case [pass_cases] {
+        set prefix [string map {" " _} [dict get $case name]]_
+        lassign [supply_sources $prefix $vdd] supplies sources
+        set nets [dict create EN ${prefix}en EN_N ${prefix}en_n A ${prefix}a B ${prefix}b]
+        set on [dict get $case on]
+        dict set sources v${prefix}en [list ${prefix}en [expr {$on ? $vdd : 0}]]
+        dict set sources v${prefix}en_n [list ${prefix}en_n [expr {$on ? 0 : $vdd}]]
+        set driven [dict get $nets [dict get $case side]]
+        dict set sources v${prefix}drive [list $driven [expr {[dict get $case level] ? $vdd : 0}]]
+        set other [dict get $nets [dict get $case other]]
+        set pull [expr {[dict get $case level] ? 0 : $vdd}]
+        set connections {}
+        foreach port [dict get $cells $cell ports] {
+            set key [string toupper $port]
+            if {[dict exists $supplies $key]} {
+                lappend connections [dict get $supplies $key]
+            } elseif {[dict exists $nets $key]} {
+                lappend connections [dict get $nets $key]
+            } else {
+                error "$cell has a port $port that the pass check does not connect"
+            }
+        }
+        lappend deck "" "* [dict get $case name]" {*}[source_lines $sources] \
+            "x${prefix}cell [join $connections { }] $cell" \
+            "v${prefix}pull ${prefix}pull 0 $pull" "r${prefix}pull $other ${prefix}pull [get pass_pull_ohm]"
+        dict set read [dict get $case name] $other
+    }
+    lappend deck "" .control "set num_threads=1" op
+    foreach node [dict values $read] {
+        lappend deck "print v($node)"
+    }
+    lappend deck .endc .end ""
+    return [list [join $deck \n] $read]
+}
+
+# Problems of the pass check from the printed levels
+proc ::study::pass_verdict {values read vdd} {
+    set voltages {}
+    set expected {}
+    foreach case [pass_cases] {
+        set node [dict get $read [dict get $case name]]
+        if {![dict exists $values "v($node)"]} {
+            error "no level printed for [dict get $case name]" {} {STUDY MISSING}
+        }
+        dict set voltages [dict get $case name] [dict get $values "v($node)"]
+        dict set expected [dict get $case name] [dict get $case expected]
+    }
+    return [list $voltages [::measure::off_rail $voltages $expected $vdd [get rail_tolerance]]]
+}
+
+# Function of the extracted pass cell at one corner
+proc ::study::pass {root corner} {
+    set vdd [dict get [::corners::get $corner] vdd]
+    set dir [folder $root $corner pass]
+    set netlists [extract $root [file join $dir extracted] [list [get pass_cell]]]
+    lassign [pass_deck [dict get $netlists cells] [dict get $netlists paths] $corner] text read
+    set deck [file join $dir pass.spice]
+    write_file $deck $text
+    say "pass $corner: [get pass_cell] in [llength [pass_cases]] cases, the far side pulled to the\
+        other rail through [get pass_pull_ohm] ohm"
+    set output [dict get [run_decks $dir [dict create pass $deck]] pass]
+    set values [ngspice_values $output [lmap node [dict values $read] {format v(%s) $node}]]
+    lassign [pass_verdict $values $read $vdd] voltages problems
+    set lines [list [format "%-8s %-8s %s" case meant level]]
+    foreach case [pass_cases] {
+        set name [dict get $case name]
+        lappend lines [format "%-8s %-8s %.4f V" $name [expr {[dict get $case expected] ? "HI" : "LO"}] \
+            [dict get $voltages $name]]
+    }
+    say [join $lines \n]
+    if {[llength $problems] > 0} {
+        error "pass $corner: [join $problems {; }]"
+    }
+    say "pass $corner: every case within [expr {round([get rail_tolerance] * 100)}]% of its rail"
+    return $voltages
 }

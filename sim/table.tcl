@@ -12,6 +12,18 @@
 # three periods sum to within 0.43%), so a repeat is a run of periods whose
 # sums agree within repeat_tolerance, not a run of equal periods.
 #
+# Every fire drives the G of a latch and a strap of fire_strap_ff, the fire
+# strap that the sizing study states. Each latch's Q drives the next latch's
+# D on a data track of data_load_ff.
+#
+# The latches of a leak chain hold a fixed pattern drawn from leak_seed, the
+# same for every chain, so the difference of two chains holds the bits of
+# the stages that the longer chain adds.
+#
+# The pass check drives one side of sb_pass and pulls the other side to the
+# opposite rail through pass_pull_ohm, far above the switch's on resistance
+# and far below its off resistance.
+#
 # ngspice leaves up to about 0.1 pA between the current out of a chain's
 # sources at VDD and the current into its sources at 0 V. The
 # figure per stage is a quarter of the difference of two chains that carry
@@ -20,6 +32,7 @@
 namespace eval ::study {
     variable table {
         parts             {gasp_pred_drv gasp_and gasp_succ_drv}
+        latch             cfg_latch_hvt
         kit_cells         {sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dfxtp_1}
         supplies          {VPWR 1 VGND 0 VPB 1 VNB 0}
         clears            {mc 0 mc_n 1}
@@ -28,18 +41,21 @@ namespace eval ::study {
             gasp_pred_drv {fire fire mc mc pred pred pred_n pred_n}
             gasp_and      {mc_n mc_n pred pred succ succ fire fire pred_n pred_n}
             gasp_succ_drv {fire fire succ succ succ_n succ_n}
+            cfg_latch_hvt {g fire d data_in q data_out q_n data_n}
         }
         kit_liberty       {tt tt_025C_1v80 ss ss_100C_1v60 ff_hot ff_100C_1v95}
         kit_pins {
             sky130_fd_sc_hd__dlxtp_1 {D data GATE clock Q q}
             sky130_fd_sc_hd__dfxtp_1 {D data CLK clock Q q}
+            cfg_latch_hvt            {D data G clock Q q Q_N q_n}
         }
 
         wire_load_ff      1
         complement_load_ff 1
         end_inverter_ps   50
         end_inverter_gain 40
-        fire_load_ff      3
+        fire_strap_ff     1.2
+        data_load_ff      1
         max_step_ps       10
 
         ring_stages       8
@@ -54,7 +70,11 @@ namespace eval ::study {
         stage_limit_ps    1500
         stop_fraction     0.75
 
+        pass_cell         sb_pass
+        pass_pull_ohm     1e9
+
         leak_chains       {4 8}
+        leak_seed         11
         gmins             {1e-16 1e-15}
         abstol            1e-17
         rail_tolerance    0.10

@@ -24,36 +24,62 @@ set site_budget 24
 set finger_sites 2
 set signoff_config signoff/orderchain.toml
 
+# Count a drive within drive_slack of the one that logical effort asks as
+# carrying it. The extracted wiring moves with the sizes, and a change of
+# 0.01 fF on fire_b flipped the NAND pull-down between two choices 0.1%
+# apart on every run, so the sizes never settled.
+set drive_slack 0.01
+
 # Give a weak device at most this fraction of the drive that logical effort
 # asks of its edge
 set weak_fraction 0.5
 
-# Stated loads in fF
+# Stated loads in fF. A data track runs one row, like a state wire. The
+# pass cell, the smallest drive, is sized against a short switch-box wire.
 set state_wire 1.0
 set state_n_wire 1.0
 set fire_strap 1.2
-set latch_gate 2.0
+set data_wire 1.0
+set data_n_wire 1.0
+set leaf_wire 1.0
+set route_wire 2.0
 
 set fixed_loads [dict create \
     state   [dict create wire $state_wire] \
     state_n [dict create wire $state_n_wire] \
-    fire    [dict create strap $fire_strap latch_g $latch_gate]]
+    fire    [dict create strap $fire_strap] \
+    data    [dict create wire $data_wire] \
+    data_n  [dict create wire $data_n_wire] \
+    leaf    [dict create wire $leaf_wire] \
+    route   [dict create wire $route_wire]]
+set stage_cells {gasp_succ_drv gasp_pred_drv gasp_and}
 
 # Cell nets that are column nets. The complement track state_n joins the
 # pred_n output of gasp_and, the pred_n input of gasp_pred_drv in the same
-# stage and the succ_n input of gasp_succ_drv in the stage before.
+# stage and the succ_n input of gasp_succ_drv in the stage before. A
+# latch's Q joins the next latch's D on the data track and drives one
+# pass cell, whose EN_N takes Q_N. A LUT leaf's Y is the next leaf's A0.
 set shared_nets {
     gasp_succ_drv {succ state succ_n state_n fire fire}
     gasp_pred_drv {pred state pred_n state_n fire fire mc mc}
     gasp_and      {pred state succ state pred_n state_n fire fire mc_n mc_n}
+    cfg_latch_hvt {G fire D data Q data Q_N data_n}
+    lut_mux2      {Y leaf A0 leaf}
+    sb_pass       {EN data EN_N data_n B route}
 }
 
-# Devices of the three parts, in the order of the sizes file. Full and empty
+# Devices of every cell, in the order of the sizes file. Full and empty
 # give the state of a device in sleep with the chain stalled full or empty:
 # on, full (off with the supply across it) or none (off with no voltage
-# across it). A drain entry counts that device's drain as load on its net,
-# a fingers entry is the most fingers that its layout draws, and a pair
-# entry names the series partner that its layout stacks finger by finger.
+# across it). For the latch and the pass cell they stand for a held 1 and
+# a held 0, for the LUT leaf for S HI and S LO, and a pass device whose
+# two sides may differ is full in both. A data device's leakage is weighed
+# in either state. A drain entry counts that device's drain as load on its
+# net, a fingers entry is the most fingers that its layout draws, and a
+# pair entry names the partner that its layout draws in the same gate
+# columns, finger by finger: a series partner, or the other half of a
+# transmission gate. A band entry limits a device to the narrow band, since
+# its gate or a neighbour's takes a pad at the low or high level.
 #
 # inv_fire_p is weak. It is off both paths and on in sleep, and a slow rise
 # of fire_n couples less charge through the pull-up's gate into the state
@@ -86,6 +112,30 @@ set circuits {
         nand_mc_p    {type pfet_01v8_hvt gate mc_n   drives fire_b stack 1 path off             full none empty none}
         out_n        {type nfet_01v8     gate fire_b drives fire   stack 1 path reset           full on   empty on fingers 1}
         out_p        {type pfet_01v8_hvt gate fire_b drives fire   stack 1 path forward+reverse full full empty full}
+    }
+    cfg_latch_hvt {
+        inv_g_n      {type nfet_01v8     gate G      drives g_n    stack 1 path data full full empty full fingers 1}
+        inv_g_p      {type pfet_01v8_hvt gate G      drives g_n    stack 1 path data full on   empty on   fingers 1}
+        pass_n       {type nfet_01v8     gate G      drives x      stack 2 path data full full empty full fingers 1 band narrow drain D}
+        pass_p       {type pfet_01v8_hvt gate g_n    drives x      stack 2 path data full full empty full fingers 1 band narrow drain D}
+        hold_n       {type nfet_01v8     gate g_n    drives x      stack 2 path off  full on   empty on   band narrow drain Q}
+        hold_p       {type pfet_01v8_hvt gate G      drives x      stack 2 path off  full on   empty on   band narrow drain Q}
+        inv_x_n      {type nfet_01v8     gate x      drives Q_N    stack 1 path data full on   empty full fingers 1 band narrow}
+        inv_x_p      {type pfet_01v8_hvt gate x      drives Q_N    stack 1 path data full full empty on   fingers 1 band narrow}
+        out_n        {type nfet_01v8     gate Q_N    drives Q      stack 1 path data full full empty on   fingers 1 band narrow drain Q}
+        out_p        {type pfet_01v8_hvt gate Q_N    drives Q      stack 1 path data full on   empty full fingers 1 band narrow drain Q}
+    }
+    lut_mux2 {
+        inv_s_n      {type nfet_01v8     gate S      drives s_n    stack 1 path data full on   empty full fingers 1}
+        inv_s_p      {type pfet_01v8_hvt gate S      drives s_n    stack 1 path data full full empty on   fingers 1 band narrow}
+        pass0_n      {type nfet_01v8     gate s_n    drives Y      stack 2 path data full full empty full fingers 1 band narrow drain A0}
+        pass0_p      {type pfet_01v8_hvt gate S      drives Y      stack 2 path data full full empty full fingers 1 band narrow drain A0}
+        pass1_n      {type nfet_01v8     gate S      drives Y      stack 2 path data full full empty full fingers 1 band narrow drain Y}
+        pass1_p      {type pfet_01v8_hvt gate s_n    drives Y      stack 2 path data full full empty full fingers 1 band narrow drain Y}
+    }
+    sb_pass {
+        pass_n       {type nfet_01v8     gate EN     drives B      stack 2 path data full on   empty full fingers 4 band narrow drain B pair pass_p}
+        pass_p       {type pfet_01v8_hvt gate EN_N   drives B      stack 2 path data full on   empty full fingers 4 band narrow drain B pair pass_n}
     }
 }
 
@@ -134,9 +184,9 @@ proc elapsed {started} {
 }
 
 proc main {argv} {
-    global root here step_up path_length reference_width least_width passes \
+    global root here step_up path_length reference_width least_width passes drive_slack \
         on_current_tolerance leakage_budget site_budget finger_sites report_corners signoff_config weak_fraction \
-        fixed_loads shared_nets circuits paths
+        fixed_loads shared_nets circuits paths stage_cells
     set started [clock milliseconds]
 
     # Read the options
@@ -276,7 +326,8 @@ proc main {argv} {
     }
     set settings [dict create step_up $step_up path_length $path_length \
         reference_width $reference_width least_width $least_width weak_fraction $weak_fraction \
-        bands $bands longest $longest weights $weights passes $passes]
+        bands $bands narrow [::sizing::band_heights $rules narrow_bands] longest $longest drive_slack $drive_slack \
+        weights $weights passes $passes]
     set result [::sizing::solve $circuits $shared_nets $fixed_loads $wires $settings $measured $table]
     set rows [dict get $result rows]
     say ""
@@ -297,7 +348,7 @@ proc main {argv} {
 
     # Report the sleep leakage
     say ""
-    say [::sizing::format_sleep $table $rows $report_corners]
+    say [::sizing::format_sleep $table $rows $report_corners $stage_cells]
 
     # Write the sizes file
     write_file $target [::sizing::format_sizes $circuits $rows sizing/size.tcl]

@@ -10,17 +10,22 @@ namespace eval ::sizing {
     variable tolerance 1e-9
     variable reference_types {nfet_01v8 pfet_01v8_hvt}
 
-    # Diffusion band of each device type in the slice rule table
+    # Diffusion band of each device type in the slice rule table, and the
+    # narrow band beside a gate pad at the low or high level
     variable bands {
         nfet_01v8     {ndiff_bottom ndiff_top}
         pfet_01v8_hvt {pdiff_bottom pdiff_top}
+    }
+    variable narrow_bands {
+        nfet_01v8     {ndiff_bottom ndiff_narrow_top}
+        pfet_01v8_hvt {pdiff_narrow_bottom pdiff_top}
     }
 
     # Count leakage sums that agree within one part in a million as equal,
     # as the off-current study does
     variable tie_tolerance 1e-6
 
-    variable path_kinds {forward reverse forward+reverse reset weak off}
+    variable path_kinds {forward reverse forward+reverse reset weak off data}
     variable sleep_states {on full none}
 }
 
@@ -54,10 +59,10 @@ proc ::sizing::drain_extent {rules length} {
 }
 
 # Height of the diffusion band of each device type, the widest finger
-proc ::sizing::band_heights {rules} {
-    variable bands
+proc ::sizing::band_heights {rules {kind bands}} {
+    variable $kind
     set heights {}
-    dict for {type names} $bands {
+    dict for {type names} [set $kind] {
         lassign $names bottom top
         foreach name $names {
             if {![dict exists $rules $name]} {
@@ -595,8 +600,9 @@ proc ::sizing::offered {table type band longest} {
 
 # Choose the (W, L, F) of a path device that carries a required drive, in
 # at most as many fingers as its layout draws. Where no choice carries the
-# drive, the strongest one at the finger limit is taken and marked short.
-proc ::sizing::choose_path {table type band longest required leaks weights {limit {}}} {
+# drive, the strongest one at the finger limit is taken and marked short,
+# or with short_choice cost the one of least cost at the limit.
+proc ::sizing::choose_path {table type band longest required leaks weights {limit {}} {short_choice strongest}} {
     lassign [offered $table $type $band $longest] widths lengths
     set choices {}
     set short {}
@@ -612,6 +618,9 @@ proc ::sizing::choose_path {table type band longest required leaks weights {limi
     }
     if {[llength $choices] > 0} {
         return [dict replace [best $choices] short 0]
+    }
+    if {$short_choice eq "cost"} {
+        return [dict replace [best $short] short 1]
     }
     set strongest [lindex [lsort -real -decreasing [lmap choice $short {dict get $choice drive}]] 0]
     set strong {}
@@ -754,6 +763,9 @@ proc ::sizing::check_circuits {circuits table} {
                     error "$cell $device has a finger limit of \"$limit\", expected a whole number of at least 1"
                 }
             }
+            if {[dict exists $properties band] && [dict get $properties band] ne "narrow"} {
+                error "$cell $device has band \"[dict get $properties band]\", expected narrow"
+            }
             if {[dict exists $properties pair]} {
                 set partner [dict get $properties pair]
                 if {![dict exists $devices $partner] || [dict get $devices $partner pair] ne $device} {
@@ -779,6 +791,7 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
     set longest [dict get $settings longest]
     set weights [dict get $settings weights]
     set passes_allowed [dict get $settings passes]
+    set slack [expr {[dict exists $settings drive_slack] ? [dict get $settings drive_slack] : 0.0}]
     check_circuits $circuits $table
 
     # Set the unit of drive from the reference inverter at the path L
@@ -821,6 +834,13 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
                 set net [net_name $shared $cell [dict get $properties drives]]
                 set load [dict get $loads $net total]
                 set band [dict get $bands $type]
+                if {[dict exists $properties band]} {
+                    set band [dict get $settings narrow $type]
+                }
+
+                # Weigh a data device's leakage in either held value, a
+                # stage device's in the full chain only
+                set leaks [expr {$full eq "full" || ($path eq "data" && $empty eq "full")}]
                 set row [dict create type $type net $net load $load path $path \
                     full $full empty $empty ideal - required - stage_effort - note {}]
 
@@ -832,6 +852,7 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
                     set factor [multiplier $polarity [dict get $properties stack] $ratio]
                     set ideal [ideal_width $load $step_up $reference $factor]
                     set required [expr {$ideal * [dict get $per_um $type]}]
+                    set wanted [expr {$required * (1 - $slack)}]
                     if {$path eq "weak"} {
                         set pick [choose_weak $table $type $least_width $longest \
                             [expr {$weak_fraction * $required}]]
@@ -845,11 +866,14 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
                             set other_factor [multiplier [dict get $::leakage::devices $other_type prefix] \
                                 [dict get $other stack] $ratio]
                             set other_required [expr {[ideal_width [dict get $loads $other_net total] \
-                                $step_up $reference $other_factor] * [dict get $per_um $other_type]}]
+                                $step_up $reference $other_factor] * [dict get $per_um $other_type] * (1 - $slack)}]
                             lassign [choose_pair $table \
-                                [list $type $band $longest $required [expr {$full eq "full"}] $weights] \
-                                [list $other_type [dict get $bands $other_type] $longest $other_required \
-                                    [expr {[dict get $other full] eq "full"}] $weights] \
+                                [list $type $band $longest $wanted $leaks $weights] \
+                                [list $other_type [expr {[dict exists $other band]
+                                    ? [dict get $settings narrow $other_type] : [dict get $bands $other_type]}] \
+                                    $longest $other_required \
+                                    [expr {[dict get $other full] eq "full" || ($path eq "data"
+                                        && [dict get $other empty] eq "full")}] $weights] \
                                 [dict get $properties fingers]] mine theirs
                             dict set paired $cell $device $mine
                             dict set paired $cell $partner $theirs
@@ -864,11 +888,17 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
                         if {[dict exists $properties fingers]} {
                             set limit [dict get $properties fingers]
                         }
-                        set pick [choose_path $table $type $band $longest $required \
-                            [expr {$full eq "full"}] $weights $limit]
-                        dict set row note [expr {$full eq "full" ? "least cost" : "least cost, no leakage"}]
+                        # A data device short of its drive keeps its least
+                        # cost, since it is off the GasP paths and leaks in
+                        # either held value
+                        set pick [choose_path $table $type $band $longest $wanted \
+                            $leaks $weights $limit [expr {$path eq "data" ? "cost" : "strongest"}]]
+                        dict set row note [expr {$leaks ? "least cost" : "least cost, no leakage"}]
                         if {[dict get $pick short]} {
                             dict set row note "short of the drive at $limit fingers"
+                            if {$path eq "data"} {
+                                dict append row note ", least cost"
+                            }
                         }
                     }
                     dict set row ideal $ideal
@@ -926,8 +956,9 @@ proc ::sizing::state_leakage {table row state corner} {
         [dict get $row length] [dict get $row fingers] $corner]
 }
 
-# Sum the sleep leakage of every cell and of the stage
-proc ::sizing::sleep_sums {table rows corners} {
+# Sum the sleep leakage of every cell and of the stage, whose cells are
+# all of them unless named
+proc ::sizing::sleep_sums {table rows corners {stage_cells {}}} {
     set sums {}
     dict for {cell devices} $rows {
         foreach state {full empty} {
@@ -937,6 +968,9 @@ proc ::sizing::sleep_sums {table rows corners} {
                     set sum [expr {$sum + [state_leakage $table $row $state $corner]}]
                 }
                 dict set sums $cell $state $corner $sum
+                if {[llength $stage_cells] > 0 && $cell ni $stage_cells} {
+                    continue
+                }
                 set stage [expr {[dict exists $sums stage $state $corner]
                     ? [dict get $sums stage $state $corner] : 0.0}]
                 dict set sums stage $state $corner [expr {$stage + $sum}]
@@ -963,7 +997,7 @@ proc ::sizing::picoamps {value} {
 }
 
 # Format the sleep table, with the sums of every cell and of the stage
-proc ::sizing::format_sleep {table rows corners} {
+proc ::sizing::format_sleep {table rows corners {stage_cells {}}} {
     set format "%-14s %-13s %5s %5s %2s %-5s %-5s"
     set header [format $format cell device W L F full empty]
     foreach state {full empty} {
@@ -986,7 +1020,7 @@ proc ::sizing::format_sleep {table rows corners} {
     }
 
     # Sum the cells and the stage
-    set sums [sleep_sums $table $rows $corners]
+    set sums [sleep_sums $table $rows $corners $stage_cells]
     foreach cell [list {*}[dict keys $rows] stage] {
         set line [format $format $cell sum "" "" "" "" ""]
         foreach state {full empty} {

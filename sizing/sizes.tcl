@@ -9,8 +9,20 @@ set sizes {
         keep_fire {0.42 0.15 1}
     }
     gasp_and {
-        inv_pred_n {0.65 0.15 1} inv_pred_p {1.00 0.20 3} nor_pred_n {0.55 0.15 1} nor_succ_n {0.55 0.15 1}
-        nor_succ_p {1.00 0.15 3} nor_pred_p {1.00 0.15 3} nand_nor_n {0.50 0.17 3} nand_mc_n {0.50 0.15 3}
-        nand_nor_p {0.75 0.15 3} nand_mc_p {0.42 0.15 1} out_n {0.65 0.15 1} out_p {1.00 0.25 4}
+        inv_pred_n {0.65 0.15 1} inv_pred_p {1.00 0.20 3} nor_pred_n {0.50 0.15 1} nor_succ_n {0.50 0.15 1}
+        nor_succ_p {1.00 0.15 3} nor_pred_p {1.00 0.15 3} nand_nor_n {0.42 0.15 3} nand_mc_n {0.42 0.15 3}
+        nand_nor_p {0.70 0.15 3} nand_mc_p {0.42 0.15 1} out_n {0.65 0.15 1} out_p {1.00 0.22 4}
+    }
+    cfg_latch_hvt {
+        inv_g_n {0.42 0.17 1} inv_g_p {0.65 0.15 1} pass_n {0.42 0.17 1} pass_p {0.65 0.25 1}
+        hold_n {0.42 0.15 1} hold_p {0.42 0.15 1} inv_x_n {0.42 0.17 1} inv_x_p {0.65 0.25 1}
+        out_n {0.42 0.17 1} out_p {0.65 0.25 1}
+    }
+    lut_mux2 {
+        inv_s_n {0.42 0.17 1} inv_s_p {0.65 0.15 1} pass0_n {0.42 0.17 1} pass0_p {0.65 0.25 1}
+        pass1_n {0.42 0.17 1} pass1_p {0.65 0.25 1}
+    }
+    sb_pass {
+        pass_n {0.42 0.17 4} pass_p {0.65 0.18 4}
     }
 }

@@ -504,7 +504,13 @@ proc ::draw::gate_contact {gate_name level {row np}} {
     set end [expr {$half_contact + [rule poly_enclosure_end]}]
     paint_rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
     variable placed
-    set length [gate_length [lindex $placed [lsearch -exact [column_names $placed] $gate_name]]]
+    set item [lindex $placed [lsearch -exact [column_names $placed] $gate_name]]
+    set length [gate_length $item]
+
+    # Keep a pad's poly in one row as long as that row's gate
+    if {$row in {n p} && [dict exists $item $row l]} {
+        set length [dict get $item $row l]
+    }
     if {$row eq "n"} {
         paint_rect poly [expr {$x - $length / 2.0}] [rule ndiff_bottom] [expr {$x + $length / 2.0}] $y
     } elseif {$row eq "p"} {

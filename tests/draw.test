@@ -107,6 +107,32 @@ test draw-narrow-low-fits {a low pad beside fingers of the narrow band passes} -
     draw::narrow_check g low
 } -result {}
 
+test draw-bridge-row-length {a pad bridged to one row keeps that row's gate length over its diffusion} -setup {
+    proc box {args} {
+        set ::box_now [lrange $args 1 end]
+    }
+    proc paint {layer} {
+        if {$layer eq "poly"} {
+            lappend ::poly_boxes $::box_now
+        }
+    }
+    set ::poly_boxes {}
+} -body {
+    draw::place_columns [list [contact a n y p y] [gate g n [finger 0.42 0.18] p [finger 0.65 0.25] pad {low high}] [contact b n z p z]]
+    draw::gate_contact g low n
+    set lengths {}
+    foreach found $::poly_boxes {
+        lassign [string map {i {}} $found] left bottom right
+        if {abs($bottom * 0.005 - [draw::rule ndiff_bottom]) < 1e-9} {
+            lappend lengths [format %.3f [expr {($right - $left) * 0.005}]]
+        }
+    }
+    set lengths
+} -cleanup {
+    proc box {args} {}
+    proc paint {args} {}
+} -result 0.180
+
 test draw-pin-box-misses {a box pin that does not reach its contact is refused} -body {
     draw::signal_pin demo 1.0 1.19 {1.33 1.16} input b
 } -returnCodes error -result {pin demo at (1.0, 1.19) does not overlap its contact at (1.33, 1.16)}

@@ -473,7 +473,7 @@ test size-script-3 {an error log with status 0 still makes size.tcl fail} -body 
     run_size ngspice_error.txt 0
 } -match glob -result {1 1 0 {size.tcl: ngspice reported a failure: Error: unknown subckt*}}
 
-test size-script-4 {a clean run on the stand-in table sizes every device of the three parts} -body {
+test size-script-4 {a clean run on the stand-in table sizes every device of the six cells} -body {
     lassign [run_size ngspice_stand_in.txt 0] code unchanged written message
     set reader [interp create -safe]
     $reader eval [read_file $run_sizes]
@@ -486,7 +486,7 @@ test size-script-4 {a clean run on the stand-in table sizes every device of the 
         }
     }
     list $code $unchanged [dict keys $sizes] [lsort -unique $shapes] [llength $shapes]
-} -result {0 1 {gasp_succ_drv gasp_pred_drv gasp_and} 3 22}
+} -result {0 1 {gasp_succ_drv gasp_pred_drv gasp_and cfg_latch_hvt lut_mux2 sb_pass} 3 40}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

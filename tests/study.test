@@ -538,28 +538,65 @@ test study-deck-1 {the ring closes from the last stage to the first} -body {
 
 test study-deck-2 {three items start on wires 0, 2 and 5} -body {
     lsearch -inline -regexp [split [study::ring_deck $parts {} tt 3 20e-9] \n] {^\.ic }
-} -result {.ic v(wire0)=1.8 v(wire1)=0 v(wire2)=1.8 v(wire3)=0 v(wire4)=0 v(wire5)=1.8 v(wire6)=0 v(wire7)=0}
+} -result {.ic v(wire0)=1.8 v(wire1)=0 v(wire2)=1.8 v(wire3)=0 v(wire4)=0 v(wire5)=1.8 v(wire6)=0 v(wire7)=0 v(data0)=0 v(data1)=1.8 v(data2)=0 v(data3)=1.8 v(data4)=0 v(data5)=1.8 v(data6)=0 v(data7)=1.8}
 
 test study-deck-3 {the head and tail stages sit outside the measured wires} -body {
     set lines [split [study::chain_deck $parts {} tt reverse] \n]
     list [lsearch -inline -regexp $lines {^xah }] [lsearch -inline -regexp $lines {^xat }] \
         [lsearch -inline -regexp $lines {^\.ic }]
-} -result {{xah mc_n wireh wire0 vgnd vnb vpb vpwr fireh wnh gasp_and} {xat mc_n wire8 wiret vgnd vnb vpb vpwr firet wn8 gasp_and} {.ic v(wireh)=1.8 v(wire0)=1.8 v(wire1)=1.8 v(wire2)=1.8 v(wire3)=1.8 v(wire4)=1.8 v(wire5)=1.8 v(wire6)=1.8 v(wire7)=1.8 v(wire8)=1.8 v(wiret)=0}}
+} -result {{xah mc_n wireh wire0 vgnd vnb vpb vpwr fireh wnh gasp_and} {xat mc_n wire8 wiret vgnd vnb vpb vpwr firet wn8 gasp_and} {.ic v(wireh)=1.8 v(wire0)=1.8 v(wire1)=1.8 v(wire2)=1.8 v(wire3)=1.8 v(wire4)=1.8 v(wire5)=1.8 v(wire6)=1.8 v(wire7)=1.8 v(wire8)=1.8 v(wiret)=0 v(datah)=0 v(data0)=1.8 v(data1)=0 v(data2)=1.8 v(data3)=0 v(data4)=1.8 v(data5)=0 v(data6)=1.8 v(data7)=0 v(datat)=1.8}}
 
 test study-deck-4 {forward, only the head and the tail start full} -body {
     lsearch -inline -regexp [split [study::chain_deck $parts {} tt forward] \n] {^\.ic }
-} -result {.ic v(wireh)=1.8 v(wire0)=0 v(wire1)=0 v(wire2)=0 v(wire3)=0 v(wire4)=0 v(wire5)=0 v(wire6)=0 v(wire7)=0 v(wire8)=0 v(wiret)=1.8}
+} -result {.ic v(wireh)=1.8 v(wire0)=0 v(wire1)=0 v(wire2)=0 v(wire3)=0 v(wire4)=0 v(wire5)=0 v(wire6)=0 v(wire7)=0 v(wire8)=0 v(wiret)=1.8 v(datah)=0 v(data0)=1.8 v(data1)=0 v(data2)=1.8 v(data3)=0 v(data4)=1.8 v(data5)=0 v(data6)=1.8 v(data7)=0 v(datat)=1.8}
 
 test study-deck-5 {a part port that the table does not connect fails} -body {
     set changed [state::read_netlist [string map {"succ VGND" "succ extra VGND"} [read_case parts.spice]]]
     study::ring_deck $changed {} tt 3 20e-9
 } -returnCodes error -result {gasp_and has a port extra that the study table does not connect}
 
-test study-deck-6 {a full chain fixes its head EMPTY, every other wire FULL and each complement opposite} -body {
-    set circuit [study::leak_chain $parts 1.8 c4f_ 4 1]
+test study-deck-6 {a full chain fixes its head EMPTY, every other wire FULL, each complement opposite and each latch's Q at its bit} -body {
+    set circuit [study::leak_chain $parts 1.8 c4f_ 4 1 {1 0 1 1 0}]
     list [dict get $circuit checked] [dict get $circuit sources vc4f_head] [dict get $circuit sources vc4f_tail] \
-        [dict get $circuit sources vc4f_tail_n]
-} -result {{c4f_wire0 0 c4f_wire1 1 c4f_wire2 1 c4f_wire3 1 c4f_wire4 1 c4f_fire0 0 c4f_wn0 1 c4f_fire1 0 c4f_wn1 0 c4f_fire2 0 c4f_wn2 0 c4f_fire3 0 c4f_wn3 0} {c4f_wire0 0} {c4f_wire4 1.8} {c4f_wn4 0}}
+        [dict get $circuit sources vc4f_tail_n] [dict get $circuit sources vc4f_din]
+} -result {{c4f_wire0 0 c4f_wire1 1 c4f_wire2 1 c4f_wire3 1 c4f_wire4 1 c4f_fire0 0 c4f_wn0 1 c4f_data0 0 c4f_fire1 0 c4f_wn1 0 c4f_data1 1 c4f_fire2 0 c4f_wn2 0 c4f_data2 1 c4f_fire3 0 c4f_wn3 0 c4f_data3 0} {c4f_wire0 0} {c4f_wire4 1.8} {c4f_wn4 0} {c4f_din 1.8}}
+
+test study-deck-11 {every fire drives a latch, whose D takes the Q before it round the ring} -body {
+    set lines [split [study::ring_deck $parts {} tt 3 20e-9] \n]
+    list [lsearch -inline -regexp $lines {^xl0 }] [lsearch -inline -regexp $lines {^xl7 }] \
+        [lsearch -inline -regexp $lines {^cfire7 }] [lsearch -inline -regexp $lines {^cdata7 }]
+} -result {{xl0 data7 fire0 vgnd vnb vpb vpwr data0 dn0 cfg_latch_hvt} {xl7 data6 fire7 vgnd vnb vpb vpwr data7 dn7 cfg_latch_hvt} {cfire7 fire7 0 1.2f} {cdata7 data7 0 1f}}
+
+test study-deck-12 {a chain's first latch takes D from a source at 0 V} -body {
+    set lines [split [study::chain_deck $parts {} tt forward] \n]
+    list [lsearch -inline -regexp $lines {^xlh }] [lsearch -inline -regexp $lines {^vdatain }]
+} -result {{xlh datain fireh vgnd vnb vpb vpwr datah dnh cfg_latch_hvt} {vdatain datain 0 0}}
+
+# Latch pattern of the leak chains
+test study-bits-1 {the seeded pattern is fixed, the head's D first} -body {
+    list [study::leak_bits 8 11] [study::leak_bits 8 11] [llength [study::leak_bits 4 11]]
+} -result {{1 1 1 0 1 0 1 1 1} {1 1 1 0 1 0 1 1 1} 5}
+
+test study-bits-2 {a pattern with both values in the covered stages is taken} -body {
+    study::check_bits {1 1 1 1 1 1 1 1 0} 4 7
+} -result {1 1 1 0}
+
+test study-bits-3 {a pattern whose other value lies one stage before the covered ones is refused} -body {
+    study::check_bits {1 1 1 1 0 1 1 1 1} 4 7
+} -returnCodes error -result {the latches of stages 4 to 7 all hold 1}
+
+test study-bits-4 {all zeros in the covered stages are refused too} -body {
+    study::check_bits {1 1 1 1 1 0 0 0 0} 4 7
+} -returnCodes error -result {the latches of stages 4 to 7 all hold 0}
+
+test study-bits-5 {a pattern too short for the chain is refused} -body {
+    study::check_bits {1 0 1 0 1 0 1 0} 4 7
+} -returnCodes error -result {the pattern has 8 bits, too few for stage 7}
+
+# Hand check: four devices of 1.8, 3.6, 0.9 and 0.9 pW over 1.8 V and four bits
+test study-bits-6 {the breakdown's mean per held bit is its power over VDD and the added stages} -body {
+    format %.4f [expr {[study::breakdown_mean {{a {} 1.8e-12} {b {} 3.6e-12} {c {} 0.9e-12} {d {} 0.9e-12}} 1.8] * 1e12}]
+} -result 1.0000
 
 test study-deck-8 {the chain's tail keeper gets the complement of its wire from an inverter outside the stages} -body {
     set lines [split [study::chain_deck $parts {} tt forward] \n]
@@ -650,5 +687,42 @@ test study-state-8 {the nodes to set leave the fixed ones out} -body {
     set cells [state::read_netlist [read_case netlist_ok.spice]]
     state::nodes [state::flatten $cells inv x1 {in out gnd gnd vdd vdd}] {in 0 gnd 0 vdd 1}
 } -result {out x1.mid}
+
+# Pass cell check
+test study-pass-1 {the pass deck holds eight cases, each side driven at each level with the switch on and off} -body {
+    lassign [study::pass_deck $parts {} tt] text read
+    set lines [split $text \n]
+    list [dict size $read] [dict get $read "en0 b1"] [lsearch -inline -regexp $lines {^ven0_b1_pull }] \
+        [lsearch -inline -regexp $lines {^ven0_b1_en_n }] [lsearch -inline -regexp $lines {^xen1_a0_cell }]
+} -result {8 en0_b1_a {ven0_b1_pull en0_b1_pull 0 0} {ven0_b1_en_n en0_b1_en_n 0 1.8} {xen1_a0_cell en1_a0_a en1_a0_b en1_a0_en en1_a0_en_n en1_a0_vgnd en1_a0_vnb en1_a0_vpb en1_a0_vpwr sb_pass}}
+
+proc pass_values {levels} {
+    lassign [study::pass_deck $::parts {} tt] text read
+    set values {}
+    foreach case [study::pass_cases] level $levels {
+        dict set values "v([dict get $read [dict get $case name]])" $level
+    }
+    return [list $values $read]
+}
+
+test study-pass-2 {levels just inside 10% of their rails pass} -body {
+    lassign [pass_values {0.179 1.621 0 1.8 1.621 0.179 1.8 0}] values read
+    lindex [study::pass_verdict $values $read 1.8] 1
+} -result {}
+
+test study-pass-3 {an off switch whose far side follows, just past 10%, fails at either level} -body {
+    lassign [pass_values {0 1.8 0 1.8 1.619 0.181 1.8 0}] values read
+    lindex [study::pass_verdict $values $read 1.8] 1
+} -result {{en0 a0 at 1.6190 V, meant HI (1.80 V)} {en0 a1 at 0.1810 V, meant LO (0.00 V)}}
+
+test study-pass-4 {an on switch that does not pass a 1 fails} -body {
+    lassign [pass_values {0 1.5 0 1.8 1.8 0 1.8 0}] values read
+    lindex [study::pass_verdict $values $read 1.8] 1
+} -result {{en1 a1 at 1.5000 V, meant HI (1.80 V)}}
+
+test study-pass-5 {a missing level fails} -body {
+    lassign [pass_values {0 1.8 0 1.8 1.8 0 1.8 0}] values read
+    study::pass_verdict [dict remove $values "v(en1_b0_a)"] $read 1.8
+} -returnCodes error -result {no level printed for en1 b0}
 
 cleanupTests

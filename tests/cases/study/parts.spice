@@ -8,3 +8,25 @@ X0 fire succ pred VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .subckt gasp_succ_drv fire succ_n VGND VNB VPB VPWR succ
 X0 succ fire VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
+.subckt cfg_latch_hvt D G VGND VNB VPB VPWR Q Q_N
+* complement of G
+Xinv_g_n g_n G VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17
+Xinv_g_p g_n G VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
+* input transmission gate, open while G is HI
+Xpass_n x G D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17
+Xpass_p x g_n D VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.25
+* feedback transmission gate from Q, closed while G is HI
+Xhold_n x g_n Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xhold_p x G Q VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* x to Q_N
+Xinv_x_n Q_N x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17
+Xinv_x_p Q_N x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.25
+* Q_N to Q
+Xout_n Q Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.17
+Xout_p Q Q_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.25
+.ends
+.subckt sb_pass A B EN EN_N VGND VNB VPB VPWR
+* transmission gate, on while EN is HI and EN_N is LO
+Xpass_n B EN A VNB sky130_fd_pr__nfet_01v8 w=1.68 l=0.17
+Xpass_p B EN_N A VPB sky130_fd_pr__pfet_01v8_hvt w=2.60 l=0.18
+.ends

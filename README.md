@@ -9,7 +9,7 @@ The cells are hand-placed Magic layouts on one slice rule table (`rules/slice.tc
 | command | what it does |
 |---|---|
 | `make` | the main job: runs every layout script and Magic in batch for the DRC count, extraction, CDL, LEF and GDS of each drawn cell |
-| `make check` | the tests: rebuilds every view, runs the project's own tests, runs the ring study and the leakage study at `tt`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the two studies' headline lines, and ends with the line `tests: N passed, N failed` |
+| `make check` | the tests: rebuilds every view, runs the project's own tests, runs the ring study and the leakage study at `tt` and the pass cell's check at `tt` and `ss`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the two studies' headline lines, and ends with the line `tests: N passed, N failed` |
 
 `.ci/run` installs what is missing from Debian's packages and then calls `make check`, printing each step's time.
 
@@ -27,4 +27,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`) are drawn in their revised form (one inverter per state wire, `mc_n` from the column, logical-effort sizes) and pass signoff's drawn checks. The ring study measures 1.305 GDI/s at `tt` and 0.788 GDI/s at `ss` over a window of whole period repeats (commit 5d00348), and the leak command 0.20 times the kit's `dlxtp_1` per stage at `tt` and 1.59 times at `ss`, with every circuit's sources balanced within 1% (commit b8ba441). The `ss` leakage and the stage width (43 sites against 24) miss the revision's targets and stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
+The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` check passes on all but `sb_pass`, whose `inout` pins it cannot drive, and `tclsh orderchain.tcl sim pass -corner C` stands in for it. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` at 5 items, and the leak command 0.40 times the kit's `dlxtp_1` per held bit at `tt` (0.24 times `dfxtp_1`) and 1.56 times `dfxtp_1` at `ss`, the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, doc/ring.rst and doc/leakage.rst). Both commands fail at `tt` on their own checks: the 3-item ring holds no repeat, and the leak chains' two source sides differ by 2.8% a bit. These, the `ss` leakage and the stage width (43 sites against 24) stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
