@@ -388,14 +388,15 @@ check that will cover it. Every such item has its own row in
        ``tests/study.test`` (``study-pass-1`` to ``-5``).
    * - 34
      - With a latch on every ``fire``, the leak chains' sources at VDD and
-       at 0 V disagree by 2.8% a held bit at ``tt`` (1.988 against
-       1.933 pA), and the devices' own currents match the 0 V side. The
+       at 0 V disagreed by 2.8% a held bit at ``tt`` (1.988 against
+       1.933 pA), and the devices' own currents matched the 0 V side. The
        same pattern, half as large, was there before the latch.
      - medium
-     - Not fixed. Neither tighter tolerances nor a lower ``gmin`` nor a
-       deck of one chain changed the difference, so its cause is not found.
-       ``leak -corner tt`` fails its 2% breakdown check.
-     - ``release1:leak_breakdown_tt`` in ``signoff/pending``.
+     - Every instance of a chain takes its supplies through 0 V sources of
+       its own, and each such node starts at its rail. The sides now agree
+       within 0.006 pA and the breakdown within 0.01%.
+     - The ``leak`` command's balance and breakdown checks at ``tt`` and
+       ``ss``.
    * - 35
      - With the latch's ``G`` on every ``fire``, the 3-item ring at ``tt``
        drifts by about 20 ps a repeat of three for more than 60 periods, so

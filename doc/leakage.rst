@@ -648,21 +648,33 @@ chains is then the leakage of a held bit, a stage and its latch. The latch
 alone is measured beside the kit cells in its four states (``D`` and the
 stored value), with ``G`` LO.
 
-.. list-table:: Leakage per held bit (``leak -corner C``, run of 2026-12-20 on the commit that added this section)
+Each instance of a chain takes its four supplies through 0 V sources of its
+own. With one source feeding the wells of every instance, ngspice's current
+in the VPB source of the 8-stage chain came out 0.17 pA above the sum of the
+instances' own currents at ``tt``, while the sources at 0 V and the devices'
+currents agreed. The two sides of the chain's balance then differed by 0.9%,
+the figure per held bit by 2.8% between them, and the command failed its
+breakdown check. Lower tolerances, a ``gmin`` of 1e-17 or 1e-18 and a deck
+of one chain did not move it. With the 0 V sources every balance agrees
+within 0.006 pA and the breakdown within 0.01%. Each metered node gets a
+``.nodeset`` at its rail, because without one the operating point at
+``gmin`` 1e-16 went through gmin stepping and lost the stored state.
+
+.. list-table:: Leakage per held bit (``leak -corner C``, runs of 2026-12-20 on the commit that added this section)
    :header-rows: 1
 
    * - Figure
      - ``tt``
      - ``ss``
    * - held bit, chains stalled full
-     - 1.988 pA
-     - 27.328 pA
+     - 1.933 pA
+     - 27.271 pA
    * - held bit over ``dlxtp_1``
-     - 0.40
+     - 0.39
      - 2.06
    * - held bit over ``dfxtp_1``
-     - 0.24
-     - 1.56
+     - 0.23
+     - 1.55
    * - latch, mean of four states
      - 1.171 pA
      - 7.107 pA
@@ -677,10 +689,6 @@ drain leakage (see "cfg_latch_hvt" in ``doc/cells.rst``). In the device
 breakdown, the latch of stage 4 stores 0 with ``D`` HI, and its ``out_p`` and
 ``pass_p`` give 0.576 pA each, two terminals as in the bench of one latch.
 
-At ``ss`` the held bit is 1.56 times ``dfxtp_1``, against a target below 1.0,
-and junction leakage of the stage dominates as before. At ``tt`` the command
-fails: its sources at VDD give 1.988 pA a bit and those at 0 V 1.933 pA, the
-devices' own currents sum to 1.933 pA, and 2.8% is more than the breakdown
-check's 2%. Tighter tolerances, a ``gmin`` of 1e-17 or 1e-18 and a deck of one
-chain did not change the difference. Both stay open in ``signoff/pending``
-(``release1:per_bit_ss`` and ``release1:leak_breakdown_tt``).
+At ``ss`` the held bit is 1.55 times ``dfxtp_1``, against a target below 1.0,
+and junction leakage of the stage dominates as before. It stays open in
+``signoff/pending`` as ``release1:per_bit_ss``.

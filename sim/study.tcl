@@ -47,17 +47,29 @@ proc ::study::part_nets {cells part nets supplies} {
     return $result
 }
 
-# Instances and devices of one stage and its latch
-proc ::study::stage {cells prefix index nets supplies} {
+# Instances and devices of one stage and its latch. A metered stage gives
+# every instance its own supply nodes, each joined to its supply through a
+# 0 V source, and returns those nodes with the supply each one copies.
+proc ::study::stage {cells prefix index nets supplies {metered 0}} {
     set lines {}
     set devices {}
+    set copies {}
     foreach part [concat [get parts] [get latch]] letter {p a s l} {
         set instance "x${prefix}${letter}$index"
-        set connections [part_nets $cells $part $nets $supplies]
+        set own $supplies
+        if {$metered} {
+            dict for {name net} $supplies {
+                set node ${instance}_[string tolower $name]
+                lappend lines "vm$node $node $net 0"
+                dict set own $name $node
+                dict set copies $node $net
+            }
+        }
+        set connections [part_nets $cells $part $nets $own]
         lappend lines "$instance [join $connections { }] $part"
         lappend devices {*}[::state::flatten $cells $part $instance $connections]
     }
-    return [list $lines $devices]
+    return [list $lines $devices $copies]
 }
 
 # Supply sources of one circuit
@@ -185,7 +197,10 @@ proc ::study::transient {stop nodes file} {
 }
 
 # Deck of one ring run
-proc ::study::ring_deck {cells paths corner items stop} {
+proc ::study::ring_deck {cells paths corner items stop {name {}}} {
+    if {$name eq ""} {
+        set name ring_$items
+    }
     set vdd [dict get [::corners::get $corner] vdd]
     set stages [get ring_stages]
     lassign [pipeline $cells $vdd $stages 1] lines wires data
@@ -207,7 +222,7 @@ proc ::study::ring_deck {cells paths corner items stop} {
         lappend nodes fire$stage
     }
     lappend nodes {*}$wires {*}[lmap wire $wires {string map {wire wn} $wire}]
-    lappend deck {*}[transient $stop $nodes ring_$items.txt]
+    lappend deck {*}[transient $stop $nodes $name.txt]
     return [join $deck \n]
 }
 
@@ -364,48 +379,30 @@ proc ::study::ring {root corner} {
     set forward [lindex [dict get $latency forward stage] 0]
     set reverse [lindex [dict get $latency reverse stage] 0]
 
-    # Ring runs, each long enough for the periods it needs
+    # Ring runs at every occupancy, then longer runs of those whose items
+    # were still drifting apart
     set ring_stages [get ring_stages]
-    set needed [expr {[get settle_periods] + [get window_periods] + 1}]
+    set settle [get settle_periods]
     say "ring $corner: $ring_stages-stage ring at [llength [get occupancies]] occupancies,\
-        $needed rises of fire0 each, on [exec nproc] cores"
-    set jobs {}
-    set stops {}
-    set order {}
-    foreach items [get occupancies] {
-        set period [expr {max($ring_stages * $forward / $items,
-            $ring_stages * $reverse / ($ring_stages - $items))}]
-        set stop [expr {[get run_margin] * $needed * $period}]
-        dict set stops $items $stop
-        set deck [file join $dir ring_$items.spice]
-        write_file $deck [ring_deck $cells $paths $corner $items $stop]
-        lappend order [list $stop ring_$items $deck]
+        [expr {$settle + [get window_periods] + 1}] rises of fire0 each, on [exec nproc] cores"
+    lassign [ring_pass $cells $paths $corner $dir [get occupancies] $settle ring $forward $reverse $vdd] \
+        results stops
+    set drifting [dict keys [dict filter $results script {items result} {
+        expr {[dict exists $result code] && [dict get $result code] eq "REPEAT"}}]]
+    if {[llength $drifting] > 0} {
+        set settle [get long_settle_periods]
+        say "ring $corner: no repeat at [join $drifting {, }] items, running again with\
+            [expr {$settle + [get window_periods] + 1}] rises"
+        lassign [ring_pass $cells $paths $corner $dir $drifting $settle ring_long $forward $reverse $vdd] \
+            long long_stops
+        set results [dict merge $results $long]
+        set stops [dict merge $stops $long_stops]
     }
-
-    # Start the longest runs first
-    foreach run [lsort -real -decreasing -index 0 $order] {
-        dict set jobs [lindex $run 1] [lindex $run 2]
-    }
-    set outputs [run_decks $dir $jobs]
-    set names {}
-    for {set stage 0} {$stage < $ring_stages} {incr stage} {
-        lappend names fire$stage wire$stage wn$stage
-    }
-    set results {}
     set undecided {}
-    foreach items [get occupancies] {
-        ngspice_check [dict get $outputs ring_$items]
-        set waves [::measure::waves [read_file [file join $dir ring_$items.txt]] $names]
-        if {[catch {::measure::ring $waves $ring_stages $vdd [dict get $stops $items] \
-                [get settle_periods] [get window_periods] [get stall_gap_cycles] \
-                [get repeat_tolerance]} result options]} {
-            if {[lindex [dict get $options -errorcode] 1] ni {STALL REPEAT}} {
-                return -options $options $result
-            }
-            lappend undecided "$items items: $result"
-            set result [dict create throughput 0.0]
+    dict for {items result} $results {
+        if {[dict exists $result message]} {
+            lappend undecided "$items items: [dict get $result message]"
         }
-        dict set results $items $result
     }
     set report [ring_report $corner $vdd $results $latency $stops]
     write_file [file join $dir report.txt] $report
@@ -416,6 +413,58 @@ proc ::study::ring {root corner} {
     return $results
 }
 
+# Length of a ring run that holds settle and window periods of fire0, from
+# the period that the latencies predict at that occupancy
+proc ::study::ring_stop {items forward reverse settle} {
+    set stages [get ring_stages]
+    set period [expr {max($stages * $forward / $items, $stages * $reverse / ($stages - $items))}]
+    return [expr {[get run_margin] * ($settle + [get window_periods] + 1) * $period}]
+}
+
+# Run and measure the ring at some occupancies with one settling length. An
+# occupancy that stalls or holds no repeat gets zero throughput, its reason
+# and its error code.
+proc ::study::ring_pass {cells paths corner dir occupancies settle kind forward reverse vdd} {
+    set ring_stages [get ring_stages]
+    set stops {}
+    set order {}
+    foreach items $occupancies {
+        set stop [ring_stop $items $forward $reverse $settle]
+        dict set stops $items $stop
+        set deck [file join $dir ${kind}_$items.spice]
+        write_file $deck [ring_deck $cells $paths $corner $items $stop ${kind}_$items]
+        lappend order [list $stop ${kind}_$items $deck]
+    }
+
+    # Start the longest runs first
+    set jobs {}
+    foreach run [lsort -real -decreasing -index 0 $order] {
+        dict set jobs [lindex $run 1] [lindex $run 2]
+    }
+    set outputs [run_decks $dir $jobs]
+    set names {}
+    for {set stage 0} {$stage < $ring_stages} {incr stage} {
+        lappend names fire$stage wire$stage wn$stage
+    }
+    set results {}
+    foreach items $occupancies {
+        ngspice_check [dict get $outputs ${kind}_$items]
+        set waves [::measure::waves [read_file [file join $dir ${kind}_$items.txt]] $names]
+        if {[catch {::measure::ring $waves $ring_stages $vdd [dict get $stops $items] \
+                $settle [get window_periods] [get stall_gap_cycles] \
+                [get repeat_tolerance]} result options]} {
+            set code [lindex [dict get $options -errorcode] 1]
+            if {$code ni {STALL REPEAT}} {
+                return -options $options $result
+            }
+            set result [dict create throughput 0.0 message $result code $code]
+        }
+        dict set result settle $settle
+        dict set results $items $result
+    }
+    return [list $results $stops]
+}
+
 # Tables of the ring study
 proc ::study::ring_report {corner vdd results latency stops} {
     set window [get window_periods]
@@ -423,15 +472,16 @@ proc ::study::ring_report {corner vdd results latency stops} {
     lappend lines "" "Ring of [get ring_stages] stages at $corner (VDD $vdd V),\
         [get wire_load_ff] fF on each state wire, and [get latch]'s G and\
         [get fire_strap_ff] fF of strap on each fire"
-    set columns "%5s %8s %6s %7s %8s %9s %9s %9s %8s %9s %10s %8s %8s %8s %8s"
-    lappend lines [format $columns items run_ns rises repeat sums_% cycle_ps steady_ps spread_ps \
+    set columns "%5s %6s %8s %6s %7s %8s %9s %9s %9s %8s %9s %10s %8s %8s %8s %8s"
+    lappend lines [format $columns items settle run_ns rises repeat sums_% cycle_ps steady_ps spread_ps \
         GDI/s width_ps overlap_ps wire_max wire_min wn_max wn_min]
     lappend lines "  cycle is the mean of the last $window periods, a whole number of repeats, whose sums\
-        agree within sums_%;" "  width is the mean fire pulse, overlap the greatest of neighbouring fire\
-        pulses (a gap is negative), wn the complements"
+        agree within sums_%, after settle periods;" "  width is the mean fire pulse, overlap the greatest\
+        of neighbouring fire pulses (a gap is negative), wn the complements"
     dict for {items result} $results {
+        set settle [expr {[dict exists $result settle] ? [dict get $result settle] : "-"}]
         if {[dict get $result throughput] == 0} {
-            lappend lines [format $columns $items [format %.2f [expr {[dict get $stops $items] * 1e9}]] \
+            lappend lines [format $columns $items $settle [format %.2f [expr {[dict get $stops $items] * 1e9}]] \
                 - - - - - - 0.000 - - - - - -]
             continue
         }
@@ -445,7 +495,7 @@ proc ::study::ring_report {corner vdd results latency stops} {
             }
             lappend extremes [format %.3f $high] [format %.3f $low]
         }
-        lappend lines [format $columns $items [format %.2f [expr {[dict get $stops $items] * 1e9}]] \
+        lappend lines [format $columns $items $settle [format %.2f [expr {[dict get $stops $items] * 1e9}]] \
             [dict get $result rises] [dict get $result repeat] \
             [format %.3f [expr {100 * [dict get $result repeat_spread]}]] \
             [ps [dict get $result cycle]] [ps [dict get $result steady_cycle]] \
@@ -557,6 +607,7 @@ proc ::study::leak_chain {cells vdd prefix stages full bits} {
 
     set lines {}
     set devices {}
+    set metered {}
     set input $net
     for {set stage 0} {$stage < $stages} {incr stage} {
         set next [expr {$stage + 1}]
@@ -564,9 +615,17 @@ proc ::study::leak_chain {cells vdd prefix stages full bits} {
             fire ${prefix}fire$stage mc ${prefix}mc mc_n ${prefix}mc_n \
             pred_n ${prefix}wn$stage succ_n ${prefix}wn$next \
             data_in $input data_out ${prefix}data$stage data_n ${prefix}dn$stage]
-        lassign [stage $cells $prefix $stage $nets $supplies] stage_lines stage_devices
+        # Meter every instance's supplies. With one source feeding the wells
+        # of every instance, ngspice's current in it came out 0.17 pA from
+        # the sum of the instances' own currents in an 8-stage chain at tt,
+        # while the sources at 0 V and the devices' currents agreed.
+        lassign [stage $cells $prefix $stage $nets $supplies 1] stage_lines stage_devices copies
         lappend lines {*}$stage_lines
         lappend devices {*}$stage_devices
+        dict for {node net} $copies {
+            dict set fixed $node [dict get $fixed $net]
+            dict set metered $node [dict get $fixed $net]
+        }
         dict set meant ${prefix}fire$stage 0
         dict set meant ${prefix}wn$stage [expr {![dict get $meant ${prefix}wire$stage]}]
         dict set meant ${prefix}data$stage [lindex $bits $next]
@@ -575,7 +634,7 @@ proc ::study::leak_chain {cells vdd prefix stages full bits} {
     set inner [dict filter $meant script {net level} {expr {![dict exists $fixed $net]}}]
     set values [::state::resolve $devices [dict merge $fixed $inner]]
     return [dict create lines $lines sources $sources devices $devices values $values \
-        fixed $fixed checked $meant]
+        fixed $fixed checked $meant metered $metered]
 }
 
 # One kit cell in one data and stored state
@@ -663,6 +722,14 @@ proc ::study::leak_deck {circuits paths corner gmin} {
         lappend deck "" "* $name"
         lappend deck {*}[source_lines [dict get $circuit sources]]
         lappend deck {*}[dict get $circuit lines]
+
+        # Start every metered supply node at its rail, since ngspice gives
+        # a node behind a 0 V source no start of its own
+        if {[dict exists $circuit metered]} {
+            dict for {node level} [dict get $circuit metered] {
+                lappend sets "v($node)=[expr {$level ? $vdd : 0}]"
+            }
+        }
 
         # Set every node that no source holds, mid-rail where no device drives it
         set values [dict get $circuit values]

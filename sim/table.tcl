@@ -12,6 +12,11 @@
 # three periods sum to within 0.43%), so a repeat is a run of periods whose
 # sums agree within repeat_tolerance, not a run of equal periods.
 #
+# An occupancy whose periods hold no repeat after settle_periods runs again
+# with long_settle_periods. With a latch on every fire, three items at tt
+# drift together for about 70 periods before they settle into a repeat of
+# three (735, 737 and 1763 ps).
+#
 # Every fire drives the G of a latch and a strap of fire_strap_ff, the fire
 # strap that the sizing study states. Each latch's Q drives the next latch's
 # D on a data track of data_load_ff.
@@ -61,6 +66,7 @@ namespace eval ::study {
         ring_stages       8
         occupancies       {1 2 3 4 5 6 7}
         settle_periods    4
+        long_settle_periods 100
         window_periods    12
         repeat_tolerance  0.005
         run_margin        1.2

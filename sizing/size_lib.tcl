@@ -779,6 +779,22 @@ proc ::sizing::check_circuits {circuits table} {
     }
 }
 
+# Band height of a device, the narrow one where its entry asks
+proc ::sizing::device_band {properties bands settings} {
+    set type [dict get $properties type]
+    if {[dict exists $properties band]} {
+        return [dict get $settings narrow $type]
+    }
+    return [dict get $bands $type]
+}
+
+# Tell whether a device's leakage counts in its choice: a data device's in
+# either held value, a stage device's in the full chain only
+proc ::sizing::weighs_leakage {properties} {
+    set full [dict get $properties full]
+    return [expr {$full eq "full" || ([dict get $properties path] eq "data" && [dict get $properties empty] eq "full")}]
+}
+
 # Size every device, repeating until no choice changes
 proc ::sizing::solve {circuits shared fixed wires settings measured table} {
     variable reference_types
@@ -833,14 +849,8 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
                 set empty [dict get $properties empty]
                 set net [net_name $shared $cell [dict get $properties drives]]
                 set load [dict get $loads $net total]
-                set band [dict get $bands $type]
-                if {[dict exists $properties band]} {
-                    set band [dict get $settings narrow $type]
-                }
-
-                # Weigh a data device's leakage in either held value, a
-                # stage device's in the full chain only
-                set leaks [expr {$full eq "full" || ($path eq "data" && $empty eq "full")}]
+                set band [device_band $properties $bands $settings]
+                set leaks [weighs_leakage $properties]
                 set row [dict create type $type net $net load $load path $path \
                     full $full empty $empty ideal - required - stage_effort - note {}]
 
@@ -869,11 +879,8 @@ proc ::sizing::solve {circuits shared fixed wires settings measured table} {
                                 $step_up $reference $other_factor] * [dict get $per_um $other_type] * (1 - $slack)}]
                             lassign [choose_pair $table \
                                 [list $type $band $longest $wanted $leaks $weights] \
-                                [list $other_type [expr {[dict exists $other band]
-                                    ? [dict get $settings narrow $other_type] : [dict get $bands $other_type]}] \
-                                    $longest $other_required \
-                                    [expr {[dict get $other full] eq "full" || ($path eq "data"
-                                        && [dict get $other empty] eq "full")}] $weights] \
+                                [list $other_type [device_band $other $bands $settings] \
+                                    $longest $other_required [weighs_leakage $other] $weights] \
                                 [dict get $properties fingers]] mine theirs
                             dict set paired $cell $device $mine
                             dict set paired $cell $partner $theirs

@@ -488,6 +488,52 @@ test size-script-4 {a clean run on the stand-in table sizes every device of the 
     list $code $unchanged [dict keys $sizes] [lsort -unique $shapes] [llength $shapes]
 } -result {0 1 {gasp_succ_drv gasp_pred_drv gasp_and cfg_latch_hvt lut_mux2 sb_pass} 3 40}
 
+# Drive slack: 6.0 fF asks 6.0 / (3 x 4.75) x 350 = 147.37 uA of the nfet,
+# 0.25% above one 0.42/0.15 finger (147 uA), and 6.1 fF asks 149.8 uA, 1.9%
+# above it
+proc slack_solve {load slack} {
+    set settings [dict replace $::hand_settings drive_slack $slack]
+    set rows [dict get [sizing::solve [hand_inverter on on] {} [dict create cell/out [dict create load $load]] {} \
+        $settings $::hand_measured $::hand_table] rows]
+    return [size_of $rows cell inv_n]
+}
+
+test size-slack-1 {a drive within the slack of the one asked counts as carrying it} -body {
+    list [slack_solve 6.0 0.0] [slack_solve 6.0 0.01]
+} -result {{0.65 0.15 1} {0.42 0.15 1}}
+
+test size-slack-2 {a drive short by more than the slack does not} -body {
+    slack_solve 6.1 0.01
+} -result {0.65 0.15 1}
+
+test size-short-cost-1 {short of its drive, a device takes the strongest size, or the least cost where asked} -body {
+    list [choice_size [sizing::choose_path $hand_table nfet_01v8 1.0 0.5 1e-3 1 {tt 1e12 ss 1e12 finger 0} 1]] \
+        [choice_size [sizing::choose_path $hand_table nfet_01v8 1.0 0.5 1e-3 1 {tt 1e12 ss 1e12 finger 0} 1 cost]]
+} -result {{1.00 0.15 1} {0.42 0.18 1}}
+
+test size-data-1 {a data device weighs its leakage where only the empty state leaks, a stage device does not} -body {
+    set circuits [dict create cell [dict create \
+        inv_n [dict create type nfet_01v8 gate in drives out stack 1 path data full on empty full] \
+        inv_p [dict create type pfet_01v8_hvt gate in drives out stack 1 path reset full on empty full]]]
+    set rows [dict get [hand_solve 3.0 $circuits] rows]
+    list [size_of $rows cell inv_n] [dict get $rows cell inv_n note] [dict get $rows cell inv_p note]
+} -result {{0.42 0.18 1} {least cost} {least cost, no leakage}}
+
+test size-band-4 {a band entry other than narrow is refused} -body {
+    set circuits [dict create cell [dict create \
+        inv_n [dict create type nfet_01v8 gate in drives out stack 1 path data full on empty full band wide]]]
+    hand_solve 3.0 $circuits
+} -returnCodes error -result {cell inv_n has band "wide", expected narrow}
+
+test size-band-5 {a narrow device keeps to the narrow band and takes two fingers of 0.42 um instead of one of 0.65 um} -body {
+    set settings [dict replace $::hand_settings narrow {nfet_01v8 0.42 pfet_01v8_hvt 0.695}]
+    set circuits [dict create cell [dict create \
+        inv_n [dict create type nfet_01v8 gate in drives out stack 1 path forward full on empty on band narrow]]]
+    set rows [dict get [sizing::solve $circuits {} [dict create cell/out [dict create load 6.0]] {} \
+        $settings $::hand_measured $::hand_table] rows]
+    size_of $rows cell inv_n
+} -result {0.42 0.15 2}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed

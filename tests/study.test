@@ -236,11 +236,12 @@ test study-report-1 {a stalled occupancy prints zero throughput and the best of 
     foreach direction {forward reverse} {
         dict set latency $direction {input {3e-10 3e-10 3e-10} output {1e-10 1e-10 1e-10} stage {4e-10 4e-10 4e-10}}
     }
-    set report [study::ring_report tt 1.8 [dict create 1 {throughput 0.0} 2 $good] $latency {1 20e-9 2 16e-9}]
+    dict set good settle 100
+    set report [study::ring_report tt 1.8 [dict create 1 {throughput 0.0 settle 4} 2 $good] $latency {1 20e-9 2 16e-9}]
     list [lsearch -inline -regexp [split $report \n] {^\s+1 }] \
-        [lsearch -inline -regexp [split $report \n] {^\s+2 \s+16}] \
+        [lsearch -inline -regexp [split $report \n] {^\s+2 \s+100 \s+16}] \
         [lindex [split $report \n] end]
-} -result {{    1    20.00      -       -        -         -         -         -    0.000         -          -        -        -        -        -} {    2    16.00     17       3    0.040    1000.0    1000.0     200.0    1.000     300.0     -200.0    1.900   -0.020    1.950   -0.030} {ring tt: best occupancy 2 items, cycle 1000.0 ps over 12 periods (4 repeats of 3), 1.000 GDI/s}}
+} -result {{    1      4    20.00      -       -        -         -         -         -    0.000         -          -        -        -        -        -} {    2    100    16.00     17       3    0.040    1000.0    1000.0     200.0    1.000     300.0     -200.0    1.900   -0.020    1.950   -0.030} {ring tt: best occupancy 2 items, cycle 1000.0 ps over 12 periods (4 repeats of 3), 1.000 GDI/s}}
 
 test study-report-3 {the complements' table gives each complement's levels} -body {
     set good [dict create rises 17 cycle 1e-9 repeat 1 repeat_spread 0.0 steady_cycle 1e-9 \
@@ -724,5 +725,15 @@ test study-pass-5 {a missing level fails} -body {
     lassign [pass_values {0 1.8 0 1.8 1.8 0 1.8 0}] values read
     study::pass_verdict [dict remove $values "v(en1_b0_a)"] $read 1.8
 } -returnCodes error -result {no level printed for en1 b0}
+
+# Hand check: 8 x 404.6 ps / 3 items = 1078.93 ps a period, above 8 x 290 / 5
+test study-ring-stop-1 {a run holds 1.2 times the settling, window and one more periods} -body {
+    list [format %.1f [expr {[study::ring_stop 3 404.6e-12 290e-12 4] * 1e12}]] \
+        [format %.1f [expr {[study::ring_stop 3 404.6e-12 290e-12 100] * 1e12}]]
+} -result {22010.2 146303.4}
+
+test study-ring-stop-2 {the reverse latency sets the period where the bubbles are fewer} -body {
+    format %.1f [expr {[study::ring_stop 7 404.6e-12 290e-12 4] * 1e12}]
+} -result 47328.0
 
 cleanupTests
