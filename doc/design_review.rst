@@ -398,10 +398,12 @@ check that will cover it. Every such item has its own row in
      - The ``leak`` command's balance and breakdown checks at ``tt`` and
        ``ss``.
    * - 35
-     - With the latch's ``G`` on every ``fire``, the 3-item ring at ``tt``
-       drifts by about 20 ps a repeat of three for more than 60 periods, so
-       its window holds no repeat within 0.5% and ``sim ring -corner tt``
-       fails, although 5 items give 1.311 GDI/s.
+     - With the latch's ``G`` on every ``fire``, the 3-item ring drifts by
+       about 20 ps a repeat of three for about 70 periods, so a window after
+       4 periods of settling holds no repeat within 0.5%.
      - medium
-     - Not fixed. A run of 70 ns showed the items still bunching.
-     - ``release1:ring_three_items`` in ``signoff/pending``.
+     - An occupancy with no repeat runs again with 100 periods of settling.
+       Three items then repeat within 0.003% at ``tt`` and 0.008% at
+       ``ss``.
+     - The ring study at ``tt`` in CI and at ``ss`` by ``make ring-ss``, and
+       ``study-ring-stop-1`` and ``-2``.

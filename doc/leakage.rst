@@ -11,10 +11,10 @@ it on the extracted parts, next to the kit's ``sky130_fd_sc_hd__dlxtp_1`` and
 
 The numbers it depends on are entries of ``sim/table.tcl``, and the corner
 conditions are in ``rules/corners.tcl``. The command runs ``signoff extract``
-for the three parts and the two kit cells, writes one deck for each ``gmin``
-under ``build/sim/CORNER/leak/``, and writes its tables to ``report.txt``
-there. Once ``cfg_latch_hvt`` exists, the chains will hold a latch on every
-``fire`` and the figure becomes leakage per held bit.
+for the three parts, the latch and the two kit cells, writes one deck for
+each ``gmin`` under ``build/sim/CORNER/leak/``, and writes its tables to
+``report.txt`` there. The chains hold a latch on every ``fire``, so their
+figure is leakage per held bit (see "Leakage per held bit" below).
 
 Method
 ------

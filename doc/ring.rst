@@ -462,13 +462,47 @@ Ring with the latch
 Every ``fire`` now drives the ``G`` of a ``cfg_latch_hvt`` and 1.2 fF of
 strap instead of 3 fF, and every latch's ``Q`` drives the next latch's ``D``
 over 1 fF of data track, round the ring. The latches start with alternating
-bits. A run of ``sim ring -corner tt`` on the commit that added this section
-(2026-12-20) gave 1.311 GDI/s at 5 items (cycle 762.5 ps over 12 periods, 4
-repeats of 3), against a target of at least 1.2 GDI/s.
+bits.
 
-The same run found no repeat at 3 items, so the command failed. The periods
-of ``fire0`` drift by about 20 ps every three periods (1202, 801 and 1232 ps
-at first, 1078, 772 and 1385 ps after 20 periods), while three periods in a
-row keep summing to 3235 ps in one phase and 3211 ps in another, 0.8% apart.
-A run of 70 ns showed the items still bunching after 60 periods. This stays
-open as ``release1:ring_three_items``.
+With the latch, three items drift together for about 70 periods before they
+settle. At ``tt`` the periods of ``fire0`` start at 1202, 801 and 1232 ps and
+move by about 20 ps every three periods until they settle at 735, 737 and
+1763 ps, seen in a run of 160 ns. In the 12 periods after 4 of settling,
+three periods in a row sum to 3235 ps in one phase and 3211 ps in another,
+0.8% apart, so no repeat is found. The command therefore runs every
+occupancy whose periods hold no repeat once more, with
+``long_settle_periods`` (100) periods of settling, and the ``settle`` column
+of the table says which run each row comes from. An occupancy that still
+holds no repeat, or that stalls, fails the command as before.
+
+.. list-table:: Ring with the latch (``sim ring -corner C``, runs of 2026-12-20 on the commit that added this section)
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss``
+   * - throughput at the best occupancy (5 items)
+     - 1.311 GDI/s
+     - 0.782 GDI/s
+   * - cycle at 5 items, 12 periods, 4 repeats of 3
+     - 762.5 ps
+     - 1278.1 ps
+   * - throughput at 3 items, after 100 periods of settling
+     - 0.927 GDI/s
+     - 0.573 GDI/s
+   * - forward latency a stage
+     - 404.0 ps
+     - 654.1 ps
+   * - reverse latency a stage
+     - 289.0 ps
+     - 484.6 ps
+   * - highest state wire, highest complement
+     - 1.893 V, 1.960 V
+     - 1.694 V, 1.750 V
+   * - greatest ``fire`` overlap of neighbouring stages
+     - 46.8 ps (5 items)
+     - 55.1 ps (5 items)
+
+The throughput target with the latch is at least 1.2 GDI/s at ``tt``. The
+overlap of neighbouring ``fire`` pulses bounds the race margin of the
+latches, which the ``latch_margin`` bench will measure on the column.

@@ -359,8 +359,8 @@ against either.
 Stated loads
 ~~~~~~~~~~~~
 
-The column and the latch are not drawn yet, so the column nets carry stated
-loads for the wiring between the parts and for the latch.
+The column is not drawn yet, so the column nets carry stated loads for the
+wiring between the cells.
 
 .. list-table:: Stated loads (named values in ``sizing/size.tcl``)
    :header-rows: 1

@@ -225,9 +225,9 @@ measured from the left edge of the slice.
    * - ``succ_n_in``
      - ``succ_n`` of ``gasp_succ_drv``
    * - ``D_in``
-     - ``D`` of ``cfg_latch_hvt`` (planned, the latch is not drawn yet)
+     - ``D`` of ``cfg_latch_hvt``
    * - ``Q_out``
-     - ``Q`` of ``cfg_latch_hvt`` (planned)
+     - ``Q`` of ``cfg_latch_hvt``
 
 Every track must lie on the met2 grid inside the slice, and no two tracks may
 share an x. The complement of a state wire leaves ``gasp_and`` of row ``k`` on
@@ -261,8 +261,10 @@ Slice order and taps
 A slice is ``end_tap``, ``gasp_pred_drv``, ``gasp_and``, ``gasp_succ_drv``,
 ``cfg_latch_hvt``, the consumer and ``end_tap`` (the ``slice_order`` entry),
 and ``cell_sites`` gives the width of each in sites. The widths of the cells
-that are not drawn yet (``end_tap``, ``cfg_latch_hvt`` and the consumer) are
-planned values. The drawn cells have no taps of their own, and the table
+that are not drawn yet (``end_tap`` and the consumer) are planned values.
+``cfg_latch_hvt`` is drawn at 10 sites, ``lut_mux2`` at 8 and ``sb_pass`` at 8
+(its four finger pairs), and the consumer's 10 sites hold one of them until
+the LUT tree and the switch box are planned. The drawn cells have no taps of their own, and the table
 holds the slice short enough that no point lies farther than
 ``tap_distance`` from an end tap. At the present widths the middle of the
 slice is just inside that limit, so no cell can grow without a tap inside the

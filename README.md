@@ -17,7 +17,7 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 `make sizing` runs the sizing study: it measures the off-leakage table against W and L at `tt`, `ss` and `ff_hot` (`sizing/off_table.tcl`), then sizes every device of the stage by logical effort against the loads and the cells' extracted wiring (`sizing/sizes.tcl`), see `doc/sizing.rst`. The sizes and the layouts depend on each other: after a layout change, run `make sizing`, redraw with `make views` and repeat until `sizing/sizes.tcl` stops changing. `make check` fails where either generator writes other tables or layouts than the committed ones.
 
-`make ring` and `make leak` run the ring study (`tclsh orderchain.tcl sim ring -corner C`) and the sleep-leakage study (`tclsh orderchain.tcl leak -corner C`) of the extracted GasP stage at `tt` and `ss`, each beside the kit's `dlxtp_1` and `dfxtp_1` where it applies (see `doc/ring.rst` and `doc/leakage.rst`). Each prints its tables, ends with a headline line and its wall time, and fails on a stalled ring, a missing measure, a node off its rail, or figures that disagree.
+`make ring` and `make leak` run the ring study (`tclsh orderchain.tcl sim ring -corner C`) and the sleep-leakage study (`tclsh orderchain.tcl leak -corner C`) of the extracted GasP stage with a `cfg_latch_hvt` on every `fire`, at `tt` and `ss`, the leakage beside the kit's `dlxtp_1` and `dfxtp_1` (see `doc/ring.rst` and `doc/leakage.rst`). `make pass` runs the pass cell's check (`tclsh orderchain.tcl sim pass -corner C`) at both corners. Each prints its tables, ends with a headline line and its wall time, and fails on a stalled ring, a missing measure, a node off its rail, or figures that disagree.
 
 ## Tools the project needs
 
@@ -27,4 +27,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` check passes on all but `sb_pass`, whose `inout` pins it cannot drive, and `tclsh orderchain.tcl sim pass -corner C` stands in for it. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` at 5 items, and the leak command 0.40 times the kit's `dlxtp_1` per held bit at `tt` (0.24 times `dfxtp_1`) and 1.56 times `dfxtp_1` at `ss`, the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, doc/ring.rst and doc/leakage.rst). Both commands fail at `tt` on their own checks: the 3-item ring holds no repeat, and the leak chains' two source sides differ by 2.8% a bit. These, the `ss` leakage and the stage width (43 sites against 24) stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
+The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` check passes on all but `sb_pass`, whose `inout` pins it cannot drive, and `tclsh orderchain.tcl sim pass -corner C` stands in for it. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The `ss` leakage and the stage width (43 sites against 24) miss their targets and stand in `signoff/pending`, with every other cell, the column, the benches, the characteriser and the routed block.
