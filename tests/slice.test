@@ -297,16 +297,22 @@ test drawn-pins {every table pin is labelled at its place in the drawn cell} -bo
     set wrong
 } -result {}
 
-test drawn-tracks {the state-wire and complement tracks meet the drawn pins} -body {
+test drawn-tracks {the state-wire, complement and data tracks meet the drawn pins} -body {
     set table $::slice::table
     set result {}
     foreach {track cell pin} {pred_in gasp_pred_drv pred succ_out gasp_succ_drv succ
-                              pred_n_out gasp_and pred_n succ_n_in gasp_succ_drv succ_n} {
+                              pred_n_out gasp_and pred_n succ_n_in gasp_succ_drv succ_n
+                              D_in cfg_latch_hvt D Q_out cfg_latch_hvt Q} {
         set x [expr {[slice::origin $table $cell] + [lindex [dict get $table pins $cell $pin] 0]}]
         lappend result [expr {abs($x - [dict get $table tracks $track]) < 1e-6}]
     }
     set result
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
+
+test drawn-fire {the latch labels G on the fire track} -body {
+    regexp {flabel metal1 (-?\d+) (-?\d+) (-?\d+) (-?\d+) [^\n]* G\n} [mag_text cfg_latch_hvt] -> x0 y0 x1 y1
+    expr {abs(($y0 + $y1) * 0.0025 - [dict get $::slice::table fire_y]) < 1e-6}
+} -result 1
 
 test drawn-layers {drawn cells use li1 and met1 and nothing above} -body {
     set wrong {}
