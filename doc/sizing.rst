@@ -28,11 +28,11 @@ stops changing. ``make sizing-current`` and ``make views-current``, both part
 of ``make check``, fail while either generator writes other files than the
 committed ones.
 
-The tables below come from ``tclsh sizing/size.tcl`` on commit a297d2e, run
-of 2026-12-20, whose ``sizing/sizes.tcl`` is the committed one. A second run
-on the same commit and day printed the same figures.
+The tables below come from ``tclsh sizing/size.tcl`` on the commit that drew
+the latch, run of 2026-12-20, whose ``sizing/sizes.tcl`` is the committed one.
+A second run on the same commit and day printed the same figures.
 
-.. list-table:: Path efforts (``tclsh sizing/size.tcl``, commit a297d2e, run of 2026-12-20)
+.. list-table:: Path efforts (``tclsh sizing/size.tcl``, run of 2026-12-20)
    :header-rows: 1
 
    * - Path
@@ -41,19 +41,19 @@ on the same commit and day printed the same figures.
      - Effort at a step-up of 3
    * - Forward (``pred`` rising to the next ``pred`` rising)
      - 6
-     - 17.74
+     - 17.68
      - 18
    * - Reverse (``succ`` falling to ``pred`` falling)
      - 4
-     - 12.03
+     - 11.99
      - 12
    * - Reset loop through ``pull_down`` and ``pred``
      - 5
-     - 14.49
+     - 15.11
      - 15
    * - Reset loop through ``pull_up`` and ``succ``
      - 5
-     - 14.54
+     - 15.18
      - 15
 
 An effort is the sum of the stage efforts, in units of the delay of an
@@ -63,13 +63,14 @@ run from ``fire`` rising to ``fire`` falling, so they set the length of the
 fire pulse. The first loop to reach the NOR ends the pulse. The ring study
 measures the real latencies.
 
-Three path devices fall short of their drive at the most fingers that their
+Three stage devices fall short of their drive at the most fingers that their
 layout draws (see "Device table"). The NOR pfets ``nor_succ_p`` and
-``nor_pred_p`` reach 401.2 uA of the 464.3 uA they are asked for at three
-stacks, a stage effort of 3.47, and ``out_n`` reaches 296.2 of 298.1 uA in
-its one finger. The reverse path therefore comes out at 12.03 against 12, and
-the forward path stays under 18 only because the other stages round their
-drive up.
+``nor_pred_p`` reach 401.2 uA of the 424.9 uA they are asked for at three
+stacks, a stage effort of 3.18, and ``out_n``, which now also drives the
+latch's ``G``, reaches 296.2 of 354.2 uA in its one finger (3.59). The
+forward and reverse paths stay under 18 and 12 because the other stages round
+their drive up, and both reset loops run just over 15, so the ``fire`` pulse
+is slightly longer than logical effort would make it.
 
 The three parts together are 43 sites wide, against the target of 24 sites
 of the stage revision (the orderchain architecture, section "Stage
@@ -115,7 +116,7 @@ and L.
 Every load counts the drawn sizes of the devices that present it, and the
 sizes depend on the loads. The script therefore starts every device at
 W = 0.42 um, L = 0.15 um and one finger, and sizes all devices again until no
-W, L or F changes. The run on commit a297d2e needed five passes.
+W, L or F changes. The run of 2026-12-20 needed five passes.
 
 Choice of W, L and F
 ~~~~~~~~~~~~~~~~~~~~
@@ -234,7 +235,7 @@ current is the largest that does not exceed ``weak_fraction`` (0.5) times the
 drive that logical effort asks of the ``fire_n`` rise. A slow rise of
 ``fire_n`` couples less charge through the gate of ``pull_up`` into the state
 wire when ``fire`` falls. The device is on neither path and is on in both
-sleep states, so its length costs no leakage. In the run on commit a297d2e
+sleep states, so its length costs no leakage. In the run of 2026-12-20
 the limit was 102.0 uA, half of 204.0 uA, and even L = 0.15 um gives only
 55.4 uA at W = 0.42 um, so the device is drawn at L = 0.15 um and its stage
 effort is 11.04. If no L drives little enough, the script stops.
@@ -320,10 +321,11 @@ nets are left out.
 Column nets
 ~~~~~~~~~~~
 
-Five nets join cells. The state wire and the complement track join cells of
-two stages, ``fire`` joins the three parts of one stage, and ``mc`` and
-``mc_n`` run the length of the column. The other nets belong to one cell and
-are named after it (``gasp_and/nor``).
+Five nets join the stage's cells. The state wire and the complement track
+join cells of two stages, ``fire`` joins the three parts and the latch of one
+stage, and ``mc`` and ``mc_n`` run the length of the column. Four more join
+the data cells (see "Latch, LUT leaf and pass cell"). The other nets belong
+to one cell and are named after it (``gasp_and/nor``).
 
 .. list-table:: Column nets
    :header-rows: 1
@@ -341,7 +343,7 @@ are named after it (``gasp_and/nor``).
        ``succ_n`` of ``gasp_succ_drv`` in the stage before
      - none
    * - ``fire``
-     - ``fire`` of the three parts
+     - ``fire`` of the three parts, ``G`` of ``cfg_latch_hvt``
      - none
    * - ``mc``
      - ``mc`` of ``gasp_pred_drv``
@@ -401,7 +403,7 @@ wiring between the cells.
 Extracted wiring
 ~~~~~~~~~~~~~~~~
 
-The script runs ``signoff extract signoff/orderchain.toml`` on the three parts
+The script runs ``signoff extract signoff/orderchain.toml`` on the six cells
 into ``build/sizing/extracted`` while ngspice runs, and reads the flat
 netlist of each part. The extraction reads the committed layouts in ``mag/``.
 The wire capacitance of a cell net is the sum of the ``Cw`` capacitors that
@@ -413,7 +415,7 @@ circuits table names must be in the extraction. A missing net, a line that is
 neither a device nor a ``Cw`` capacitor, or a ``Cw`` line that does not read
 as two nets and a value stops the script.
 
-.. list-table:: Net loads (``tclsh sizing/size.tcl``, commit a297d2e, run of 2026-12-20)
+.. list-table:: Net loads (``tclsh sizing/size.tcl``, run of 2026-12-20)
    :header-rows: 1
 
    * - Net
@@ -424,22 +426,22 @@ as two nets and a value stops the script.
      - Total (fF)
    * - state wire
      - 1.000
-     - 3.620
-     - 8.237
+     - 3.625
+     - 8.174
      - 2.539
-     - 15.396
+     - 15.338
    * - complement track
      - 1.000
-     - 2.688
-     - 5.055
+     - 2.693
+     - 4.993
      - 0
-     - 8.744
+     - 8.685
    * - ``fire``
-     - 3.200
-     - 2.589
-     - 3.276
+     - 1.200
+     - 4.061
+     - 5.511
      - 0
-     - 9.065
+     - 10.773
    * - ``mc``
      - 0
      - 0.584
@@ -448,10 +450,10 @@ as two nets and a value stops the script.
      - 1.586
    * - ``mc_n``
      - 0
-     - 1.276
-     - 2.307
+     - 1.299
+     - 2.005
      - 0
-     - 3.583
+     - 3.304
    * - ``gasp_succ_drv/fire_n``
      - 0
      - 1.663
@@ -460,21 +462,69 @@ as two nets and a value stops the script.
      - 6.204
    * - ``gasp_and/nor``
      - 0
-     - 2.729
-     - 4.331
+     - 2.770
+     - 3.691
      - 0
-     - 7.060
+     - 6.461
    * - ``gasp_and/fire_b``
      - 0
-     - 2.422
-     - 6.418
+     - 2.416
+     - 6.042
      - 0
-     - 8.840
+     - 8.458
+   * - ``cfg_latch_hvt/g_n``
+     - 0
+     - 1.160
+     - 1.438
+     - 0
+     - 2.598
+   * - ``cfg_latch_hvt/x``
+     - 0
+     - 1.376
+     - 1.491
+     - 0
+     - 2.867
+   * - data track
+     - 1.000
+     - 2.204
+     - 2.323
+     - 1.918
+     - 7.445
+   * - ``Q_N`` track
+     - 1.000
+     - 2.169
+     - 4.533
+     - 0
+     - 7.701
+   * - ``lut_mux2/S``
+     - 0
+     - 1.264
+     - 2.724
+     - 0
+     - 3.988
+   * - ``lut_mux2/s_n``
+     - 0
+     - 1.148
+     - 1.491
+     - 0
+     - 2.639
+   * - leaf wire
+     - 1.000
+     - 1.368
+     - 0
+     - 1.343
+     - 3.711
+   * - switch-box wire
+     - 2.000
+     - 1.094
+     - 0
+     - 1.291
+     - 4.384
 
 Device table
 ------------
 
-Every device of the three parts follows, under its name in
+Every device of the six cells follows, under its name in
 ``sizing/sizes.tcl``. Load is the total of the net that the device drives
 (for a keeper device, the wire that its stack drives). Ideal W is the total
 width at L = 0.15 um that logical effort asks for, and the needed and drawn
@@ -484,31 +534,49 @@ marks the half of a path gate that acts on the reset edge, and
 "forward+reverse" a device that both paths use. A device held at the least
 width has no ideal W, needed drive or f.
 
-.. csv-table:: Device sizes (``tclsh sizing/size.tcl``, commit a297d2e, run of 2026-12-20)
+.. csv-table:: Device sizes (``tclsh sizing/size.tcl``, run of 2026-12-20 on the commit that drew the latch)
    :header: Cell, Device, Type, Drives, Load (fF), Ideal W (um), Needed (uA), W (um), L (um), F, Drive (uA), f, Path, Chosen by
 
    ``gasp_succ_drv``, ``inv_fire_n``, nfet, ``fire_n``, 6.20, 0.428, 204.0, 0.50, 0.17, 1, 209.7, 2.92, forward, least cost
    ``gasp_succ_drv``, ``inv_fire_p``, pfet, ``fire_n``, 6.20, 1.525, 204.0, 0.42, 0.15, 1, 55.4, 11.04, weak, at most half the drive
-   ``gasp_succ_drv``, ``pull_up``, pfet, state wire, 15.40, 3.785, 506.2, 1.00, 0.15, 4, 534.9, 2.84, forward, "least cost, no leakage in full"
-   ``gasp_succ_drv``, ``keep_succ_n``, nfet, state wire, 15.40, , , 0.42, 0.17, 1, 171.1, , off, "least width, L by leakage in full"
-   ``gasp_succ_drv``, ``keep_fire_n``, nfet, state wire, 15.40, , , 0.42, 0.15, 1, 185.4, , off, "least width, least area"
-   ``gasp_pred_drv``, ``pull_down``, nfet, state wire, 15.40, 1.062, 506.2, 0.42, 0.17, 3, 513.4, 2.96, reverse, least cost
-   ``gasp_pred_drv``, ``master_clear``, nfet, state wire, 15.40, , , 0.42, 0.17, 1, 171.1, , off, "least width, L by leakage in full"
-   ``gasp_pred_drv``, ``keep_pred_n``, pfet, state wire, 15.40, , , 0.42, 0.35, 1, 27.3, , off, "least width, L by leakage in empty"
-   ``gasp_pred_drv``, ``keep_mc``, pfet, state wire, 15.40, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
-   ``gasp_pred_drv``, ``keep_fire``, pfet, state wire, 15.40, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
-   ``gasp_and``, ``inv_pred_n``, nfet, complement track, 8.74, 0.603, 287.5, 0.65, 0.15, 1, 296.2, 2.91, forward, "least cost, no leakage in full"
-   ``gasp_and``, ``inv_pred_p``, pfet, complement track, 8.74, 2.150, 287.5, 1.00, 0.20, 3, 314.3, 2.74, reset, least cost
-   ``gasp_and``, ``nor_pred_n``, nfet, ``nor``, 7.06, 0.487, 232.1, 0.55, 0.15, 1, 242.3, 2.87, reset, "least cost, no leakage in full"
-   ``gasp_and``, ``nor_succ_n``, nfet, ``nor``, 7.06, 0.487, 232.1, 0.55, 0.15, 1, 242.3, 2.87, reset, "least cost, no leakage in full"
-   ``gasp_and``, ``nor_succ_p``, pfet, ``nor``, 7.06, 3.472, 464.3, 1.00, 0.15, 3, 401.2, 3.47, forward+reverse, "short, strongest at 3 stacks"
-   ``gasp_and``, ``nor_pred_p``, pfet, ``nor``, 7.06, 3.472, 464.3, 1.00, 0.15, 3, 401.2, 3.47, forward+reverse, "short, strongest at 3 stacks"
-   ``gasp_and``, ``nand_nor_n``, nfet, ``fire_b``, 8.84, 1.219, 581.3, 0.50, 0.17, 3, 629.2, 2.77, forward+reverse, least cost of the pair
-   ``gasp_and``, ``nand_mc_n``, nfet, ``fire_b``, 8.84, 1.219, 581.3, 0.50, 0.15, 3, 663.7, 2.63, forward+reverse, least cost of the pair
-   ``gasp_and``, ``nand_nor_p``, pfet, ``fire_b``, 8.84, 2.173, 290.7, 0.75, 0.15, 3, 301.6, 2.89, reset, "least cost, no leakage in full"
-   ``gasp_and``, ``nand_mc_p``, pfet, ``fire_b``, 8.84, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
-   ``gasp_and``, ``out_n``, nfet, ``fire``, 9.07, 0.625, 298.1, 0.65, 0.15, 1, 296.2, 3.02, reset, "short, strongest at 1 finger"
-   ``gasp_and``, ``out_p``, pfet, ``fire``, 9.07, 2.229, 298.1, 1.00, 0.25, 4, 316.7, 2.82, forward+reverse, least cost
+   ``gasp_succ_drv``, ``pull_up``, pfet, state wire, 15.34, 3.771, 504.3, 1.00, 0.15, 4, 534.9, 2.83, forward, "least cost, no leakage in full"
+   ``gasp_succ_drv``, ``keep_succ_n``, nfet, state wire, 15.34, , , 0.42, 0.17, 1, 171.1, , off, "least width, L by leakage in full"
+   ``gasp_succ_drv``, ``keep_fire_n``, nfet, state wire, 15.34, , , 0.42, 0.15, 1, 185.4, , off, "least width, least area"
+   ``gasp_pred_drv``, ``pull_down``, nfet, state wire, 15.34, 1.058, 504.3, 0.42, 0.17, 3, 513.4, 2.95, reverse, least cost
+   ``gasp_pred_drv``, ``master_clear``, nfet, state wire, 15.34, , , 0.42, 0.17, 1, 171.1, , off, "least width, L by leakage in full"
+   ``gasp_pred_drv``, ``keep_pred_n``, pfet, state wire, 15.34, , , 0.42, 0.35, 1, 27.3, , off, "least width, L by leakage in empty"
+   ``gasp_pred_drv``, ``keep_mc``, pfet, state wire, 15.34, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
+   ``gasp_pred_drv``, ``keep_fire``, pfet, state wire, 15.34, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
+   ``gasp_and``, ``inv_pred_n``, nfet, complement track, 8.69, 0.599, 285.6, 0.65, 0.15, 1, 296.2, 2.89, forward, "least cost, no leakage in full"
+   ``gasp_and``, ``inv_pred_p``, pfet, complement track, 8.69, 2.135, 285.6, 1.00, 0.20, 3, 314.3, 2.73, reset, least cost
+   ``gasp_and``, ``nor_pred_n``, nfet, ``nor``, 6.46, 0.445, 212.4, 0.50, 0.15, 1, 221.2, 2.88, reset, "least cost, no leakage in full"
+   ``gasp_and``, ``nor_succ_n``, nfet, ``nor``, 6.46, 0.445, 212.4, 0.50, 0.15, 1, 221.2, 2.88, reset, "least cost, no leakage in full"
+   ``gasp_and``, ``nor_succ_p``, pfet, ``nor``, 6.46, 3.177, 424.9, 1.00, 0.15, 3, 401.2, 3.18, forward+reverse, "short, strongest at 3 stacks"
+   ``gasp_and``, ``nor_pred_p``, pfet, ``nor``, 6.46, 3.177, 424.9, 1.00, 0.15, 3, 401.2, 3.18, forward+reverse, "short, strongest at 3 stacks"
+   ``gasp_and``, ``nand_nor_n``, nfet, ``fire_b``, 8.46, 1.166, 556.2, 0.42, 0.15, 3, 556.1, 3.00, forward+reverse, least cost of the pair
+   ``gasp_and``, ``nand_mc_n``, nfet, ``fire_b``, 8.46, 1.166, 556.2, 0.42, 0.15, 3, 556.1, 3.00, forward+reverse, least cost of the pair
+   ``gasp_and``, ``nand_nor_p``, pfet, ``fire_b``, 8.46, 2.079, 278.1, 0.70, 0.15, 3, 280.9, 2.97, reset, "least cost, no leakage in full"
+   ``gasp_and``, ``nand_mc_p``, pfet, ``fire_b``, 8.46, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
+   ``gasp_and``, ``out_n``, nfet, ``fire``, 10.77, 0.743, 354.2, 0.65, 0.15, 1, 296.2, 3.59, reset, "short, strongest at 1 finger"
+   ``gasp_and``, ``out_p``, pfet, ``fire``, 10.77, 2.649, 354.2, 1.00, 0.22, 4, 370.9, 2.87, forward+reverse, least cost
+   ``cfg_latch_hvt``, ``inv_g_n``, nfet, ``g_n``, 2.60, 0.179, 85.4, 0.42, 0.17, 1, 171.1, 1.50, data, least cost
+   ``cfg_latch_hvt``, ``inv_g_p``, pfet, ``g_n``, 2.60, 0.639, 85.4, 0.65, 0.15, 1, 86.6, 2.96, data, "least cost, no leakage"
+   ``cfg_latch_hvt``, ``pass_n``, nfet, ``x``, 2.87, 0.395, 188.5, 0.42, 0.17, 1, 171.1, 3.30, data, "short, least cost at 1 finger"
+   ``cfg_latch_hvt``, ``pass_p``, pfet, ``x``, 2.87, 1.410, 188.5, 0.65, 0.25, 1, 51.6, 10.97, data, "short, least cost at 1 finger"
+   ``cfg_latch_hvt``, ``hold_n``, nfet, ``x``, 2.87, , , 0.42, 0.15, 1, 185.4, , off, "least width, least area"
+   ``cfg_latch_hvt``, ``hold_p``, pfet, ``x``, 2.87, , , 0.42, 0.15, 1, 55.4, , off, "least width, least area"
+   ``cfg_latch_hvt``, ``inv_x_n``, nfet, ``Q_N`` track, 7.70, 0.531, 253.2, 0.42, 0.17, 1, 171.1, 4.44, data, "short, least cost at 1 finger"
+   ``cfg_latch_hvt``, ``inv_x_p``, pfet, ``Q_N`` track, 7.70, 1.894, 253.2, 0.65, 0.25, 1, 51.6, 14.73, data, "short, least cost at 1 finger"
+   ``cfg_latch_hvt``, ``out_n``, nfet, data track, 7.44, 0.513, 244.8, 0.42, 0.17, 1, 171.1, 4.29, data, "short, least cost at 1 finger"
+   ``cfg_latch_hvt``, ``out_p``, pfet, data track, 7.44, 1.830, 244.8, 0.65, 0.25, 1, 51.6, 14.24, data, "short, least cost at 1 finger"
+   ``lut_mux2``, ``inv_s_n``, nfet, ``s_n``, 2.64, 0.182, 86.8, 0.42, 0.17, 1, 171.1, 1.52, data, least cost
+   ``lut_mux2``, ``inv_s_p``, pfet, ``s_n``, 2.64, 0.649, 86.8, 0.65, 0.15, 1, 86.6, 3.00, data, least cost
+   ``lut_mux2``, ``pass0_n``, nfet, leaf wire, 3.71, 0.512, 244.0, 0.42, 0.17, 1, 171.1, 4.28, data, "short, least cost at 1 finger"
+   ``lut_mux2``, ``pass0_p``, pfet, leaf wire, 3.71, 1.825, 244.0, 0.65, 0.25, 1, 51.6, 14.19, data, "short, least cost at 1 finger"
+   ``lut_mux2``, ``pass1_n``, nfet, leaf wire, 3.71, 0.512, 244.0, 0.42, 0.17, 1, 171.1, 4.28, data, "short, least cost at 1 finger"
+   ``lut_mux2``, ``pass1_p``, pfet, leaf wire, 3.71, 1.825, 244.0, 0.65, 0.25, 1, 51.6, 14.19, data, "short, least cost at 1 finger"
+   ``sb_pass``, ``pass_n``, nfet, switch-box wire, 4.38, 0.605, 288.3, 0.42, 0.17, 4, 684.6, 1.26, data, least cost of the pair
+   ``sb_pass``, ``pass_p``, pfet, switch-box wire, 4.38, 2.156, 288.3, 0.65, 0.18, 4, 294.7, 2.93, data, least cost of the pair
 
 Type nfet is ``nfet_01v8`` and pfet is ``pfet_01v8_hvt``. The NOR pfets and
 the NAND nfets are series pairs, so each is sized as two in series, and F is
@@ -516,8 +584,11 @@ their stack count. The schematic names the stacks ``nor_succ_p_1`` to
 ``nor_succ_p_3`` and so on.
 
 The devices that leak in the full state move to a longer L, and most make up
-the drive with more fingers: ``pull_down``, ``nand_nor_n`` and ``inv_fire_n``
-go to L = 0.17 um, ``inv_pred_p`` to 0.20 um and ``out_p`` to 0.25 um. The
+the drive with more fingers: ``pull_down`` and ``inv_fire_n`` go to
+L = 0.17 um, ``inv_pred_p`` to 0.20 um and ``out_p`` to 0.22 um. The NAND
+pull-down ``nand_nor_n`` stays at L = 0.15 um, whose three stacks of
+0.42 um carry its 556 uA, because at a longer L it would need wider fingers
+that leak more. The
 exception is ``nor_succ_p``, which is short of its drive at the three stacks
 that ``gasp_and`` draws and therefore takes the strongest finger, W = 1.00 um
 at L = 0.15 um, the length at which that width leaks most at every corner.
@@ -533,7 +604,7 @@ gate-induced parts of the table's entry at its W and L, and the junction part
 once for every drain, one drain for every two fingers. Leakage is in pA, and a
 blank entry marks a state in which the device does not leak.
 
-.. csv-table:: Sleep leakage per device in pA (``tclsh sizing/size.tcl``, sizes of commit a297d2e, run of 2026-12-20 with the sizer that counts a shared drain once)
+.. csv-table:: Sleep leakage per device in pA (``tclsh sizing/size.tcl``, run of 2026-12-20 on the commit that drew the latch)
    :header: Cell, Device, W (um), L (um), F, Full, Empty, Full tt, Full ss, Full ff_hot, Empty tt, Empty ss, Empty ff_hot
 
    ``gasp_succ_drv``, ``inv_fire_n``, 0.50, 0.17, 1, full, full, 0.0649, 1.47, 28.4, 0.0649, 1.47, 28.4
@@ -548,39 +619,60 @@ blank entry marks a state in which the device does not leak.
    ``gasp_pred_drv``, ``keep_fire``, 0.42, 0.15, 1, on, on, , , , , ,
    ``gasp_and``, ``inv_pred_n``, 0.65, 0.15, 1, on, full, , , , 0.116, 4.19, 39.9
    ``gasp_and``, ``inv_pred_p``, 1.00, 0.20, 3, full, on, 0.409, 3.68, 10.9, , ,
-   ``gasp_and``, ``nor_pred_n``, 0.55, 0.15, 1, none, on, , , , , ,
-   ``gasp_and``, ``nor_succ_n``, 0.55, 0.15, 1, on, none, , , , , ,
+   ``gasp_and``, ``nor_pred_n``, 0.50, 0.15, 1, none, on, , , , , ,
+   ``gasp_and``, ``nor_succ_n``, 0.50, 0.15, 1, on, none, , , , , ,
    ``gasp_and``, ``nor_succ_p``, 1.00, 0.15, 3, full, on, 4.52, 5.55, 572, , ,
    ``gasp_and``, ``nor_pred_p``, 1.00, 0.15, 3, on, full, , , , 4.52, 5.55, 572
-   ``gasp_and``, ``nand_nor_n``, 0.50, 0.17, 3, full, full, 0.192, 3.29, 84.1, 0.192, 3.29, 84.1
-   ``gasp_and``, ``nand_mc_n``, 0.50, 0.15, 3, on, on, , , , , ,
-   ``gasp_and``, ``nand_nor_p``, 0.75, 0.15, 3, on, on, , , , , ,
+   ``gasp_and``, ``nand_nor_n``, 0.42, 0.15, 3, full, full, 0.0952, 2.34, 79.0, 0.0952, 2.34, 79.0
+   ``gasp_and``, ``nand_mc_n``, 0.42, 0.15, 3, on, on, , , , , ,
+   ``gasp_and``, ``nand_nor_p``, 0.70, 0.15, 3, on, on, , , , , ,
    ``gasp_and``, ``nand_mc_p``, 0.42, 0.15, 1, none, none, , , , , ,
    ``gasp_and``, ``out_n``, 0.65, 0.15, 1, on, on, , , , , ,
-   ``gasp_and``, ``out_p``, 1.00, 0.25, 4, full, full, 0.0890, 3.50, 5.01, 0.0890, 3.50, 5.01
+   ``gasp_and``, ``out_p``, 1.00, 0.22, 4, full, full, 0.249, 3.61, 7.63, 0.249, 3.61, 7.63
+   ``cfg_latch_hvt``, ``inv_g_n``, 0.42, 0.17, 1, full, full, 0.00841, 1.01, 14.4, 0.00841, 1.01, 14.4
+   ``cfg_latch_hvt``, ``inv_g_p``, 0.65, 0.15, 1, on, on, , , , , ,
+   ``cfg_latch_hvt``, ``pass_n``, 0.42, 0.17, 1, full, full, 0.00841, 1.01, 14.4, 0.00841, 1.01, 14.4
+   ``cfg_latch_hvt``, ``pass_p``, 0.65, 0.25, 1, full, full, 0.578, 1.53, 2.71, 0.578, 1.53, 2.71
+   ``cfg_latch_hvt``, ``hold_n``, 0.42, 0.15, 1, on, on, , , , , ,
+   ``cfg_latch_hvt``, ``hold_p``, 0.42, 0.15, 1, on, on, , , , , ,
+   ``cfg_latch_hvt``, ``inv_x_n``, 0.42, 0.17, 1, on, full, , , , 0.00841, 1.01, 14.4
+   ``cfg_latch_hvt``, ``inv_x_p``, 0.65, 0.25, 1, full, on, 0.578, 1.53, 2.71, , ,
+   ``cfg_latch_hvt``, ``out_n``, 0.42, 0.17, 1, full, on, 0.00841, 1.01, 14.4, , ,
+   ``cfg_latch_hvt``, ``out_p``, 0.65, 0.25, 1, on, full, , , , 0.578, 1.53, 2.71
+   ``lut_mux2``, ``inv_s_n``, 0.42, 0.17, 1, on, full, , , , 0.00841, 1.01, 14.4
+   ``lut_mux2``, ``inv_s_p``, 0.65, 0.15, 1, full, on, 1.44, 2.11, 123, , ,
+   ``lut_mux2``, ``pass0_n``, 0.42, 0.17, 1, full, full, 0.00841, 1.01, 14.4, 0.00841, 1.01, 14.4
+   ``lut_mux2``, ``pass0_p``, 0.65, 0.25, 1, full, full, 0.578, 1.53, 2.71, 0.578, 1.53, 2.71
+   ``lut_mux2``, ``pass1_n``, 0.42, 0.17, 1, full, full, 0.00841, 1.01, 14.4, 0.00841, 1.01, 14.4
+   ``lut_mux2``, ``pass1_p``, 0.65, 0.25, 1, full, full, 0.578, 1.53, 2.71, 0.578, 1.53, 2.71
+   ``sb_pass``, ``pass_n``, 0.42, 0.17, 4, on, full, , , , 0.0291, 2.03, 55.4
+   ``sb_pass``, ``pass_p``, 0.65, 0.18, 4, on, full, , , , 4.68, 4.27, 35.1
    ``gasp_succ_drv``, sum, , , , , , 0.0733, 2.48, 42.8, 6.08, 7.70, 791
    ``gasp_pred_drv``, sum, , , , , , 0.0313, 3.03, 56.4, 1.14, 1.49, 3.76
-   ``gasp_and``, sum, , , , , , 5.21, 16.0, 672, 4.91, 16.5, 701
-   stage, sum, , , , , , 5.31, 21.5, 772, 12.1, 25.7, 1500
+   ``gasp_and``, sum, , , , , , 5.27, 15.2, 670, 4.98, 15.7, 699
+   ``cfg_latch_hvt``, sum, , , , , , 1.18, 6.09, 48.5, 1.18, 6.09, 48.5
+   ``lut_mux2``, sum, , , , , , 2.61, 7.19, 157, 1.18, 6.09, 48.5
+   ``sb_pass``, sum, , , , , , , , , 4.71, 6.30, 90.5
+   stage, sum, , , , , , 5.37, 20.7, 769, 12.2, 24.9, 1490
 
-In the full state the table gives a stage 5.31 pA at tt, 21.5 pA at ss and
-772 pA at ff_hot, and ``gasp_and`` carries most of it. ``nor_succ_p`` alone
-gives 4.52 pA of the 5.31 pA at tt and 572 pA of the 772 pA at ff_hot. The
+In the full state the table gives a stage 5.37 pA at tt, 20.7 pA at ss and
+769 pA at ff_hot, and ``gasp_and`` carries most of it. ``nor_succ_p`` alone
+gives 4.52 pA of the 5.37 pA at tt and 572 pA of the 769 pA at ff_hot. The
 empty state gives more, because the choice weighs the full state only.
 ``pull_up`` and ``nor_pred_p`` have no voltage across them or are on when the
 chain is full, so they take L = 0.15 um, and they give most of the empty
-state's 1500 pA at ff_hot.
+state's 1490 pA at ff_hot. The stage's sums leave out the latch, the leaf and
+the pass cell, whose columns stand for a held 1 and a held 0 (for the leaf,
+``S`` HI and LO).
 
 The table's figures are per device, each with the full supply across it, and
 they overstate the stage. Series devices share the supply. For example, each
 ``nor_succ_p`` sits above an on ``nor_pred_p``, which passes the LO of ``nor``
 to their mid node only as a pfet can, so ``nor_succ_p`` has less than the full
-supply across it. The ``leak`` command measures the extracted stage at
-1.006 pA at tt and 21.061 pA at ss, with the chain full, against the table's
-5.31 pA and 21.5 pA (``tclsh orderchain.tcl leak -corner tt`` and
-``-corner ss``, commit a297d2e, runs of 2026-12-20). The table's figures only
-rank the sizer's choices, and the stage's leakage is the ``leak`` command's.
-See "Sleep leakage" (``doc/leakage.rst``).
+supply across it. The ``leak`` command measures a held bit, a stage and its
+latch, at 1.933 pA at tt and 27.271 pA at ss, with the chain full (runs of
+2026-12-20). The table's figures only rank the sizer's choices, and the
+leakage is the ``leak`` command's. See "Sleep leakage" (``doc/leakage.rst``).
 
 Off and on current against L
 ----------------------------
@@ -1151,6 +1243,14 @@ device takes its least-cost one, because it is off the GasP paths and the
 strongest size (L = 0.15 um) leaks 1.43 pA at ``tt`` against 0.58 pA at
 L = 0.25 um. The latch's ``D`` to ``Q`` delay is therefore slower than logical
 effort would make it, and the ``latch_margin`` bench will measure it.
+
+Two data devices leak far more than the latch's. The pass cell's pfet needs
+four fingers at L = 0.18 um to carry its drive, and they leak 4.68 pA at
+``tt`` in the sizer's count while the switch is open with its sides at
+different levels. ``inv_s_p`` of the leaf carries its drive in one finger only
+at L = 0.15 um and leaks 1.44 pA at ``tt`` while ``S`` is HI. Both follow from
+the stated switch-box wire of 2.0 fF and from the load of the leaf's own pass
+gates on ``s_n``.
 
 .. list-table:: Sizes of the data cells (``sizing/sizes.tcl``)
    :header-rows: 1
