@@ -362,7 +362,7 @@ check that will cover it. Every such item has its own row in
      - A transmission gate takes its gates in opposite rows, so its pads sit
        at the low and the high level and every device beside it must fit the
        narrow band. In one such finger the latch's and the leaf's pfets give
-       51.6 of the 188 to 244 uA that logical effort asks, and the strongest
+       51.6 of the 188 to 253 uA that logical effort asks, and the strongest
        choice (L = 0.15 um) leaks 1.43 pA at ``tt`` against 0.58 pA.
      - medium
      - A data device short of its drive keeps its least-cost size. The

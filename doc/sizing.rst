@@ -1237,7 +1237,7 @@ rows, so its pads sit at the low and the high level, and the sizer keeps it
 and every device that shares a contact with it in the narrow band (a
 ``band narrow`` entry: n at most 0.42 um, p at most 0.695 um). In one finger
 of that band the latch's and the leaf's pfets reach 51.6 uA of the 188 to
-244 uA that logical effort asks, and their nfets 171 uA of 189 to 244 uA. A
+253 uA that logical effort asks, and their nfets 171 uA of the same. A
 stage device that is short of its drive takes the strongest size, but a data
 device takes its least-cost one, because it is off the GasP paths and the
 strongest size (L = 0.15 um) leaks 1.43 pA at ``tt`` against 0.58 pA at
