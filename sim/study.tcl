@@ -637,22 +637,29 @@ proc ::study::leak_chain {cells vdd prefix stages full bits} {
         fixed $fixed checked $meant metered $metered]
 }
 
-# One kit cell in one data and stored state
-proc ::study::leak_kit {cells vdd prefix cell data stored} {
-    lassign [supply_sources $prefix $vdd] supplies sources
-    set fixed [source_levels $sources]
-    set pins [dict get [get kit_pins] $cell]
+# Nets of one cell in its port order, from its supplies and a net for
+# each other pin, named in capitals
+proc ::study::cell_nets {cells cell supplies nets} {
     set connections {}
     foreach port [dict get $cells [string tolower $cell] ports] {
         set key [string toupper $port]
         if {[dict exists $supplies $key]} {
             lappend connections [dict get $supplies $key]
-        } elseif {[dict exists $pins $key]} {
-            lappend connections ${prefix}[dict get $pins $key]
+        } elseif {[dict exists $nets $key]} {
+            lappend connections [dict get $nets $key]
         } else {
             error "$cell has a port $port that the study table does not connect"
         }
     }
+    return $connections
+}
+
+# One kit cell in one data and stored state
+proc ::study::leak_kit {cells vdd prefix cell data stored} {
+    lassign [supply_sources $prefix $vdd] supplies sources
+    set fixed [source_levels $sources]
+    set nets [dict map {pin net} [dict get [get kit_pins] $cell] {format %s%s $prefix $net}]
+    set connections [cell_nets $cells $cell $supplies $nets]
     dict set sources v${prefix}data [list ${prefix}data [expr {$data ? $vdd : 0}]]
     dict set sources v${prefix}clock [list ${prefix}clock 0]
     dict set fixed ${prefix}data $data
@@ -1076,17 +1083,7 @@ proc ::study::pass_deck {cells paths corner} {
         dict set sources v${prefix}drive [list $driven [expr {[dict get $case level] ? $vdd : 0}]]
         set other [dict get $nets [dict get $case other]]
         set pull [expr {[dict get $case level] ? 0 : $vdd}]
-        set connections {}
-        foreach port [dict get $cells $cell ports] {
-            set key [string toupper $port]
-            if {[dict exists $supplies $key]} {
-                lappend connections [dict get $supplies $key]
-            } elseif {[dict exists $nets $key]} {
-                lappend connections [dict get $nets $key]
-            } else {
-                error "$cell has a port $port that the pass check does not connect"
-            }
-        }
+        set connections [cell_nets $cells $cell $supplies $nets]
         lappend deck "" "* [dict get $case name]" {*}[source_lines $sources] \
             "x${prefix}cell [join $connections { }] $cell" \
             "v${prefix}pull ${prefix}pull 0 $pull" "r${prefix}pull $other ${prefix}pull [get pass_pull_ohm]"

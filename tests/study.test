@@ -736,4 +736,9 @@ test study-ring-stop-2 {the reverse latency sets the period where the bubbles ar
     format %.1f [expr {[study::ring_stop 7 404.6e-12 290e-12 4] * 1e12}]
 } -result 47328.0
 
+test study-pass-6 {a pass cell port that the check does not connect fails} -body {
+    set changed [state::read_netlist [string map {"A B EN EN_N" "A B EN EN_N SPARE"} [read_case parts.spice]]]
+    study::pass_deck $changed {} tt
+} -returnCodes error -result {sb_pass has a port spare that the study table does not connect}
+
 cleanupTests
