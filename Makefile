@@ -14,7 +14,7 @@ endef
 
 STUDY_CORNERS := tt ss
 
-.PHONY: all views views-current lef sizing sizing-current ring leak pass tests signoff pending check clean
+.PHONY: all views views-current lef sizing sizing-current char lib specify specify-current ring leak pass tests signoff pending check clean
 
 all: views
 
@@ -23,6 +23,23 @@ views:
 
 lef: views
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# Liberty of the central cells at both corners, from the extracted cells
+char:
+	$(call timed,char,$(TCLSH) orderchain.tcl char $(foreach corner,$(STUDY_CORNERS),-corner $(corner)))
+
+lib: char
+	@mkdir -p lib
+	cp $(foreach corner,$(STUDY_CORNERS),build/lib/orderchain_$(corner).lib) lib/
+
+# Verilog path delays from the committed typical Liberty
+specify:
+	$(TCLSH) char/specify.tcl lib/orderchain_tt.lib
+
+specify-current: specify
+	@git diff --exit-code --stat -- 'cells/*.v' \
+	    && echo "path delays: cells/*/*.v hold what char/specify.tcl writes" \
+	    || { echo "path delays: char/specify.tcl wrote other specify blocks than the committed ones"; exit 1; }
 
 sizing:
 	$(call timed,sizing,$(TCLSH) sizing/leakage.tcl -check && $(TCLSH) sizing/size.tcl)
@@ -75,6 +92,8 @@ check:
 	@mkdir -p build
 	@tests=0; $(MAKE) --no-print-directory views-current || tests=1; \
 	$(MAKE) --no-print-directory sizing-current || tests=1; \
+	$(MAKE) --no-print-directory char || tests=1; \
+	$(MAKE) --no-print-directory specify-current || tests=1; \
 	$(MAKE) --no-print-directory tests || tests=1; \
 	studies=0; $(MAKE) --no-print-directory ring-tt || studies=1; \
 	$(MAKE) --no-print-directory leak-tt || studies=1; \

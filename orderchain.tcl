@@ -4,12 +4,14 @@
 set root [file dirname [file normalize [info script]]]
 source [file join $root tcl views.tcl]
 source [file join $root sim study.tcl]
+source [file join $root char char.tcl]
 
 proc usage {} {
     return "usage: tclsh orderchain.tcl views NAME|all
        tclsh orderchain.tcl sim ring -corner CORNER
        tclsh orderchain.tcl sim pass -corner CORNER
        tclsh orderchain.tcl leak -corner CORNER
+       tclsh orderchain.tcl char -corner CORNER \[-corner CORNER ...\]
        tclsh orderchain.tcl help"
 }
 
@@ -63,6 +65,25 @@ proc main {root arguments} {
         leak {
             set corner [corner_option $rest]
             timed "leak -corner $corner" {::study::leak $root $corner}
+            return 0
+        }
+        char {
+            set corners {}
+            foreach {flag corner} $rest {
+                if {$flag ne "-corner" || $corner eq ""} {
+                    error "give each corner as -corner CORNER\n[usage]"
+                }
+                ::corners::get $corner
+                lappend corners $corner
+            }
+            if {[llength $corners] == 0} {
+                error "char needs at least one -corner\n[usage]"
+            }
+            set jobs [exec nproc]
+            if {[info exists ::env(CHAR_JOBS)]} {
+                set jobs $::env(CHAR_JOBS)
+            }
+            ::char::library $root $corners [dict keys $::char::cells] $jobs
             return 0
         }
         help - "" {

@@ -41,7 +41,7 @@ test views-magic-stops {a Magic that stops early is reported} -body {
 
 test views-drc-error {one DRC error outside the tap rules fails the command} -body {
     set copy [makeDirectory project]
-    foreach name {orderchain.tcl tcl sim cells rules sizing mag} {
+    foreach name {orderchain.tcl tcl sim char cells rules sizing mag} {
         file copy [file join $::root $name] $copy
     }
     set stand_in [file join $cases magic_drc]
