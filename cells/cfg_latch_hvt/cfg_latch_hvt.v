@@ -25,5 +25,14 @@ module cfg_latch_hvt (
     assign Q = state;
     assign Q_N = ~state;
 
+    // Path delays written by tclsh char/specify.tcl from lib/orderchain_tt.lib,
+    // the table entries at 0.04 ns and 0.005 pF
+    specify
+        $setuphold(negedge G, D, 0.137, -0.073);
+        (D +=> Q) = (0.331, 0.346);
+        (posedge G => (Q +: D)) = (0.369, 0.352);
+        (D -=> Q_N) = (0.233, 0.147);
+        (posedge G => (Q_N -: D)) = (0.239, 0.185);
+    endspecify
 endmodule
 `endcelldefine

@@ -20,5 +20,12 @@ module gasp_pred_drv (
     wire drive = fire | mc;
     assign pred = drive ? 1'b0 : (pred_n ? 1'bz : 1'b1);
 
+    // Path delays written by tclsh char/specify.tcl from lib/orderchain_tt.lib,
+    // the table entries at 0.04 ns and 0.005 pF
+    specify
+        (fire -=> pred) = (0.600, 0.033);
+        (mc -=> pred) = (0.606, 0.064);
+        (pred_n -=> pred) = 0.616;
+    endspecify
 endmodule
 `endcelldefine

@@ -17,5 +17,12 @@ module lut_mux2 (
 
     assign Y = S ? A1 : A0;
 
+    // Path delays written by tclsh char/specify.tcl from lib/orderchain_tt.lib,
+    // the table entries at 0.04 ns and 0.005 pF
+    specify
+        (A0 +=> Y) = (0.058, 0.056);
+        (A1 +=> Y) = (0.066, 0.050);
+        (S => Y) = (0.140, 0.130);
+    endspecify
 endmodule
 `endcelldefine

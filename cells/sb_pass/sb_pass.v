@@ -19,5 +19,13 @@ module sb_pass (
     tranif1 pass_n (A, B, EN);
     tranif0 pass_p (A, B, EN_N);
 
+    // Path delays written by tclsh char/specify.tcl from lib/orderchain_tt.lib,
+    // the table entries at 0.04 ns and 0.005 pF
+    specify
+        (EN +=> A) = (0.038, 0.030);
+        (B +=> A) = (0.029, 0.026);
+        (EN +=> B) = (0.038, 0.027);
+        (A +=> B) = (0.028, 0.025);
+    endspecify
 endmodule
 `endcelldefine
