@@ -696,10 +696,9 @@ state when the complement pin allows it, and float otherwise.
      - ``!fire & succ_n`` (half keeper)
      - ``!fire & !succ_n``
 
-The Verilog models state the same functions, and the Liberty views will state
-them as a function and a ``three_state`` condition (the orderchain
-architecture, section "Liberty"). Liberty is not written yet, because the
-characteriser does not exist.
+The Verilog models state the same functions, and the Liberty views state them
+as a function and a ``three_state`` condition (the orderchain architecture,
+section "Liberty").
 
 .. list-table::
    :header-rows: 1
@@ -783,6 +782,224 @@ The sizing study counts every "off, full" device at the full supply and so
 overstates the stage. The ``leak`` study measures the extracted stage. See
 "Sizing study" (``doc/sizing.rst``) and "Sleep leakage" (``doc/leakage.rst``).
 
+Liberty figures at tt
+---------------------
+
+The tables give each arc of ``lib/orderchain_tt.lib`` at an input slew of
+0.04 ns and a load of 5 fF, the entries that the Verilog models take, from the
+characterisation of 2026-12-20 (``make char``). Setup and hold are the entries
+at 0.12 ns on both pins, for ``D`` rising and falling. An enable arc has the
+edge that the output takes when it leaves high impedance, and a disable arc
+the edge towards which the 10 kohm pull of the characteriser moves it. See
+"Liberty" for how each figure is measured. ``lib/orderchain_ss.lib`` holds
+the same arcs at ``ss``.
+
+``gasp_pred_drv``
+~~~~~~~~~~~~~~~~~
+
+Area 10.01 um2, leakage 2.08 pW (mean of 8 states), pin capacitance in fF: ``fire`` 3.37, ``mc`` 1.58, ``pred_n`` 1.27, ``pred`` 3.43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Rise (ps)
+     - Fall (ps)
+   * - ``fire`` to ``pred``
+     - combinational
+     - 599.5
+     - 32.6
+   * - ``fire`` to ``pred``
+     - three state enable
+     - none
+     - 32.7
+   * - ``fire`` to ``pred``
+     - three state disable
+     - 42.6
+     - none
+   * - ``mc`` to ``pred``
+     - combinational
+     - 605.6
+     - 64.1
+   * - ``mc`` to ``pred``
+     - three state enable
+     - none
+     - 64.8
+   * - ``mc`` to ``pred``
+     - three state disable
+     - 30.4
+     - none
+   * - ``pred_n`` to ``pred``
+     - three state enable
+     - 616.5
+     - none
+   * - ``pred_n`` to ``pred``
+     - three state disable
+     - none
+     - 28.8
+
+``gasp_and``
+~~~~~~~~~~~~
+
+Area 32.53 um2, leakage 6.69 pW (mean of 8 states), pin capacitance in fF: ``mc_n`` 3.39, ``pred`` 5.78, ``succ`` 4.96.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Rise (ps)
+     - Fall (ps)
+   * - ``mc_n`` to ``fire``
+     - combinational
+     - 108.8
+     - 417.6
+   * - ``pred`` to ``fire``
+     - combinational
+     - 265.2
+     - 284.9
+   * - ``succ`` to ``fire``
+     - combinational
+     - 211.1
+     - 227.5
+   * - ``pred`` to ``pred_n``
+     - combinational
+     - 65.8
+     - 61.3
+
+``gasp_succ_drv``
+~~~~~~~~~~~~~~~~~
+
+Area 11.26 um2, leakage 4.82 pW (mean of 4 states), pin capacitance in fF: ``fire`` 2.16, ``succ_n`` 0.88, ``succ`` 3.16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Rise (ps)
+     - Fall (ps)
+   * - ``fire`` to ``succ``
+     - combinational
+     - 91.7
+     - 326.6
+   * - ``fire`` to ``succ``
+     - three state enable
+     - 89.1
+     - none
+   * - ``fire`` to ``succ``
+     - three state disable
+     - none
+     - 188.9
+   * - ``succ_n`` to ``succ``
+     - three state enable
+     - none
+     - 93.3
+   * - ``succ_n`` to ``succ``
+     - three state disable
+     - 32.2
+     - none
+
+``cfg_latch_hvt``
+~~~~~~~~~~~~~~~~~
+
+Area 12.51 um2, leakage 3.99 pW (mean of 6 states), pin capacitance in fF: ``D`` 3.77, ``G`` 4.24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Rise (ps)
+     - Fall (ps)
+   * - ``G`` to ``D``
+     - setup falling
+     - 75.7
+     - 137.0
+   * - ``G`` to ``D``
+     - hold falling
+     - -73.3
+     - -134.6
+   * - ``D`` to ``Q``
+     - combinational
+     - 331.1
+     - 346.4
+   * - ``G`` to ``Q``
+     - rising edge
+     - 369.1
+     - 352.3
+   * - ``D`` to ``Q_N``
+     - combinational
+     - 232.7
+     - 147.3
+   * - ``G`` to ``Q_N``
+     - rising edge
+     - 238.6
+     - 185.3
+
+``lut_mux2``
+~~~~~~~~~~~~
+
+Area 10.01 um2, leakage 2.36 pW (mean of 8 states), pin capacitance in fF: ``A0`` 2.70, ``A1`` 2.51, ``S`` 4.23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Rise (ps)
+     - Fall (ps)
+   * - ``A0`` to ``Y``
+     - combinational
+     - 57.8
+     - 55.8
+   * - ``A1`` to ``Y``
+     - combinational
+     - 65.9
+     - 49.8
+   * - ``S`` to ``Y``
+     - combinational
+     - 140.3
+     - 129.7
+
+``sb_pass``
+~~~~~~~~~~~
+
+Area 10.01 um2, leakage 5.66 pW (mean of 6 states), pin capacitance in fF: ``EN`` 3.56, ``EN_N`` 4.05, ``A`` 4.28, ``B`` 3.44.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Type
+     - Rise (ps)
+     - Fall (ps)
+   * - ``EN`` to ``A``
+     - three state enable
+     - 38.4
+     - 29.9
+   * - ``EN`` to ``A``
+     - three state disable
+     - 58.8
+     - 42.2
+   * - ``B`` to ``A``
+     - combinational
+     - 29.3
+     - 26.4
+   * - ``EN`` to ``B``
+     - three state enable
+     - 37.7
+     - 27.5
+   * - ``EN`` to ``B``
+     - three state disable
+     - 49.3
+     - 42.3
+   * - ``A`` to ``B``
+     - combinational
+     - 28.1
+     - 25.3
+
 Checks
 ------
 
@@ -800,5 +1017,9 @@ a level on ``A`` or ``B``, so it never gives the ``inout`` pins of
 ``signoff/pending``, and ``tclsh orderchain.tcl sim pass -corner C`` stands
 in. It drives each side of the extracted cell at each level with the switch
 on and off, pulls the other side to the opposite rail through 1 Gohm, and
-fails where that side is not within 10% of the rail meant. The ``liberty``
-and ``arcs`` checks wait for the characteriser.
+fails where that side is not within 10% of the rail meant.
+
+Signoff's ``liberty`` and ``arcs`` checks judge ``lib/orderchain_tt.lib`` and
+``lib/orderchain_ss.lib`` (see "Liberty"). They pass on all six cells at both
+corners, but for the ``arcs`` of ``sb_pass``, which signoff cannot drive
+either and for which ``tests/char_sim.test`` stands in.

@@ -10,7 +10,7 @@ from the second, which adds rules to benches that are not built yet, rows
 a second set of decks, written apart from the project, that ran the revised
 stage's ring and leakage. Rows 31 to 35 come from drawing the latch, the LUT
 leaf and the pass cell and running the ring and leakage with a latch on every
-``fire``.
+``fire``, and rows 36 to 39 from characterising the six cells.
 
 Where a covering test is not built yet, the row says so and names the bench or
 check that will cover it. Every such item has its own row in
@@ -52,8 +52,9 @@ check that will cover it. Every such item has its own row in
        inverter in ``gasp_and``. Signoff's logic check passes on all three
        against their Verilog models at ``tt`` and ``ss``, including the
        keeper-held ``pred`` and ``succ`` pins (run of ``make check``,
-       2026-12-19). Their Liberty and arc checks wait for the characteriser.
-       The other three central cells are not built yet.
+       2026-12-19). Their Liberty passes signoff's ``liberty`` and ``arcs``
+       checks at both corners, keeper arcs included (``make check``,
+       2026-12-20).
    * - 3
      - The LUT comparison ran outside the deck that signoff runs, so
        ``lut.mismatches`` had no figure and failed on the clean copy, and the
@@ -237,8 +238,8 @@ check that will cover it. Every such item has its own row in
        it only while ``pred_n & !fire & !mc``, and ``succ`` the function
        ``fire``, floating only while ``!fire & !succ_n``.
      - Signoff's ``logic`` check passes on all three parts at ``tt`` and
-       ``ss``. The Liberty that carries the same functions waits for the
-       characteriser (``release1:char``).
+       ``ss``, against the Verilog models and against the Liberty files,
+       which carry the same functions.
    * - 20
      - Taking two inverters off each state wire and widening the pull-up
        ``E`` raises the state-wire overshoot.
@@ -407,3 +408,38 @@ check that will cover it. Every such item has its own row in
        ``ss``.
      - The ring study at ``tt`` in CI and at ``ss`` by ``make ring-ss``, and
        ``study-ring-stop-1`` and ``-2``.
+   * - 36
+     - Signoff's ``arcs`` check drives only input pins, so it finds no
+       sequence that shows a delay of ``sb_pass``, whose ``A`` and ``B`` are
+       ``inout``, and leaves its capacitance, energy and leakage out.
+     - medium
+     - A 'tool:' row keeps ``orderchain:arcs:sb_pass/*`` open, and a plain
+       deck at ``tt`` times the ``A`` to ``B`` rise and its slew against the
+       table.
+     - ``tests/char_sim.test`` (``char-second-1`` and ``-2``).
+   * - 37
+     - At ngspice's default gmin (1e-12) most of a cell's leakage in an
+       ``.op`` is gmin current. One state of ``gasp_pred_drv`` gave
+       13.01 pW there and 0.06 pW at gmin 1e-15.
+     - medium
+     - Each leakage state is taken at gmin 1e-15 and 1e-16, which must agree
+       within 5% or what gmin carries across the junctions, and the Liberty
+       files hold the 1e-15 value.
+     - Signoff's ``arcs`` check, which simulates three states of each cell
+       at gmin 1e-15 too, and ``char-agrees-1`` and ``-2``.
+   * - 38
+     - Signoff's decks load every output of a cell with the table's load. A
+       first characterisation that loaded only the measured output gave the
+       ``pred`` to ``fire`` fall of ``gasp_and`` 4.1% fast (232.8 against
+       242.8 ps at 10 ps and 2 fF), because ``pred_n`` drives a gate of the
+       ``fire`` path.
+     - medium
+     - Every free output carries the table's load in every run.
+     - Signoff's ``arcs`` check at both corners.
+   * - 39
+     - ``lctime`` could not be installed (PyPI offers no version), and its
+       source, read in a public copy, supports no latch, no ``inout`` pin and
+       no three-state arc, and takes the slew index as the whole ramp.
+     - low
+     - The characteriser is the project's own Tcl (``char/``).
+     - ``doc/liberty.rst``, section "Choice of the characteriser".
