@@ -31,7 +31,7 @@ source [file join $::char::here liberty.tcl]
 # the edge begins, and is timed at half the supply.
 namespace eval ::char {
     variable settings {
-        slews             {0.01 0.04 0.12 0.3 0.75}
+        slews             {0.01 0.04 0.12 0.2 0.3 0.5 0.75}
         loads             {0.0005 0.002 0.005 0.012 0.03}
         constraint_slews  {0.01 0.12 0.5}
         delay_level       0.5

@@ -41,7 +41,7 @@ every run, as signoff's own decks do.
 =====================  ==============================================
 index                  values
 =====================  ==============================================
-input slew             0.01, 0.04, 0.12, 0.3, 0.75 ns
+input slew             0.01, 0.04, 0.12, 0.2, 0.3, 0.5, 0.75 ns
 output load            0.0005, 0.002, 0.005, 0.012, 0.03 pF
 setup and hold slews   0.01, 0.12, 0.5 ns (enable and data)
 =====================  ==============================================
@@ -177,8 +177,13 @@ table checks and the Liberty writer) is tested in ``tests/char.test``.
 Limits
 ------
 
-- Signoff compares a cell library's tables at grid points and bends only. How
-  close the tables come between grid points was not measured.
+- Signoff compares a cell library's tables at grid points and bends only,
+  and no test of the project simulates between them. The slews 0.2 and
+  0.5 ns were added after a one-off probe at ``tt`` found the ``fire`` to
+  ``pred`` fall of ``gasp_pred_drv`` 5% to 7% off the bilinear value between
+  the points of a grid of five slews. On the grid of seven, the same probe
+  found 290 points between grid points of four cells within 5% or 2 ps, the
+  worst 3.8% off.
 - The tables have no ``min_pulse_width`` of ``G`` and no internal power of
   input pins that move no output.
 - The energy of an edge is charged to the arc whose run it is. A latch edge

@@ -313,7 +313,7 @@ test char-liberty-4 {a table with a missing row is refused} -body {
     set arc [lindex [dict get $result arcs] 0]
     dict set arc tables cell_rise [lrange [dict get $arc tables cell_rise] 1 end]
     char::liberty tt [list [dict replace $result arcs [list $arc]]] {lut_mux2 10.0}
-} -returnCodes error -result {cell_rise has 4 rows, its index 5}
+} -returnCodes error -result {cell_rise has 6 rows, its index 7}
 
 test char-liberty-5 {a value that is not a number is refused} -body {
     set result [small_result]
