@@ -83,6 +83,9 @@ proc main {root arguments} {
             if {[info exists ::env(CHAR_JOBS)]} {
                 set jobs $::env(CHAR_JOBS)
             }
+            if {![string is integer -strict $jobs] || $jobs < 1} {
+                error "CHAR_JOBS must be a whole number of at least 1, not \"$jobs\""
+            }
             ::char::library $root $corners [dict keys $::char::cells] $jobs
             return 0
         }

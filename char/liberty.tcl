@@ -262,6 +262,11 @@ proc ::char::library {root corners names jobs} {
     set queue {}
     foreach corner $corners {
         ::corners::get $corner
+        if {![dict exists [setting operating] $corner]} {
+            error "the characteriser names no operating conditions for corner $corner" {} {CHAR CORNER}
+        }
+    }
+    foreach corner $corners {
         set dir [file join $root build char $corner]
         file delete -force $dir
         file mkdir $dir

@@ -341,4 +341,28 @@ test char-specify-3 {a timing group without a delay table fails} -body {
     specify::cell_paths [lindex [specify::children [specify::parse $text] cell] 0]
 } -returnCodes error -result {timing of Q from D has no delay table}
 
+# Command line
+
+proc char_command {args} {
+    catch {exec env CHAR_JOBS=2 [info nameofexecutable] [file join $::root orderchain.tcl] char {*}$args 2>@1} output
+    return [lindex [split $output \n] 0]
+}
+
+test char-command-1 {a corner that the corner table lacks is refused} -body {
+    char_command -corner nokit
+} -result {orderchain: unknown corner "nokit": the corner table holds tt, ss, ff_hot}
+
+test char-command-2 {a corner without operating conditions is refused before any run} -body {
+    char_command -corner tt -corner ff_hot
+} -result {orderchain: the characteriser names no operating conditions for corner ff_hot}
+
+test char-command-3 {no corner is refused} -body {
+    char_command
+} -result {orderchain: char needs at least one -corner}
+
+test char-command-4 {a job count below one is refused} -body {
+    catch {exec env CHAR_JOBS=0 [info nameofexecutable] [file join $::root orderchain.tcl] char -corner tt 2>@1} output
+    lindex [split $output \n] 0
+} -result {orderchain: CHAR_JOBS must be a whole number of at least 1, not "0"}
+
 cleanupTests

@@ -56,7 +56,7 @@ proc second_deck {dir} {
         ".end"]
     set deck [file join $dir second.spice]
     write_file $deck [join $lines \n]\n
-    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set here [pwd]
     cd $dir
     set code [catch {run_ngspice second.spice second.log} output]
