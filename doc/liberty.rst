@@ -107,7 +107,9 @@ the length that sufficed.
 - **Disable arcs.** The pull switch closes as the edge begins, so the output
   moves to the other rail through 10 kohm once the driver lets go. The delay
   is the time to half the supply. Signoff does not simulate disable arcs
-  again, so these tables are the characteriser's own.
+  again, so these tables are the characteriser's own, and
+  ``tests/char_sim.test`` compares one of them with a plain deck (see
+  "Checks").
 - **Setup and hold** of the latch. Bisection to 0.5 ps finds the latest ``D``
   edge before the falling ``G`` that the latch still captures (setup) and the
   earliest edge after it that leaves the stored level (hold), each read from
@@ -164,6 +166,11 @@ no sequence that shows a delay of ``sb_pass``. That item stays open under a
 runs the ``A`` to ``B`` rise at 0.04 ns into 5 fF in a plain deck at ``tt``
 and fails where the table's delay or slew differs by more than 5% or 2 ps
 (28.07 against 28.27 ps and 64.48 against 64.51 ps on 2026-12-20).
+
+The same deck times the ``fire`` to ``succ`` disable arc of
+``gasp_succ_drv`` at 0.04 ns into 5 fF, with a 10 kohm pull to ground that
+closes as ``fire`` starts to fall, and the test fails outside 5% or 2 ps of
+the table (188.91 against 188.96 ps on 2026-12-20).
 
 The same test compares the slope of the ``fire`` to ``pred`` fall of
 ``gasp_pred_drv`` between 12 and 30 fF with a hand figure, 18 fF discharged

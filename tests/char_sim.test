@@ -29,13 +29,15 @@ proc timing {cell out related type} {
 }
 
 # One plain deck: the pred driver's pull-down current with pred held at
-# three quarters of the supply, and the pass cell's A to B edge at the
-# grid's second slew (0.04 ns, a ramp of 0.0667 ns) into 5 fF
+# three quarters of the supply, the pass cell's A to B edge at the grid's
+# second slew (0.04 ns, a ramp of 0.0667 ns) into 5 fF, and the succ
+# driver let go by a falling fire while a 10 kohm pull to ground closes
 proc second_deck {dir} {
     set lines [list "* orderchain Liberty checks" \
         ".lib \"[::corners::library]\" tt" \
         ".include \"[file join $::extracted gasp_pred_drv.spice]\"" \
         ".include \"[file join $::extracted sb_pass.spice]\"" \
+        ".include \"[file join $::extracted gasp_succ_drv.spice]\"" \
         ".temp 25" \
         "vvdd vdd 0 1.8" \
         "xdrv vdd 0 vdd 0 0 vdd vdd pred gasp_pred_drv" \
@@ -43,15 +45,23 @@ proc second_deck {dir} {
         "xpass a b vdd 0 0 0 vdd vdd sb_pass" \
         "va a 0 pwl(0 0 0.2n 0 0.26667n 1.8)" \
         "cb b 0 5f" \
+        "xsucc fire 0 0 0 vdd vdd succ gasp_succ_drv" \
+        "vfire fire 0 pwl(0 1.8 0.2n 1.8 0.26667n 0)" \
+        "csucc succ 0 5f" \
+        ".model pull sw vt=0.5 vh=0.1 ron=10k roff=1e15" \
+        "spull succ 0 pull_on 0 pull" \
+        "vpull pull_on 0 pwl(0 0 0.2n 0 0.2001n 1)" \
         ".control" \
         "op" \
         "print i(vpred)" \
         "tran 0.1p 1.5n 0 1p" \
         "meas tran measured_delay trig v(a) val=0.9 rise=1 targ v(b) val=0.9 rise=1" \
         "meas tran measured_slew trig v(b) val=0.36 rise=1 targ v(b) val=1.44 rise=1" \
+        "meas tran measured_release trig v(fire) val=0.9 fall=1 targ v(succ) val=0.9 fall=1" \
         "let pass_delay = measured_delay" \
         "let pass_slew = measured_slew" \
-        "print pass_delay pass_slew" \
+        "let release_delay = measured_release" \
+        "print pass_delay pass_slew release_delay" \
         ".endc" \
         ".end"]
     set deck [file join $dir second.spice]
@@ -64,7 +74,7 @@ proc second_deck {dir} {
     if {$code} {
         error $output
     }
-    return [ngspice_values $output {vpred pass_delay pass_slew}]
+    return [ngspice_values $output {vpred pass_delay pass_slew release_delay}]
 }
 
 set dir [file join $root build tests char_sim]
@@ -101,6 +111,14 @@ test char-second-2 {the pass cell's A to B rise slew agrees with a plain deck wi
     set table [expr {[specify::table_entry $timing rise_transition 1 2] * 1e-9}]
     set plain [dict get $second pass_slew]
     puts "char-second-2: table [format %.2f [expr {$table * 1e12}]] ps, plain deck [format %.2f [expr {$plain * 1e12}]] ps"
+    expr {abs($table - $plain) <= max(0.05 * $plain, 2e-12)}
+} -result 1
+
+test char-second-3 {the succ driver's disable delay agrees with a plain deck within 5% or 2 ps} -body {
+    set timing [timing gasp_succ_drv succ fire three_state_disable]
+    set table [expr {[specify::table_entry $timing cell_fall 1 2] * 1e-9}]
+    set plain [dict get $second release_delay]
+    puts "char-second-3: table [format %.2f [expr {$table * 1e12}]] ps, plain deck [format %.2f [expr {$plain * 1e12}]] ps"
     expr {abs($table - $plain) <= max(0.05 * $plain, 2e-12)}
 } -result 1
 
