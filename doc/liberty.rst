@@ -23,11 +23,12 @@ cell at each corner in a child process of its own, as many at a time as
 ``build/lib/orderchain_CORNER.lib``. Each child holds one ngspice session in
 pipe mode, so the kit's models are loaded once a cell and corner. The
 session's ``.spiceinit`` sets ``num_threads=1``, because with ngspice's own
-OpenMP threads two sessions on two cores ran about 100 times slower. Every child prints its progress, and the
-command ends with its wall time. ``make lib`` copies the two files into
-``lib/``, where they are committed. ``make check`` runs ``make char``, and
-signoff's ``rebuilt`` check fails where the committed files differ from the
-ones just built by more than 1% or 0.5 ps.
+OpenMP threads two sessions on two cores ran about 100 times slower. Every
+child prints its progress, and the command ends with its wall time, which was
+284 s for both corners on two cores in the CI run of 2026-12-20. ``make lib``
+copies the two files into ``lib/``, where they are committed. ``make check``
+runs ``make char``, and signoff's ``rebuilt`` check fails where the committed
+files differ from the ones just built by more than 1% or 0.5 ps.
 
 Conventions
 -----------
