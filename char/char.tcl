@@ -576,18 +576,6 @@ proc ::char::session_command {session commands} {
     return $output
 }
 
-# First line of ngspice output that reports a failure, or nothing
-proc ::char::ngspice_failure {output} {
-    foreach line [split $output \n] {
-        regsub {^ngspice \d+ -> } $line {} line
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
-                || [regexp -nocase {simulation interrupted|no simulations run|timestep too small|singular matrix|doAnalyses|aborted|not available or has zero length|no such vector} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
-}
-
 proc ::char::session_close {session} {
     set channel [dict get $session channel]
     catch {puts $channel quit}
@@ -819,7 +807,8 @@ proc ::char::leakage {session description name cells vdd} {
             set output [session_command $session [join [list \
                 "option gmin=$gmin abstol=[setting leakage_abstol]" op \
                 "print [join [lmap source $sources {format i(%s) $source}] { }]"] \n]]
-            lappend powers [source_power [ngspice_values $output $sources] $sources $voltages]
+            set currents [ngspice_values $output $sources]
+            lappend powers [::measure::power [dict create {*}[concat {*}[lmap source $sources voltage $voltages {list $source $voltage}]]] $currents]
         }
         set floor [expr {2 * [llength $devices] * [tcl::mathfunc::max {*}[setting leakage_gmins]] * $vdd * $vdd}]
         if {![agrees {*}[lrange $powers 0 1] [setting leakage_agreement] $floor]} {
@@ -834,22 +823,13 @@ proc ::char::leakage {session description name cells vdd} {
     return $result
 }
 
-# Power of every source, each at its own voltage
-proc ::char::source_power {currents sources voltages} {
-    set power 0.0
-    foreach source $sources voltage $voltages {
-        set power [expr {$power - $voltage * [dict get $currents $source]}]
-    }
-    return $power
-}
-
 # Two figures agree within a share of the larger or an absolute floor.
 # The floor is the power that gmin can carry across both junctions of
 # every device at the supply, which swamps the few states that leak less
 # than 0.1 pW.
 proc ::char::agrees {first second share floor} {
-    set difference [expr {abs($first - $second)}]
-    return [expr {$difference <= $share * max(abs($first), abs($second)) || $difference <= $floor}]
+    return [expr {[::measure::disagreement $first $second] <= $share
+        || abs($first - $second) <= $floor}]
 }
 
 # Capacitance of a pin: charge over swing at each edge, averaged over the

@@ -47,16 +47,27 @@ proc run_ngspice {deck log} {
     return [finish_ngspice [start_ngspice $deck] $log]
 }
 
+# First line of ngspice output that reports a failure, or nothing; a
+# prompt that pipe mode prints before a command is not part of the line
+proc ngspice_failure {text} {
+    foreach line [split $text \n] {
+        regsub {^ngspice \d+ -> } $line {} line
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
+                || [regexp -nocase {could not find a valid modelname|simulation interrupted|no simulations run|simulation\(s\) aborted|timestep too small|singular matrix|doAnalyses|not available or has zero length|no such vector} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
 # Fail on ngspice output that is empty or reports a failure
 proc ngspice_check {text} {
     if {[string trim $text] eq ""} {
         error "ngspice output is empty" {} {NGSPICE OUTPUT}
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
-                || [regexp -nocase {could not find a valid modelname|simulation interrupted|no simulations run|simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
-            error "ngspice reported a failure: [string trim $line]" {} {NGSPICE OUTPUT}
-        }
+    set failure [ngspice_failure $text]
+    if {$failure ne ""} {
+        error "ngspice reported a failure: $failure" {} {NGSPICE OUTPUT}
     }
 }
 

@@ -253,18 +253,18 @@ test char-agrees-2 {below the gmin floor two figures agree} -body {
 } -result {1 0}
 
 test char-source-power-1 {leakage counts every source at its own voltage} -body {
-    format %.3g [char::source_power {vvpwr -1e-12 vvpb -2e-12 v_a -1e-13} {vvpwr vvpb v_a} {1.8 1.8 1.8}]
+    format %.3g [::measure::power {vvpwr 1.8 vvpb 1.8 v_a 1.8} {vvpwr -1e-12 vvpb -2e-12 v_a -1e-13}]
 } -result 5.58e-12
 
 test char-source-power-2 {a source missing from the printed currents fails} -body {
-    char::source_power {vvpwr -1e-12} {vvpwr vvpb} {1.8 1.8}
+    ::measure::power {vvpwr 1.8 vvpb 1.8} {vvpwr -1e-12}
 } -returnCodes error -match glob -result {*vvpb*}
 
 test char-ngspice-failure-1 {an error, a missing vector and a step failure are found} -body {
-    list [char::ngspice_failure "ngspice 12 -> op\nError: no such vector a0\n"] \
-        [char::ngspice_failure "Warning from checkvalid: vector i(vvpwr) is not available or has zero length.\n"] \
-        [char::ngspice_failure "doAnalyses: TRAN:  Timestep too small\n"] \
-        [char::ngspice_failure "ngspice 3 -> tran 1e-12 1e-9\nNo. of Data Rows : 1521\n"]
+    list [ngspice_failure "ngspice 12 -> op\nError: no such vector a0\n"] \
+        [ngspice_failure "Warning from checkvalid: vector i(vvpwr) is not available or has zero length.\n"] \
+        [ngspice_failure "doAnalyses: TRAN:  Timestep too small\n"] \
+        [ngspice_failure "ngspice 3 -> tran 1e-12 1e-9\nNo. of Data Rows : 1521\n"]
 } -result {{Error: no such vector a0} {Warning from checkvalid: vector i(vvpwr) is not available or has zero length.} {doAnalyses: TRAN:  Timestep too small} {}}
 
 # Liberty
