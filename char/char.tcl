@@ -14,10 +14,11 @@ source [file join $::char::here liberty.tcl]
 # slew over 0.6. Loads are in pF and times in ns, as in the Liberty file.
 #
 # A run lasts its edge plus run_ns. Where the output has not finished its
-# swing by then, the run is repeated with twice the time, up to
-# longer_runs times, because a keeper-driven edge into the largest load at
-# ss takes several ns. The next grid point of the edge starts from the
-# length that sufficed.
+# swing by then, or any output is further than settle_share of the supply
+# from a rail, the run is repeated with twice the time, up to longer_runs
+# times, because a keeper-driven edge into the largest load at ss takes
+# several ns. The next grid point of the edge starts from the length that
+# sufficed.
 #
 # Setup and hold are the offsets at which the latch just captures or just
 # keeps its data, searched to search_ps by bisection and then moved out by
@@ -49,6 +50,9 @@ namespace eval ::char {
         constraint_guard_ps 1.0
         capacitance_slew  0.04
         pull_ohm          10e3
+        settle_share      0.01
+        charged_share     0.75
+        uncharged_share   0.25
         leakage_gmins     {1e-15 1e-16}
         leakage_abstol    1e-17
         leakage_agreement 0.05
@@ -474,36 +478,91 @@ proc ::char::charge {times currents from} {
     return $total
 }
 
-# Energy drawn from the supplies after the edge starts, less the static
-# power over that time and the CV2 of each load that rises while the
-# supplies charge it
-proc ::char::edge_energy {waves vdd measure loads} {
-    set times [dict get $waves times]
-    set start [expr {[dict get $measure start] * 1e-9}]
-    set currents {}
-    foreach power [dict get $waves values i(vvpwr)] well [dict get $waves values i(vvpb)] {
-        lappend currents [expr {-($power + $well) * $vdd}]
-    }
+# Charge that a source delivers after a time, less what it delivered
+# just before that time, which is its static current
+proc ::char::delivered {times currents from} {
     set static 0.0
     foreach time $times current $currents {
-        if {$time > $start} break
+        if {$time > $from} break
         set static $current
     }
-    set energy [expr {[charge $times $currents $start] - $static * ([lindex $times end] - $start)}]
+    return [expr {-([charge $times $currents $from] - $static * ([lindex $times end] - $from))}]
+}
 
-    # A pass path charges its load from its input, not from the supplies
-    set supplied [expr {$energy / $vdd}]
-    set charged 0.0
+proc ::char::current {waves source} {
+    if {![dict exists $waves values i($source)]} {
+        error "no current of the source $source in the waves" {} {CHAR MEASURE}
+    }
+    return [dict get $waves values i($source)]
+}
+
+# What the sources give from the edge on: the supplies' energy and charge,
+# the charge of the pin and pull sources, and the load that rises
+proc ::char::edge_charges {waves vdd measure loads others} {
+    set times [dict get $waves times]
+    set start [expr {[dict get $measure start] * 1e-9}]
+    set supply_charge 0.0
+    foreach source {vvpwr vvpb} {
+        set supply_charge [expr {$supply_charge + [delivered $times [current $waves $source] $start]}]
+    }
+    set other_charge 0.0
+    foreach source $others {
+        set other_charge [expr {$other_charge + [delivered $times [current $waves $source] $start]}]
+    }
+    set rising 0.0
     dict for {pin load} $loads {
         set values [dict get $waves values $pin]
         if {[lindex $values 0] < 0.5 * $vdd && [lindex $values end] > 0.5 * $vdd} {
-            set charged [expr {$charged + $load * 1e-12}]
+            set rising [expr {$rising + $load * 1e-12}]
         }
     }
-    if {$charged > 0 && $supplied >= 0.5 * $charged * $vdd} {
-        set energy [expr {$energy - $charged * $vdd * $vdd}]
+    return [dict create supply [expr {$supply_charge * $vdd}] supply_charge $supply_charge \
+        other_charge $other_charge rising $rising]
+}
+
+# Share of the rising loads' charge that the supplies give, 1 or 0, from
+# how each kind of source's charge grows with the load over one row of
+# loads. The supplies charge the loads where their charge grows by at least
+# charged_share of the supply for each farad; a pass path or a pull does
+# where the supplies' growth is at most uncharged_share and the pin and pull
+# sources' at least charged_share. A growth in between fails, so that no
+# arc can sit on a threshold. An input that fights a loaded output, as the
+# latch's D does its keeper, also grows with the load but leaves the share.
+proc ::char::supply_share {row vdd} {
+    set first [lindex $row 0]
+    set last [lindex $row end]
+    set added [expr {[dict get $last rising] - [dict get $first rising]}]
+    if {$added <= 0} {
+        return 1
     }
-    return $energy
+    set supplies [expr {([dict get $last supply_charge] - [dict get $first supply_charge]) / $added / $vdd}]
+    set others [expr {([dict get $last other_charge] - [dict get $first other_charge]) / $added / $vdd}]
+    if {$supplies >= [setting charged_share]} {
+        return 1
+    }
+    if {$supplies <= [setting uncharged_share] && $others >= [setting charged_share]} {
+        return 0
+    }
+    error [format "the rising loads take %.2f of their charge from the supplies and %.2f from the pin\
+        and pull sources" $supplies $others] {} {CHAR MEASURE}
+}
+
+# Energy of one edge: the supplies' energy less the CV2 of the share of
+# the rising loads that they charge
+proc ::char::edge_energy {charges share vdd} {
+    return [expr {[dict get $charges supply] - $share * [dict get $charges rising] * $vdd * $vdd}]
+}
+
+# Every output within settle_share of a rail at the end of a run
+proc ::char::settled {waves vdd outputs} {
+    set limit [expr {[setting settle_share] * $vdd}]
+    foreach pin $outputs {
+        set value [lindex [dict get $waves values $pin] end]
+        if {min(abs($value), abs($vdd - $value)) > $limit} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Largest delay of several runs, with the slew and energy of that run
@@ -681,12 +740,21 @@ proc ::char::run_commands {run file vdd vectors} {
     return [join $lines \n]
 }
 
+# Pin and pull sources of a run, which can charge a load besides the supplies
+proc ::char::other_sources {run} {
+    set sources [lmap pin [dict keys [dict get $run pins]] {format v_%s [string tolower $pin]}]
+    foreach pin [dict get $run outputs] {
+        lappend sources vp_[string tolower $pin]
+    }
+    return $sources
+}
+
 # Run one transient and read its waves
 proc ::char::simulate {session run file vdd} {
     set pins [dict keys [dict get $run pins]]
     set vectors [lmap pin $pins {format v(%s) [string tolower $pin]}]
     set names $pins
-    foreach current [concat {vvpwr vvpb} [lmap pin $pins {format v_%s [string tolower $pin]}]] {
+    foreach current [concat {vvpwr vvpb} [other_sources $run]] {
         lappend vectors i($current)
         lappend names i($current)
     }
@@ -900,20 +968,30 @@ proc ::char::arc_tables {session description arc vdd dir counter} {
         set energies {}
         set lengths {}
         foreach slew [setting slews] {
-            set delay_row {}
-            set slew_row {}
-            set energy_row {}
-            foreach load [setting loads] {
-                set results {}
-                foreach transition $transitions {
-                    set key [dict get $transition side]/[dict get $transition edge]
+            # Run each side state over the whole row of loads, so that its
+            # energy can tell which sources charge the load
+            set rows {}
+            foreach transition $transitions {
+                set key [dict get $transition side]/[dict get $transition edge]
+                set row {}
+                foreach load [setting loads] {
                     set run_ns [expr {[dict exists $lengths $key] ? [dict get $lengths $key] : [setting run_ns]}]
                     set result [edge_result $session $description $arc $transition \
                         $slew $load $vdd $dir runs $run_ns]
                     dict set lengths $key [dict get $result run_ns]
-                    lappend results $result
+                    lappend row $result
                 }
-                set result [slowest $results]
+                set share [supply_share [lmap result $row {dict get $result charges}] $vdd]
+                lappend rows [lmap result $row {
+                    dict set result energy [edge_energy [dict get $result charges] $share $vdd]
+                }]
+            }
+
+            set delay_row {}
+            set slew_row {}
+            set energy_row {}
+            for {set index 0} {$index < [llength [setting loads]]} {incr index} {
+                set result [slowest [lmap row $rows {lindex $row $index}]]
                 lappend delay_row [expr {[dict get $result delay] * 1e9}]
                 lappend slew_row [expr {[dict get $result slew] * 1e9}]
                 lappend energy_row [expr {[dict get $result energy] * 1e12}]
@@ -929,23 +1007,27 @@ proc ::char::arc_tables {session description arc vdd dir counter} {
     return $tables
 }
 
-# One edge at one grid point, run again with more time until it finishes
+# One edge at one grid point, run again with more time until its output
+# finishes its swing and every output has settled
 proc ::char::edge_result {session description arc transition slew load vdd dir counter run_ns} {
     upvar 1 $counter runs
     for {set attempt 0} {$attempt <= [setting longer_runs]} {incr attempt} {
+        if {$attempt > 0} {
+            set run_ns [expr {$run_ns * 2}]
+        }
         set run [edge_run $description $vdd $arc $transition $slew $load $run_ns]
         set waves [simulate $session $run [file join $dir edge.txt] $vdd]
         incr runs
         set times [edge_times $waves $vdd [dict get $run measure]]
-        if {[dict size $times] > 0} {
-            dict set times energy [edge_energy $waves $vdd [dict get $run measure] [dict get $run loads]]
+        if {[dict size $times] > 0 && [settled $waves $vdd [dict get $run outputs]]} {
+            dict set times charges [edge_charges $waves $vdd [dict get $run measure] \
+                [dict get $run loads] [other_sources $run]]
             dict set times run_ns $run_ns
             return $times
         }
-        set run_ns [expr {$run_ns * 2}]
     }
     error "[dict get $arc related] to [dict get $arc out] ([dict get $transition edge],\
-        side [dict get $transition side]) did not finish its swing in $run_ns ns" {} {CHAR MEASURE}
+        side [dict get $transition side]) did not settle in $run_ns ns" {} {CHAR MEASURE}
 }
 
 # Setup or hold run of the latch: data moves to level at an offset from

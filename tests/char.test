@@ -232,16 +232,120 @@ test char-charge-1 {a current of 1 mA from 1 to 3 ns carries 1 pC after 2 ns} -b
     format %.4g [char::charge $times $currents 2e-9]
 } -result 1e-12
 
-test char-energy-1 {a load that the supplies charge is taken off, one that the input charges is not} -body {
-    # 0.5 mA from the supplies for 20 ps is 18 fJ; the 5 fF load's CV2 is 16.2 fJ
-    set supplied [waves {y i(vvpwr) i(vvpb)} {y {0 0 200e-12 0 220e-12 1.8 400e-12 1.8}
-        i(vvpwr) {0 0 200e-12 0 200e-12 -5e-4 220e-12 -5e-4 220e-12 0 400e-12 0} i(vvpb) {0 0 400e-12 0}}]
-    set passed [waves {y i(vvpwr) i(vvpb)} {y {0 0 200e-12 0 220e-12 1.8 400e-12 1.8}
-        i(vvpwr) {0 0 400e-12 0} i(vvpb) {0 0 400e-12 0}}]
-    set measure {out_edge rise start 0.1}
-    list [format %.2f [expr {[char::edge_energy $supplied 1.8 $measure {y 0.005}] * 1e15}]] \
-        [format %.2f [expr {[char::edge_energy $passed 1.8 $measure {y 0.005}] * 1e15}]]
-} -result {1.80 0.00}
+# Waves of one edge at 0.2 ns: y rises in 20 ps while each named source
+# gives a steady current over those 20 ps
+proc edge_waves {supply input} {
+    set sources {}
+    foreach {name current} [list i(vvpwr) $supply i(v_a) $input] {
+        dict set sources $name [list 0 0 200e-12 0 200e-12 [expr {-$current}] 220e-12 [expr {-$current}] \
+            220e-12 0 400e-12 0]
+    }
+    return [waves {y i(vvpwr) i(vvpb) i(v_a)} [dict merge [dict create y {0 0 200e-12 0 220e-12 1.8 400e-12 1.8} \
+        i(vvpb) {0 0 400e-12 0}] $sources]]
+}
+
+# Charges of one edge into load pF, with the supplies giving supply and
+# the input a given charge per farad of load on top of base charges
+proc edge_point {load supply_slope input_slope {supply_base 0} {input_base 0}} {
+    set farads [expr {$load * 1e-12}]
+    set supply [expr {($supply_base + $supply_slope * $farads) / 20e-12}]
+    set input [expr {($input_base + $input_slope * $farads) / 20e-12}]
+    char::edge_charges [edge_waves $supply $input] 1.8 {start 0.1} [list y $load] {v_a}
+}
+
+test char-charges-1 {the charges of an edge are each source's less its static current} -body {
+    # 0.5 mA from the supplies and 0.1 mA from the input for 20 ps
+    set charges [char::edge_charges [edge_waves 5e-4 1e-4] 1.8 {start 0.1} {y 0.005} {v_a}]
+    lmap key {supply supply_charge other_charge rising} {format %.3g [dict get $charges $key]}
+} -result {1.8e-14 1e-14 2e-15 5e-15}
+
+test char-charges-2 {a source missing from the waves fails} -body {
+    char::edge_charges [edge_waves 5e-4 1e-4] 1.8 {start 0.1} {y 0.005} {v_a v_s}
+} -returnCodes error -result {no current of the source v_s in the waves}
+
+test char-energy-1 {a load that the supplies charge is taken off} -body {
+    # Supplies give 1.8 V per farad of load and 2 fC besides
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 1.8 0 2e-15}]
+    set share [char::supply_share $row 1.8]
+    list $share [format %.2f [expr {[char::edge_energy [lindex $row 1] $share 1.8] * 1e15}]]
+} -result {1 3.60}
+
+test char-energy-2 {a load that a pass path charges from its input stays in} -body {
+    # The input gives the load's charge, the supplies a steady 4.5 fC
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 0 1.8 4.5e-15}]
+    set share [char::supply_share $row 1.8]
+    list $share [format %.2f [expr {[char::edge_energy [lindex $row 1] $share 1.8] * 1e15}]]
+} -result {0 8.10}
+
+test char-energy-3 {supply energy just above the load's CV2 keeps a pass path's load in} -body {
+    # 5 fF at 1.8 V: CV2 is 16.2 fJ and the supplies give 16.2 fJ plus 1%
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 0 1.8 [expr {1.01 * 9e-15}]}]
+    set share [char::supply_share $row 1.8]
+    format %.2f [expr {[char::edge_energy [lindex $row 1] $share 1.8] * 1e15}]
+} -result 16.36
+
+test char-energy-4 {supply energy just below the load's CV2 keeps a pass path's load in} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 0 1.8 [expr {0.99 * 9e-15}]}]
+    set share [char::supply_share $row 1.8]
+    format %.2f [expr {[char::edge_energy [lindex $row 1] $share 1.8] * 1e15}]
+} -result 16.04
+
+test char-energy-5 {supply energy just above and below the load's CV2 of a driven load is taken off} -body {
+    # The supplies charge the load and give 1% more or less besides
+    set above [lmap load {0.0005 0.005 0.03} {edge_point $load 1.8 0 [expr {0.01 * 9e-15}]}]
+    set below [lmap load {0.0005 0.005 0.03} {edge_point $load 1.8 0 [expr {-0.01 * 9e-15}]}]
+    lmap row [list $above $below] {
+        format %.2f [expr {[char::edge_energy [lindex $row 1] [char::supply_share $row 1.8] 1.8] * 1e15}]
+    }
+} -result {0.16 -0.16}
+
+test char-energy-6 {supplies that give just over 75% of the load's charge charge it} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load [expr {0.76 * 1.8}] 0}]
+    char::supply_share $row 1.8
+} -result 1
+
+test char-energy-7 {supplies that give just under 75% of the load's charge fail} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load [expr {0.74 * 1.8}] [expr {0.26 * 1.8}]}]
+    char::supply_share $row 1.8
+} -returnCodes error -result {the rising loads take 0.74 of their charge from the supplies and 0.26 from the pin and pull sources}
+
+test char-energy-8 {supplies that give just under 25% leave the load to the input} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load [expr {0.24 * 1.8}] [expr {0.76 * 1.8}]}]
+    char::supply_share $row 1.8
+} -result 0
+
+test char-energy-9 {supplies that give just over 25% fail} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load [expr {0.26 * 1.8}] [expr {0.76 * 1.8}]}]
+    char::supply_share $row 1.8
+} -returnCodes error -result {the rising loads take 0.26 of their charge from the supplies and 0.76 from the pin and pull sources}
+
+test char-energy-10 {an input that gives just under 75% of the load's charge fails} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 0 [expr {0.74 * 1.8}]}]
+    char::supply_share $row 1.8
+} -returnCodes error -result {the rising loads take 0.00 of their charge from the supplies and 0.74 from the pin and pull sources}
+
+test char-energy-11 {an input that fights a loaded output longer leaves the loads to the supplies} -body {
+    # The supplies give 1.8 V per farad, and the latch's D 0.2 V per farad more
+    # while the slower Q keeps its keeper fighting
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 1.8 0.2}]
+    char::supply_share $row 1.8
+} -result 1
+
+test char-energy-12 {supplies that grow by more than the load's charge charge it} -body {
+    set row [lmap load {0.0005 0.005 0.03} {edge_point $load 1.9 0}]
+    char::supply_share $row 1.8
+} -result 1
+
+test char-energy-13 {a row with no rising load takes the supplies' energy as it is} -body {
+    char::supply_share {{rising 0 supply_charge 1e-15 other_charge 0} {rising 0 supply_charge 2e-15 other_charge 0}} 1.8
+} -result 1
+
+test char-settled-1 {every output must end within 1% of a rail} -body {
+    set near [waves {q qn} {q {0 0 1e-9 1.783} qn {0 1.8 1e-9 0.017}}]
+    set far [waves {q qn} {q {0 0 1e-9 1.781} qn {0 1.8 1e-9 0.017}}]
+    set low [waves {q qn} {q {0 0 1e-9 1.783} qn {0 1.8 1e-9 0.019}}]
+    list [char::settled $near 1.8 {q qn}] [char::settled $far 1.8 {q qn}] [char::settled $low 1.8 {q qn}]
+} -result {1 0 0}
 
 test char-agrees-1 {leakage at two gmin values agrees within 5% of the larger} -body {
     list [char::agrees 1.0e-12 0.951e-12 0.05 0] [char::agrees 1.0e-12 0.949e-12 0.05 0] \
