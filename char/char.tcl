@@ -50,6 +50,8 @@ namespace eval ::char {
         constraint_guard_ps 1.0
         capacitance_slew  0.04
         pull_ohm          10e3
+        pin_ohm           0.1
+        leakage_pin_ohm   1e3
         settle_share      0.01
         charged_share     0.75
         uncharged_share   0.25
@@ -651,7 +653,7 @@ proc ::char::deck {name corner netlist cells} {
     lappend lines ".lib \"[::corners::library]\" [dict get $conditions process]"
     lappend lines ".include \"$netlist\""
     lappend lines ".temp [dict get $conditions temp]"
-    lappend lines ".model pin_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e15"
+    lappend lines ".model pin_switch sw vt=0.5 vh=0.1 ron=[setting pin_ohm] roff=1e15"
     dict for {supply level} [setting supplies] {
         set net [string tolower $supply]
         lappend lines "v$net $net 0 [expr {$level * $vdd}]"
@@ -857,6 +859,10 @@ proc ::char::leakage {session description name cells vdd} {
             incr index
         }
         lappend commands reset
+
+        # Raise the pin switches' on resistance after the reset, because
+        # 0.1 ohm resolves a pin's current only to about 7 fA at 1.8 V
+        lappend commands "altermod pin_switch ron=[setting leakage_pin_ohm]"
         set sources {vvpwr vvpb vvgnd vvnb}
         set voltages [list $vdd $vdd 0 0]
         dict for {pin level} $pin_levels {
@@ -866,6 +872,16 @@ proc ::char::leakage {session description name cells vdd} {
             lappend commands "alter @vc_$net\[pwl\] = \[ 0 $drive 1 $drive \]"
             lappend sources v_$net
             lappend voltages [expr {$level * $vdd}]
+        }
+
+        # Hold each pull's rail at its output's level, because 1.8 V across
+        # the open pull switch's 1e15 ohm is 3.2 fW
+        foreach pin [dict keys [dict get $description outputs]] {
+            set net [string tolower $pin]
+            set level [expr {[dict get $pin_levels $pin] * $vdd}]
+            lappend commands "alter @vp_$net\[pwl\] = \[ 0 $level 1 $level \]"
+            lappend sources vp_$net
+            lappend voltages $level
         }
         session_command $session [join $commands \n]
 
@@ -887,7 +903,11 @@ proc ::char::leakage {session description name cells vdd} {
         }
         lappend result [dict create when [when $description $levels] power [lindex $powers 0]]
     }
-    session_command $session "option gmin=1e-12 abstol=1e-12"
+    set commands [list "option gmin=1e-12 abstol=1e-12" "altermod pin_switch ron=[setting pin_ohm]"]
+    foreach pin [dict keys [dict get $description outputs]] {
+        lappend commands "alter @vp_[string tolower $pin]\[pwl\] = \[ 0 0 1 0 \]"
+    }
+    session_command $session [join $commands \n]
     return $result
 }
 
