@@ -14,7 +14,7 @@ endef
 
 STUDY_CORNERS := tt ss
 
-.PHONY: all views views-current lef sizing sizing-current char lib specify specify-current ring leak pass tests signoff pending check clean
+.PHONY: all views views-current lef sizing sizing-current char lib specify specify-current ring leak tests signoff pending check clean
 
 all: views
 
@@ -66,13 +66,6 @@ ring-%:
 	@mkdir -p build
 	$(call timed,ring $*,$(TCLSH) orderchain.tcl sim ring -corner $* | tee build/ring_$*.txt)
 
-pass: $(addprefix pass-,$(STUDY_CORNERS))
-
-# Function of the pass cell, which signoff's logic check cannot drive
-pass-%:
-	@mkdir -p build
-	$(call timed,pass $*,$(TCLSH) orderchain.tcl sim pass -corner $* | tee build/pass_$*.txt)
-
 leak-%:
 	@mkdir -p build
 	$(call timed,leak $*,$(TCLSH) orderchain.tcl leak -corner $* | tee build/leak_$*.txt)
@@ -97,8 +90,6 @@ check:
 	$(MAKE) --no-print-directory tests || tests=1; \
 	studies=0; $(MAKE) --no-print-directory ring-tt || studies=1; \
 	$(MAKE) --no-print-directory leak-tt || studies=1; \
-	$(MAKE) --no-print-directory pass-tt || studies=1; \
-	$(MAKE) --no-print-directory pass-ss || studies=1; \
 	signed=0; $(MAKE) --no-print-directory signoff || signed=1; \
 	$(MAKE) --no-print-directory pending; \
 	grep -h -E '^ring tt: best|^leak tt: per held bit|^(sim ring|leak) -corner tt:' build/ring_tt.txt build/leak_tt.txt || studies=1; \

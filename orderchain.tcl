@@ -9,7 +9,6 @@ source [file join $root char char.tcl]
 proc usage {} {
     return "usage: tclsh orderchain.tcl views NAME|all
        tclsh orderchain.tcl sim ring -corner CORNER
-       tclsh orderchain.tcl sim pass -corner CORNER
        tclsh orderchain.tcl leak -corner CORNER
        tclsh orderchain.tcl char -corner CORNER \[-corner CORNER ...\]
        tclsh orderchain.tcl help"
@@ -55,8 +54,8 @@ proc main {root arguments} {
         }
         sim {
             set study [lindex $rest 0]
-            if {$study ni {ring pass}} {
-                error "sim takes the study 'ring' or 'pass'\n[usage]"
+            if {$study ne "ring"} {
+                error "sim takes the study 'ring'\n[usage]"
             }
             set corner [corner_option [lrange $rest 1 end]]
             timed "sim $study -corner $corner" {::study::$study $root $corner}

@@ -1012,14 +1012,56 @@ drew the latch, the leaf and the pass cell (2026-12-20) passed ``drc``,
 ``logic`` on every cell but ``sb_pass``.
 
 Signoff's ``logic`` check drives only input pins, and its ``vectors`` refuse
-a level on ``A`` or ``B``, so it never gives the ``inout`` pins of
-``sb_pass`` a level to pass. That item stays open with a 'tool:' row in
-``signoff/pending``, and ``tclsh orderchain.tcl sim pass -corner C`` stands
-in. It drives each side of the extracted cell at each level with the switch
-on and off, pulls the other side to the opposite rail through 1 Gohm, and
-fails where that side is not within 10% of the rail meant.
+a level on ``A`` or ``B``, so it cannot give the ``inout`` pins of ``sb_pass``
+a level to pass. The cell's ``[[cell]]`` entry in ``signoff/orderchain.toml``
+therefore names the signoff bench ``sb_pass`` (deck ``benches/sb_pass.sp``),
+and the bench's binding rows stand in for the ``logic`` and ``arcs`` checks.
+Signoff runs the bench at ``tt`` and ``ss`` on the netlist that ``signoff
+extract`` writes. In eight cases it ties one side to a rail, with the switch
+on and off, and pulls the far side to the other rail through 1 Gohm. The far
+side must be within 10% of the supply of the driven level while the switch is
+on and of the pulled level while it is off, and ``level_errors`` counts the
+cases where it is not. The bench also times the switch and takes the pin
+capacitance, the six leakage states and the energy of the ``A`` to ``B`` edges,
+each as the characteriser does, and its post script compares them with the
+corner's Liberty.
+
+.. list-table:: Rows of the ``sb_pass`` bench
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - What it holds
+   * - ``sb_pass_levels``
+     - ``sb_pass.level_errors``
+     - at most 0
+     - the levels of the eight cases
+   * - ``sb_pass_liberty``
+     - ``sb_pass.liberty_beyond_2ps_pct``
+     - at most 5
+     - the timing against the Liberty tables (see "Liberty", section
+       "Checks")
+   * - ``sb_pass_liberty_ratio``
+     - ``sb_pass.liberty_largest_ratio``
+     - at most 1.35
+     - the pin capacitance and leakage against the Liberty, greater over
+       lesser (see "Liberty", section "Checks")
+   * - ``sb_pass_liberty_energy``
+     - ``sb_pass.liberty_energy_beyond_fj``
+     - at most 0 fJ
+     - the ``A`` to ``B`` energies against the Liberty beyond 10% or 0.5 fJ
+       (see "Liberty", section "Checks")
+
+``signoff run signoff/orderchain.toml --only logic,spec -v`` passed all four
+rows at both corners on 2026-12-20, with ``level_errors`` 0 at each, and the
+``logic`` check's item ``sb_pass/bench`` with them. The ``arcs`` check was
+not part of that run. While you work on the cell, ``signoff sim
+signoff/orderchain.toml sb_pass`` runs the bench alone and prints every
+figure.
 
 Signoff's ``liberty`` and ``arcs`` checks judge ``lib/orderchain_tt.lib`` and
-``lib/orderchain_ss.lib`` (see "Liberty"). They pass on all six cells at both
-corners, but for the ``arcs`` of ``sb_pass``, which signoff cannot drive
-either and for which ``tests/char_sim.test`` stands in.
+``lib/orderchain_ss.lib`` (see "Liberty"). The ``liberty`` check passes on all
+six cells at both corners, and the ``arcs`` check on the other five. For
+``sb_pass`` the ``arcs`` check simulates nothing and notes that the bench
+stands in.

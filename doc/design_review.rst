@@ -10,7 +10,9 @@ from the second, which adds rules to benches that are not built yet, rows
 a second set of decks, written apart from the project, that ran the revised
 stage's ring and leakage. Rows 31 to 35 come from drawing the latch, the LUT
 leaf and the pass cell and running the ring and leakage with a latch on every
-``fire``, and rows 36 to 39 from characterising the six cells.
+``fire``, rows 36 to 39 from characterising the six cells, and rows 40 to
+44 from judging ``sb_pass`` with a signoff bench and from a second
+simulation of the Liberty's energy, written apart from the project.
 
 Where a covering test is not built yet, the row says so and names the bench or
 check that will cover it. Every such item has its own row in
@@ -385,8 +387,7 @@ check that will cover it. Every such item has its own row in
      - medium
      - A 'tool:' row keeps the item open, and ``sim pass`` drives each side
        of the extracted cell in eight cases at ``tt`` and ``ss``.
-     - ``orderchain:logic:sb_pass/*`` in ``signoff/pending`` and
-       ``tests/study.test`` (``study-pass-1`` to ``-5``).
+     - Replaced by the signoff bench ``sb_pass`` (row 40).
    * - 34
      - With a latch on every ``fire``, the leak chains' sources at VDD and
        at 0 V disagreed by 2.8% a held bit at ``tt`` (1.988 against
@@ -416,7 +417,7 @@ check that will cover it. Every such item has its own row in
      - A 'tool:' row keeps ``orderchain:arcs:sb_pass/*`` open, and a plain
        deck at ``tt`` times the ``A`` to ``B`` rise and its slew against the
        table.
-     - ``tests/char_sim.test`` (``char-second-1`` and ``-2``).
+     - Replaced by the signoff bench ``sb_pass`` (row 40).
    * - 37
      - At ngspice's default gmin (1e-12) most of a cell's leakage in an
        ``.op`` is gmin current. One state of ``gasp_pred_drv`` gave
@@ -443,3 +444,69 @@ check that will cover it. Every such item has its own row in
      - low
      - The characteriser is the project's own Tcl (``char/``).
      - ``doc/liberty.rst``, section "Choice of the characteriser".
+   * - 40
+     - The stand-ins of rows 33 and 36 ran outside signoff's verdict, and the
+       plain deck timed only the ``A`` to ``B`` rise and its slew at ``tt``,
+       so 'tool:' rows kept ``logic`` and ``arcs`` open for ``sb_pass``.
+     - medium
+     - The cell's ``[[cell]]`` entry names the signoff bench ``sb_pass``,
+       whose binding rows stand in for ``logic`` and ``arcs`` at ``tt`` and
+       ``ss`` on the netlist that ``signoff extract`` writes. The bench
+       counts far sides off their rail in the eight level cases of
+       ``sim pass``, and times ``A`` to ``B``, ``B`` to ``A`` and the ``EN``
+       to ``B`` enable and disable at 0.04 ns into 5 fF, each rise and fall
+       with its slew. Its post script holds every figure within 5% or 2 ps
+       of the corner's Liberty. ``sim pass`` and both 'tool:' rows are
+       removed.
+     - Rows ``sb_pass_levels`` and ``sb_pass_liberty`` and the ``logic``
+       item ``sb_pass/bench``, which passed in ``signoff run --only
+       logic,arcs,spec`` on 2026-12-20 (0 level errors, at most 0.14 ps off
+       at ``tt`` and 0.11 ps at ``ss``). ``tests/bench_post.test`` holds the
+       post script just inside and just past both limits. The rows
+       ``sb_pass_liberty_ratio`` and ``sb_pass_liberty_energy`` hold the
+       pin capacitance, the six leakage states and the ``A`` to ``B``
+       energies against the Liberty at both corners.
+   * - 41
+     - The characteriser took a load's CV2 off an edge's energy where the
+       supplies gave at least half of it. On ``lut_mux2``'s ``S`` to ``Y``
+       rise the select inverter's own 8.1 fJ sits on that threshold at
+       5 fF, so the table read -7.6, +7.8 to +8.1 and -8.0 fJ down one
+       column where a second simulation gave +8.2 fJ.
+     - medium
+     - The supplies' share of the rising loads is taken from how their
+       charge grows along the row of loads, 1 at a growth of at least 0.75
+       of the supply for each farad and 0 at most 0.25 with the pin and pull
+       sources giving the load's charge. A growth in between fails the
+       characterisation.
+     - ``char-energy-1`` to ``-13``, and ``char-energy-second-1`` and ``-2``
+       in ``tests/char_sim.test`` (a plain deck at 0.04 and 0.01 ns into
+       5 fF, within 10% or 0.5 fJ).
+   * - 42
+     - An edge's run ended once its output had crossed 80%, so the latch's
+       slow ``Q`` rise into 30 fF was cut short while its whole CV2 came
+       off. ``G`` to ``Q`` rise read -0.81 fJ at 0.04 ns and 30 fF where a
+       plain deck gives 3.77 fJ, and ``gasp_pred_drv``'s ``mc`` to ``pred``
+       rise read -11 fJ at 30 fF against about 9 fJ elsewhere in its row.
+     - medium
+     - A run is repeated with twice the time until every output is within
+       1% of a rail.
+     - ``char-settled-1``, and ``char-energy-second-3`` and ``-4`` (the
+       latch at 0.04 ns into 5 and 30 fF).
+   * - 43
+     - The characteriser read a pin's leakage current through the pin
+       switch's 0.1 ohm, which resolves only about 7 fA at 1.8 V. The two
+       ``sb_pass`` states with ``A`` and ``B`` HI read 2.4 and 1.8 times
+       what they leak (about 18 fA).
+     - low
+     - The pin switches close through 1 kohm while the leakage states are
+       taken.
+     - The ``sb_pass`` bench's row ``sb_pass_liberty_ratio``, which takes
+       both states at ``tt`` and ``ss``.
+   * - 44
+     - While the leakage states were taken, every open pull switch (1e15 ohm)
+       carried 1.8 fA from an output at VDD to its rail at 0 V, which the
+       power of the pull sources did not show.
+     - low
+     - Each pull's rail sits at its output's level while the states are
+       taken, and its source's power is counted.
+     - The ``sb_pass`` bench's row ``sb_pass_liberty_ratio``.

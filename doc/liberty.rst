@@ -127,10 +127,29 @@ the length that sufficed.
   and 1e-16, which must agree within 5% or the power that gmin can carry
   across both junctions of every device, and the file holds the 1e-15 value.
   A pass cell state with its switch on and its two sides apart is left out.
+  While the states are taken, the pin switches close through 1 kohm instead
+  of 0.1 ohm, and each pull's rail sits at its output's level. Through
+  0.1 ohm a pin's current resolves only to about 7 fA at 1.8 V, and 1.8 V
+  across an open pull switch carries 1.8 fA, while the smallest states of
+  ``sb_pass`` leak about 18 fA.
 - **Energy** is what the supplies give from the edge on, less their static
-  power over that time and the CV2 of each load that rises while the supplies
-  charge it. A load that rises through a pass path is charged by the input,
-  so its CV2 stays in.
+  power over that time and the supplies' share of the CV2 of the loads that
+  rise. That share is taken from how the charges grow with the load along
+  the row of loads at one slew and side state. The supplies' charge grows
+  by the supply voltage for each farad of load that they charge, and the
+  pin and pull sources' charge grows where a pass path or a pull charges
+  it. The supplies charge the loads where their charge grows by at least
+  0.75 of the supply voltage for each farad, and a pass path or a pull does
+  where the supplies' growth is at most 0.25 and the other sources' at
+  least 0.75. Any other growth fails the characterisation, so that no arc
+  can sit on a threshold. An input's growth alone never takes the loads
+  from the supplies, because the latch's ``D`` also grows with the load of
+  ``Q`` while it fights the keeper for as long as ``Q`` takes to swing. So a
+  load that rises through a pass path (``lut_mux2``'s ``Y``, either side of
+  ``sb_pass``) keeps its CV2 in the energy, and one that an inverter
+  charges has it taken off, whatever the supplies give to other nodes of
+  the cell. A run lasts until every output is within 1% of a rail, so a
+  slow output's whole swing is in the energy.
 
 Choice of the characteriser
 ---------------------------
@@ -162,16 +181,132 @@ them with the other views and the ``specify`` blocks. Its ``arcs`` check
 simulates every table again at one grid point and at its bends, and the
 setup, hold, capacitance, leakage and energy of each cell. The pass cell's
 ``A`` and ``B`` are ``inout`` and signoff drives only input pins, so it finds
-no sequence that shows a delay of ``sb_pass``. That item stays open under a
-'tool:' row in ``signoff/pending``, and ``tests/char_sim.test`` stands in. It
-runs the ``A`` to ``B`` rise at 0.04 ns into 5 fF in a plain deck at ``tt``
-and fails where the table's delay or slew differs by more than 5% or 2 ps
-(28.07 against 28.27 ps and 64.48 against 64.51 ps on 2026-12-20).
+no sequence that shows a delay of ``sb_pass``. The signoff bench ``sb_pass``
+stands in (see "Central cells", section "Checks"). At every corner that
+signoff runs, it times the ``A`` to ``B`` and ``B`` to ``A`` rise and fall
+and the ``EN`` to ``B`` enable and disable at 0.04 ns into 5 fF, each with its
+slew, in the way that the characteriser takes them. Its post script
+(``benches/sb_pass_post.tcl``) looks up the same 16 entries in the corner's
+committed Liberty and prints ``liberty_beyond_2ps_pct``, the largest
+difference in percent of the bench's figure among those that differ by more
+than 2 ps. The row ``sb_pass_liberty`` holds it at 5 or less, so every figure
+must lie within 5% or 2 ps of its entry. A measure that finds no edge reads
+1 us and fails the row, and a missing figure or table entry fails the run.
+The largest difference was 0.14 ps (0.49%) at ``tt`` and 0.11 ps (0.27%) at
+``ss`` on 2026-12-20.
 
-The same deck times the ``fire`` to ``succ`` disable arc of
-``gasp_succ_drv`` at 0.04 ns into 5 fF, with a 10 kohm pull to ground that
-closes as ``fire`` starts to fall, and the test fails outside 5% or 2 ps of
-the table (188.91 against 188.96 ps on 2026-12-20).
+The same bench takes the capacitance, leakage and energy of ``sb_pass`` as
+the characteriser does (see "How each figure is measured"), and the post
+script compares them with the corner's Liberty.
+
+- **Pin capacitance** of ``EN``, ``EN_N``, ``A`` and ``B`` is the mean charge
+  of a rise and a fall at 0.04 ns over the swing. Where the characteriser
+  averages over every side state, the bench takes one. ``EN`` and ``EN_N``
+  are taken with ``A`` LO and ``B`` HI, a state whose charge is 3% to 5%
+  above the mean of all four, so the bench reads them that much above the
+  Liberty. ``A`` and ``B`` are taken with the switch off and the other side
+  LO.
+- **Leakage** is taken in the six states of the Liberty. Each state has a
+  source of its own on every port, wells included, and a ``.nodeset`` on
+  every net, and is solved in an ``.op`` at gmin 1e-15 and abstol 1e-17.
+- **Energy** is taken on the ``A`` to ``B`` rise and fall at 0.04 ns into
+  5 fF, as the charge that ``VPWR`` and ``VPB`` give from the edge on, less
+  their static current, times the supply voltage. ``B`` rises through the switch from
+  the source of ``A``, so no CV2 is taken off. The energy is mostly the
+  charge of the diffusions' junctions to the nwell, about -10 fJ for the rise
+  and +10 fJ for the fall at ``tt``.
+
+``liberty_largest_ratio`` is the largest ratio, greater over lesser, of a
+capacitance or leakage figure and its Liberty value, and the row
+``sb_pass_liberty_ratio`` holds it at 1.35, the factor of the ``arcs``
+check. ``liberty_energy_beyond_fj`` is the largest amount by which an energy
+differs from its entry beyond the larger of 10% of the bench's figure and
+0.5 fJ, and the row ``sb_pass_liberty_energy`` holds it at 0. The deck sets
+every charge and static current to 1 before it measures them, so a measure
+that fails also fails its row. The figures of 2026-12-20 are given below, with
+capacitance in fF, leakage in nW and energy in fJ.
+
+.. list-table:: sb_pass against the Liberty, 2026-12-20
+   :header-rows: 1
+
+   * - Figure
+     - Liberty ``tt``
+     - Bench ``tt``
+     - Liberty ``ss``
+     - Bench ``ss``
+   * - ``EN`` capacitance
+     - 3.562
+     - 3.670
+     - 3.505
+     - 3.602
+   * - ``EN_N`` capacitance
+     - 4.050
+     - 4.239
+     - 3.996
+     - 4.187
+   * - ``A`` capacitance
+     - 4.280
+     - 4.275
+     - 4.567
+     - 4.563
+   * - ``B`` capacitance
+     - 3.439
+     - 3.436
+     - 3.674
+     - 3.671
+   * - ``!EN&EN_N&!A&!B``
+     - 0.016838
+     - 0.016839
+     - 0.014028
+     - 0.014028
+   * - ``!EN&EN_N&!A&B``
+     - 0.0084838
+     - 0.0084837
+     - 0.013606
+     - 0.013606
+   * - ``!EN&EN_N&A&!B``
+     - 0.0084834
+     - 0.0084833
+     - 0.012330
+     - 0.012330
+   * - ``!EN&EN_N&A&B``
+     - 3.1670e-05
+     - 3.1778e-05
+     - 0.010355
+     - 0.010355
+   * - ``EN&!EN_N&!A&!B``
+     - 3.0525e-05
+     - 3.0526e-05
+     - 0.010344
+     - 0.010344
+   * - ``EN&!EN_N&A&B``
+     - 3.1672e-05
+     - 3.1928e-05
+     - 0.010355
+     - 0.010355
+   * - ``A`` to ``B`` rise energy
+     - -9.975
+     - -9.988
+     - -8.442
+     - -8.452
+   * - ``A`` to ``B`` fall energy
+     - 9.964
+     - 9.979
+     - 8.432
+     - 8.442
+
+The largest ratio was 1.047 at ``tt`` and 1.048 at ``ss``, both for
+``EN_N``, and every energy lay within 0.02 fJ of its entry. The two states
+with ``A`` and ``B`` both HI leak about 18 fA at ``tt``. The first Liberty
+held 7.68e-05 and 5.76e-05 nW for them, 2.4 and 1.8 times the bench, because
+the characteriser read the pins' currents through 0.1 ohm switches and
+across open pull switches (see "How each figure is measured", leakage). The
+bench found it, and the characteriser was corrected.
+
+A plain deck in ``tests/char_sim.test`` times the ``fire`` to ``succ``
+disable arc of ``gasp_succ_drv`` at 0.04 ns into 5 fF, with a 10 kohm pull to
+ground that closes as ``fire`` starts to fall, and the test fails outside 5%
+or 2 ps of the table (188.91 against 188.96 ps on 2026-12-20).
 
 The same test compares the slope of the ``fire`` to ``pred`` fall of
 ``gasp_pred_drv`` between 12 and 30 fF with a hand figure, 18 fF discharged
@@ -196,3 +331,13 @@ Limits
   input pins that move no output.
 - The energy of an edge is charged to the arc whose run it is. A latch edge
   that moves both ``Q`` and ``Q_N`` shows the same energy on both pins.
+- An entry takes the energy of the slowest side state, as it takes its
+  delay, and the tables have no ``when`` per side state. Where the slowest
+  side changes, the energy steps. ``lut_mux2``'s ``S`` to ``Y`` rise at
+  ``ss`` reads about -2.4 to -3.0 fJ at 0.5 fF, where ``S`` rising is the
+  slower side, and 6.2 to 6.9 fJ at the other loads, where ``S`` falling is
+  (a plain deck at 0.01 ns gave -2.34 fJ and 111.5 ps with ``S`` rising,
+  6.85 fJ and 92.2 ps with ``S`` falling). ``gasp_and``'s ``pred`` to
+  ``pred_n`` rise drops from about 65 to 42 fJ at the largest slews and
+  loads. That step was in the first Liberty too and has not been run in a
+  plain deck, so its side states are not confirmed.

@@ -25,10 +25,6 @@
 # same for every chain, so the difference of two chains holds the bits of
 # the stages that the longer chain adds.
 #
-# The pass check drives one side of sb_pass and pulls the other side to the
-# opposite rail through pass_pull_ohm, far above the switch's on resistance
-# and far below its off resistance.
-#
 # ngspice leaves up to about 0.1 pA between the current out of a chain's
 # sources at VDD and the current into its sources at 0 V. The
 # figure per stage is a quarter of the difference of two chains that carry
@@ -75,9 +71,6 @@ namespace eval ::study {
         chain_stages      8
         stage_limit_ps    1500
         stop_fraction     0.75
-
-        pass_cell         sb_pass
-        pass_pull_ohm     1e9
 
         leak_chains       {4 8}
         leak_seed         11

@@ -689,43 +689,6 @@ test study-state-8 {the nodes to set leave the fixed ones out} -body {
     state::nodes [state::flatten $cells inv x1 {in out gnd gnd vdd vdd}] {in 0 gnd 0 vdd 1}
 } -result {out x1.mid}
 
-# Pass cell check
-test study-pass-1 {the pass deck holds eight cases, each side driven at each level with the switch on and off} -body {
-    lassign [study::pass_deck $parts {} tt] text read
-    set lines [split $text \n]
-    list [dict size $read] [dict get $read "en0 b1"] [lsearch -inline -regexp $lines {^ven0_b1_pull }] \
-        [lsearch -inline -regexp $lines {^ven0_b1_en_n }] [lsearch -inline -regexp $lines {^xen1_a0_cell }]
-} -result {8 en0_b1_a {ven0_b1_pull en0_b1_pull 0 0} {ven0_b1_en_n en0_b1_en_n 0 1.8} {xen1_a0_cell en1_a0_a en1_a0_b en1_a0_en en1_a0_en_n en1_a0_vgnd en1_a0_vnb en1_a0_vpb en1_a0_vpwr sb_pass}}
-
-proc pass_values {levels} {
-    lassign [study::pass_deck $::parts {} tt] text read
-    set values {}
-    foreach case [study::pass_cases] level $levels {
-        dict set values "v([dict get $read [dict get $case name]])" $level
-    }
-    return [list $values $read]
-}
-
-test study-pass-2 {levels just inside 10% of their rails pass} -body {
-    lassign [pass_values {0.179 1.621 0 1.8 1.621 0.179 1.8 0}] values read
-    lindex [study::pass_verdict $values $read 1.8] 1
-} -result {}
-
-test study-pass-3 {an off switch whose far side follows, just past 10%, fails at either level} -body {
-    lassign [pass_values {0 1.8 0 1.8 1.619 0.181 1.8 0}] values read
-    lindex [study::pass_verdict $values $read 1.8] 1
-} -result {{en0 a0 at 1.6190 V, meant HI (1.80 V)} {en0 a1 at 0.1810 V, meant LO (0.00 V)}}
-
-test study-pass-4 {an on switch that does not pass a 1 fails} -body {
-    lassign [pass_values {0 1.5 0 1.8 1.8 0 1.8 0}] values read
-    lindex [study::pass_verdict $values $read 1.8] 1
-} -result {{en1 a1 at 1.5000 V, meant HI (1.80 V)}}
-
-test study-pass-5 {a missing level fails} -body {
-    lassign [pass_values {0 1.8 0 1.8 1.8 0 1.8 0}] values read
-    study::pass_verdict [dict remove $values "v(en1_b0_a)"] $read 1.8
-} -returnCodes error -result {no level printed for en1 b0}
-
 # Hand check: 8 x 404.6 ps / 3 items = 1078.93 ps a period, above 8 x 290 / 5
 test study-ring-stop-1 {a run holds 1.2 times the settling, window and one more periods} -body {
     list [format %.1f [expr {[study::ring_stop 3 404.6e-12 290e-12 4] * 1e12}]] \
@@ -735,10 +698,5 @@ test study-ring-stop-1 {a run holds 1.2 times the settling, window and one more 
 test study-ring-stop-2 {the reverse latency sets the period where the bubbles are fewer} -body {
     format %.1f [expr {[study::ring_stop 7 404.6e-12 290e-12 4] * 1e12}]
 } -result 47328.0
-
-test study-pass-6 {a pass cell port that the check does not connect fails} -body {
-    set changed [state::read_netlist [string map {"A B EN EN_N" "A B EN EN_N SPARE"} [read_case parts.spice]]]
-    study::pass_deck $changed {} tt
-} -returnCodes error -result {sb_pass has a port spare that the study table does not connect}
 
 cleanupTests

@@ -9,7 +9,7 @@ The cells are hand-placed Magic layouts on one slice rule table (`rules/slice.tc
 | command | what it does |
 |---|---|
 | `make` | the main job: runs every layout script and Magic in batch for the DRC count, extraction, CDL, LEF and GDS of each drawn cell |
-| `make check` | the tests: rebuilds every view, characterises the cells at `tt` and `ss`, checks the `specify` blocks, runs the project's own tests, runs the ring study and the leakage study at `tt` and the pass cell's check at `tt` and `ss`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the two studies' headline lines, and ends with the line `tests: N passed, N failed` |
+| `make check` | the tests: rebuilds every view, characterises the cells at `tt` and `ss`, checks the `specify` blocks, runs the project's own tests, runs the ring study and the leakage study at `tt`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the two studies' headline lines, and ends with the line `tests: N passed, N failed` |
 
 `.ci/run` installs what is missing from Debian's packages and then calls `make check`, printing each step's time.
 
@@ -19,7 +19,7 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 `make char` runs the characteriser (`tclsh orderchain.tcl char -corner tt -corner ss`) on the extracted cells and writes `build/lib/orderchain_tt.lib` and `build/lib/orderchain_ss.lib`, printing its wall time. `make lib` copies them into `lib/`, where they are committed, and `make specify` writes the Verilog models' `specify` blocks from `lib/orderchain_tt.lib` (see `doc/liberty.rst`). After a layout or sizing change, run `make lib specify` and commit both.
 
-`make ring` and `make leak` run the ring study (`tclsh orderchain.tcl sim ring -corner C`) and the sleep-leakage study (`tclsh orderchain.tcl leak -corner C`) of the extracted GasP stage with a `cfg_latch_hvt` on every `fire`, at `tt` and `ss`, the leakage beside the kit's `dlxtp_1` and `dfxtp_1` (see `doc/ring.rst` and `doc/leakage.rst`). `make pass` runs the pass cell's check (`tclsh orderchain.tcl sim pass -corner C`) at both corners. Each prints its tables, ends with a headline line and its wall time, and fails on a stalled ring, a missing measure, a node off its rail, or figures that disagree.
+`make ring` and `make leak` run the ring study (`tclsh orderchain.tcl sim ring -corner C`) and the sleep-leakage study (`tclsh orderchain.tcl leak -corner C`) of the extracted GasP stage with a `cfg_latch_hvt` on every `fire`, at `tt` and `ss`, the leakage beside the kit's `dlxtp_1` and `dfxtp_1` (see `doc/ring.rst` and `doc/leakage.rst`). Each prints its tables, ends with a headline line and its wall time, and fails on a stalled ring, a missing measure, a node off its rail, or figures that disagree.
 
 ## Tools the project needs
 
@@ -29,4 +29,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` check passes on all but `sb_pass`, whose `inout` pins it cannot drive, and `tclsh orderchain.tcl sim pass -corner C` stands in for it. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` and `arcs` checks on every cell but the `arcs` of `sb_pass`, for the same reason, where `tests/char_sim.test` stands in. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The `ss` leakage and the stage width (43 sites against 24) miss their targets and stand in `signoff/pending`, with every other cell, the column, the benches and the routed block.
+The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off and holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss` (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The `ss` leakage and the stage width (43 sites against 24) miss their targets and stand in `signoff/pending`, with every other cell, the column, the other benches and the routed block.
