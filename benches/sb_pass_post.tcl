@@ -127,6 +127,35 @@ proc ::bench_post::library_cell {library} {
     return [lindex $cells 0]
 }
 
+# The one table of a timing or internal_power group of an output whose
+# attributes hold the given values
+proc ::bench_post::group_table {cell name out kind attributes what table_name} {
+    set groups {}
+    foreach pin [lsearch -all -inline -index {1 0} [::specify::children $cell pin] $out] {
+        foreach group [::specify::children $pin $kind] {
+            set matches 1
+            dict for {attribute value} $attributes {
+                if {[::specify::attribute $group $attribute] ne $value} {
+                    set matches 0
+                }
+            }
+            if {$matches} {
+                lappend groups $group
+            }
+        }
+    }
+    set related [dict get $attributes related_pin]
+    if {[llength $groups] != 1} {
+        error "$name: the Liberty has [llength $groups] $what groups of $out from $related, not one" \
+            {} {POST LIBERTY}
+    }
+    set tables [::specify::children [lindex $groups 0] $table_name]
+    if {[llength $tables] != 1} {
+        error "$name: the $what of $out from $related has no $table_name table" {} {POST LIBERTY}
+    }
+    return [lindex $tables 0]
+}
+
 # Table entry of every figure at the bench's slew and load, in ps
 proc ::bench_post::table_values {text figures} {
     set library [::specify::parse $text]
@@ -142,24 +171,8 @@ proc ::bench_post::table_values {text figures} {
     set values {}
     dict for {name place} $figures {
         lassign $place out related type table_name
-        set timings {}
-        foreach pin [lsearch -all -inline -index {1 0} [::specify::children $cell pin] $out] {
-            foreach timing [::specify::children $pin timing] {
-                if {[::specify::attribute $timing related_pin] eq $related
-                        && [::specify::attribute $timing timing_type] eq $type} {
-                    lappend timings $timing
-                }
-            }
-        }
-        if {[llength $timings] != 1} {
-            error "$name: the Liberty has [llength $timings] $type timings of $out from $related, not one" \
-                {} {POST LIBERTY}
-        }
-        set tables [::specify::children [lindex $timings 0] $table_name]
-        if {[llength $tables] != 1} {
-            error "$name: the $type timing of $out from $related has no $table_name table" {} {POST LIBERTY}
-        }
-        set table [lindex $tables 0]
+        set table [group_table $cell $name $out timing \
+            [dict create related_pin $related timing_type $type] "$type timing" $table_name]
         set row [grid_index $library $table input_net_transition [setting slew_ns]]
         set column [grid_index $library $table total_output_net_capacitance [setting load_pf]]
         dict set values $name [expr {[::specify::entry $table $row $column] * 1000.0}]
@@ -237,23 +250,8 @@ proc ::bench_post::cell_figure {cell name kind key} {
 # Energy table entry of an output from a related pin at the bench's slew
 # and load, in fJ
 proc ::bench_post::energy_entry {library cell name out related table_name} {
-    set powers {}
-    foreach pin [lsearch -all -inline -index {1 0} [::specify::children $cell pin] $out] {
-        foreach power [::specify::children $pin internal_power] {
-            if {[::specify::attribute $power related_pin] eq $related} {
-                lappend powers $power
-            }
-        }
-    }
-    if {[llength $powers] != 1} {
-        error "$name: the Liberty has [llength $powers] internal_power groups of $out from $related, not one" \
-            {} {POST LIBERTY}
-    }
-    set tables [::specify::children [lindex $powers 0] $table_name]
-    if {[llength $tables] != 1} {
-        error "$name: the internal_power of $out from $related has no $table_name table" {} {POST LIBERTY}
-    }
-    set table [lindex $tables 0]
+    set table [group_table $cell $name $out internal_power [dict create related_pin $related] \
+        internal_power $table_name]
     set row [grid_index $library $table input_transition_time [setting slew_ns] power_lut_template]
     set column [grid_index $library $table total_output_net_capacitance [setting load_pf] power_lut_template]
     return [expr {[::specify::entry $table $row $column] * 1000.0}]
