@@ -29,4 +29,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off and holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss` (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The `ss` leakage and the stage width (43 sites against 24) miss their targets and stand in `signoff/pending`, with every other cell, the column, the other benches and the routed block.
+The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off, holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss`, its pin capacitance and leakage states within a factor of 1.35, and its `A` to `B` energies within 10% or 0.5 fJ (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The `ss` leakage and the stage width (43 sites against 24) miss their targets and stand in `signoff/pending`, with every other cell, the column, the other benches and the routed block.
