@@ -64,6 +64,20 @@ xdisable_fall vdd disable_fall_b fall rise 0 0 vdd vdd sb_pass
 sdisable_fall disable_fall_b 0 pull 0 pull_switch
 cdisable_fall disable_fall_b 0 5f
 
+* EN to A enable and disable, the same with B driven
+xenable_a_rise enable_rise_a vdd rise fall 0 0 vdd vdd sb_pass
+senable_a_rise enable_rise_a 0 hold 0 hold_switch
+cenable_a_rise enable_rise_a 0 5f
+xenable_a_fall enable_fall_a 0 rise fall 0 0 vdd vdd sb_pass
+senable_a_fall enable_fall_a vdd hold 0 hold_switch
+cenable_a_fall enable_fall_a 0 5f
+xdisable_a_rise disable_rise_a 0 fall rise 0 0 vdd vdd sb_pass
+sdisable_a_rise disable_rise_a vdd pull 0 pull_switch
+cdisable_a_rise disable_rise_a 0 5f
+xdisable_a_fall disable_fall_a vdd fall rise 0 0 vdd vdd sb_pass
+sdisable_a_fall disable_fall_a 0 pull 0 pull_switch
+cdisable_a_fall disable_fall_a 0 5f
+
 * Pin capacitance. Each pin rises at 0.2 ns and falls at 0.45 ns with a slew
 * of 0.04 ns, and a 0 V source in series gives its charge. The fall comes
 * 0.25 ns after the rise instead of the characteriser's 1 ns, to fit the
@@ -200,6 +214,14 @@ let en_to_b_disable_rise = 1u
 let en_to_b_disable_rise_slew = 1u
 let en_to_b_disable_fall = 1u
 let en_to_b_disable_fall_slew = 1u
+let en_to_a_enable_rise = 1u
+let en_to_a_enable_rise_slew = 1u
+let en_to_a_enable_fall = 1u
+let en_to_a_enable_fall_slew = 1u
+let en_to_a_disable_rise = 1u
+let en_to_a_disable_rise_slew = 1u
+let en_to_a_disable_fall = 1u
+let en_to_a_disable_fall_slew = 1u
 
 * Time delays at half the supply and slews from 20% to 80%
 meas tran a_to_b_rise trig v(rise) val=$&half td=0.2n rise=1 targ v(ab_rise_b) val=$&half td=0.2n rise=1
@@ -218,6 +240,14 @@ meas tran en_to_b_disable_rise trig v(fall) val=$&half td=0.2n fall=1 targ v(dis
 meas tran en_to_b_disable_rise_slew trig v(disable_rise_b) val=$&low td=0.2n rise=1 targ v(disable_rise_b) val=$&high td=0.2n rise=1
 meas tran en_to_b_disable_fall trig v(fall) val=$&half td=0.2n fall=1 targ v(disable_fall_b) val=$&half td=0.2n fall=1
 meas tran en_to_b_disable_fall_slew trig v(disable_fall_b) val=$&high td=0.2n fall=1 targ v(disable_fall_b) val=$&low td=0.2n fall=1
+meas tran en_to_a_enable_rise trig v(rise) val=$&half td=0.2n rise=1 targ v(enable_rise_a) val=$&half td=0.2n rise=1
+meas tran en_to_a_enable_rise_slew trig v(enable_rise_a) val=$&low td=0.2n rise=1 targ v(enable_rise_a) val=$&high td=0.2n rise=1
+meas tran en_to_a_enable_fall trig v(rise) val=$&half td=0.2n rise=1 targ v(enable_fall_a) val=$&half td=0.2n fall=1
+meas tran en_to_a_enable_fall_slew trig v(enable_fall_a) val=$&high td=0.2n fall=1 targ v(enable_fall_a) val=$&low td=0.2n fall=1
+meas tran en_to_a_disable_rise trig v(fall) val=$&half td=0.2n fall=1 targ v(disable_rise_a) val=$&half td=0.2n rise=1
+meas tran en_to_a_disable_rise_slew trig v(disable_rise_a) val=$&low td=0.2n rise=1 targ v(disable_rise_a) val=$&high td=0.2n rise=1
+meas tran en_to_a_disable_fall trig v(fall) val=$&half td=0.2n fall=1 targ v(disable_fall_a) val=$&half td=0.2n fall=1
+meas tran en_to_a_disable_fall_slew trig v(disable_fall_a) val=$&high td=0.2n fall=1 targ v(disable_fall_a) val=$&low td=0.2n fall=1
 
 * Print every time in ps
 let a_to_b_rise_ps = a_to_b_rise * 1e12
@@ -236,10 +266,20 @@ let en_to_b_disable_rise_ps = en_to_b_disable_rise * 1e12
 let en_to_b_disable_rise_slew_ps = en_to_b_disable_rise_slew * 1e12
 let en_to_b_disable_fall_ps = en_to_b_disable_fall * 1e12
 let en_to_b_disable_fall_slew_ps = en_to_b_disable_fall_slew * 1e12
+let en_to_a_enable_rise_ps = en_to_a_enable_rise * 1e12
+let en_to_a_enable_rise_slew_ps = en_to_a_enable_rise_slew * 1e12
+let en_to_a_enable_fall_ps = en_to_a_enable_fall * 1e12
+let en_to_a_enable_fall_slew_ps = en_to_a_enable_fall_slew * 1e12
+let en_to_a_disable_rise_ps = en_to_a_disable_rise * 1e12
+let en_to_a_disable_rise_slew_ps = en_to_a_disable_rise_slew * 1e12
+let en_to_a_disable_fall_ps = en_to_a_disable_fall * 1e12
+let en_to_a_disable_fall_slew_ps = en_to_a_disable_fall_slew * 1e12
 print a_to_b_rise_ps a_to_b_rise_slew_ps a_to_b_fall_ps a_to_b_fall_slew_ps
 print b_to_a_rise_ps b_to_a_rise_slew_ps b_to_a_fall_ps b_to_a_fall_slew_ps
 print en_to_b_enable_rise_ps en_to_b_enable_rise_slew_ps en_to_b_enable_fall_ps en_to_b_enable_fall_slew_ps
 print en_to_b_disable_rise_ps en_to_b_disable_rise_slew_ps en_to_b_disable_fall_ps en_to_b_disable_fall_slew_ps
+print en_to_a_enable_rise_ps en_to_a_enable_rise_slew_ps en_to_a_enable_fall_ps en_to_a_enable_fall_slew_ps
+print en_to_a_disable_rise_ps en_to_a_disable_rise_slew_ps en_to_a_disable_fall_ps en_to_a_disable_fall_slew_ps
 
 * Give every charge and static current 1, far beyond the cell's, so that a
 * measure that fails gives a failing figure

@@ -34,6 +34,14 @@ namespace eval ::bench_post {
         en_to_b_disable_rise_slew_ps  {B EN three_state_disable rise_transition}
         en_to_b_disable_fall_ps       {B EN three_state_disable cell_fall}
         en_to_b_disable_fall_slew_ps  {B EN three_state_disable fall_transition}
+        en_to_a_enable_rise_ps        {A EN three_state_enable cell_rise}
+        en_to_a_enable_rise_slew_ps   {A EN three_state_enable rise_transition}
+        en_to_a_enable_fall_ps        {A EN three_state_enable cell_fall}
+        en_to_a_enable_fall_slew_ps   {A EN three_state_enable fall_transition}
+        en_to_a_disable_rise_ps       {A EN three_state_disable cell_rise}
+        en_to_a_disable_rise_slew_ps  {A EN three_state_disable rise_transition}
+        en_to_a_disable_fall_ps       {A EN three_state_disable cell_fall}
+        en_to_a_disable_fall_slew_ps  {A EN three_state_disable fall_transition}
     }
 
     # Each printed capacitance in fF and leakage in nW, and its Liberty

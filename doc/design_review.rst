@@ -454,8 +454,8 @@ check that will cover it. Every such item has its own row in
        ``ss`` on the netlist that ``signoff extract`` writes. The bench
        counts far sides off their rail in the eight level cases of
        ``sim pass``, and times ``A`` to ``B``, ``B`` to ``A`` and the ``EN``
-       to ``B`` enable and disable at 0.04 ns into 5 fF, each rise and fall
-       with its slew. Its post script holds every figure within 5% or 2 ps
+       to ``A`` and to ``B`` enable and disable at 0.04 ns into 5 fF, each
+       rise and fall with its slew. Its post script holds every figure within 5% or 2 ps
        of the corner's Liberty. ``sim pass`` and both 'tool:' rows are
        removed.
      - Rows ``sb_pass_levels`` and ``sb_pass_liberty`` and the ``logic``

@@ -184,9 +184,9 @@ setup, hold, capacitance, leakage and energy of each cell. The pass cell's
 no sequence that shows a delay of ``sb_pass``. The signoff bench ``sb_pass``
 stands in (see "Central cells", section "Checks"). At every corner that
 signoff runs, it times the ``A`` to ``B`` and ``B`` to ``A`` rise and fall
-and the ``EN`` to ``B`` enable and disable at 0.04 ns into 5 fF, each with its
-slew, in the way that the characteriser takes them. Its post script
-(``benches/sb_pass_post.tcl``) looks up the same 16 entries in the corner's
+and the ``EN`` to ``A`` and to ``B`` enable and disable at 0.04 ns into
+5 fF, each with its slew, in the way that the characteriser takes them. Its post script
+(``benches/sb_pass_post.tcl``) looks up the same 24 entries in the corner's
 committed Liberty and prints ``liberty_beyond_2ps_pct``, the largest
 difference in percent of the bench's figure among those that differ by more
 than 2 ps. The row ``sb_pass_liberty`` holds it at 5 or less, so every figure

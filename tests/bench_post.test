@@ -241,7 +241,7 @@ test bench-post-liberty-1 {every figure of the bench has its entry in both commi
         dict size [bench_post::table_values [read_file [file join $root lib orderchain_$corner.lib]] \
             $bench_post::figures]
     }
-} -result {16 16}
+} -result {24 24}
 
 test bench-post-liberty-2 {every capacitance, leakage state and energy of the bench has its figure in both committed Liberty files} -body {
     lmap corner {tt ss} {
