@@ -468,7 +468,7 @@ proc ::char::charge {times currents from} {
     set total 0.0
     set previous_time ""
     foreach time $times current $currents {
-        if {$previous_time ne "" && $time > $from} {
+        if {$previous_time ne "" && $time > $from && $time > $previous_time} {
             set left [expr {max($previous_time, $from)}]
             set fraction [expr {($left - $previous_time) / ($time - $previous_time)}]
             set left_current [expr {$previous + $fraction * ($current - $previous)}]

@@ -259,6 +259,13 @@ test char-charges-1 {the charges of an edge are each source's less its static cu
     lmap key {supply supply_charge other_charge rising} {format %.3g [dict get $charges $key]}
 } -result {1.8e-14 1e-14 2e-15 5e-15}
 
+test char-charges-3 {a steady current before the edge is taken off to the end of the run} -body {
+    # 1 uA throughout and 0.5 mA more for 20 ps: 10 fC from the edge on
+    set times {0 100e-12 200e-12 200e-12 220e-12 220e-12 1e-9}
+    set currents {-1e-6 -1e-6 -1e-6 -5.01e-4 -5.01e-4 -1e-6 -1e-6}
+    format %.4g [char::delivered $times $currents 150e-12]
+} -result 1e-14
+
 test char-charges-2 {a source missing from the waves fails} -body {
     char::edge_charges [edge_waves 5e-4 1e-4] 1.8 {start 0.1} {y 0.005} {v_a v_s}
 } -returnCodes error -result {no current of the source v_s in the waves}
