@@ -25,7 +25,8 @@ pipe mode, so the kit's models are loaded once a cell and corner. The
 session's ``.spiceinit`` sets ``num_threads=1``, because with ngspice's own
 OpenMP threads two sessions on two cores ran about 100 times slower. Every
 child prints its progress, and the command ends with its wall time, which was
-284 s for both corners on two cores in the CI run of 2026-12-20. ``make lib``
+383 s for both corners on two cores in a clean-clone run of ``.ci/run`` on
+2026-12-20, with every edge run until its outputs settle. ``make lib``
 copies the two files into ``lib/``, where they are committed. ``make check``
 runs ``make char``, and signoff's ``rebuilt`` check fails where the committed
 files differ from the ones just built by more than 1% or 0.5 ps.
@@ -306,7 +307,46 @@ bench found it, and the characteriser was corrected.
 A plain deck in ``tests/char_sim.test`` times the ``fire`` to ``succ``
 disable arc of ``gasp_succ_drv`` at 0.04 ns into 5 fF, with a 10 kohm pull to
 ground that closes as ``fire`` starts to fall, and the test fails outside 5%
-or 2 ps of the table (188.91 against 188.96 ps on 2026-12-20).
+or 2 ps of the table (188.91 against 188.97 ps on 2026-12-20).
+
+A second plain deck in the same test takes energy at ``tt`` as the
+supplies' energy from the edge to 6 ns, less their power just before the
+edge over that time. It runs ``lut_mux2``'s ``S`` to ``Y`` rise from both
+sides, keeps the slower side as the table does and takes no CV2 off,
+because ``Y`` rises through a pass gate. It runs ``cfg_latch_hvt``'s ``G``
+to ``Q`` rise after the latch has stored 0 and takes the CV2 of ``Q`` off,
+because an inverter charges it. Each test fails outside 10% or 0.5 fJ of
+the table. The second point is one where the earlier rule flipped, and
+the last is one where its runs ended too soon.
+
+.. list-table:: Energy against a plain deck, ``tt``, 2026-12-20 (fJ)
+   :header-rows: 1
+
+   * - Arc
+     - Slew, load
+     - First Liberty
+     - Liberty now
+     - Plain deck
+   * - ``lut_mux2`` ``S`` to ``Y`` rise
+     - 0.04 ns, 5 fF
+     - 8.06
+     - 8.06
+     - 8.05
+   * - ``lut_mux2`` ``S`` to ``Y`` rise
+     - 0.01 ns, 5 fF
+     - -7.62
+     - 8.58
+     - 8.55
+   * - ``cfg_latch_hvt`` ``G`` to ``Q`` rise
+     - 0.04 ns, 5 fF
+     - 3.56
+     - 3.46
+     - 3.55
+   * - ``cfg_latch_hvt`` ``G`` to ``Q`` rise
+     - 0.04 ns, 30 fF
+     - -0.81
+     - 3.73
+     - 3.77
 
 The same test compares the slope of the ``fire`` to ``pred`` fall of
 ``gasp_pred_drv`` between 12 and 30 fF with a hand figure, 18 fF discharged
