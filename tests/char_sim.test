@@ -28,6 +28,20 @@ proc timing {cell out related type} {
     error "no $type timing of $cell $out from $related"
 }
 
+# Write a deck and its .spiceinit into dir, run it there and read the names
+proc plain_run {dir name lines names} {
+    write_file [file join $dir $name.spice] [join $lines \n]\n
+    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set here [pwd]
+    cd $dir
+    set code [catch {run_ngspice $name.spice $name.log} output]
+    cd $here
+    if {$code} {
+        error $output
+    }
+    return [ngspice_values $output $names]
+}
+
 # One plain deck: the pred driver's pull-down current with pred held at
 # three quarters of the supply, and the succ driver let go by a falling
 # fire (the grid's second slew, 0.04 ns, a ramp of 0.0667 ns) into 5 fF
@@ -56,17 +70,7 @@ proc second_deck {dir} {
         "print release_delay" \
         ".endc" \
         ".end"]
-    set deck [file join $dir second.spice]
-    write_file $deck [join $lines \n]\n
-    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set here [pwd]
-    cd $dir
-    set code [catch {run_ngspice second.spice second.log} output]
-    cd $here
-    if {$code} {
-        error $output
-    }
-    return [ngspice_values $output {vpred release_delay}]
+    return [plain_run $dir second $lines {vpred release_delay}]
 }
 
 proc energy {cell out related} {
@@ -153,16 +157,7 @@ proc energy_deck {dir} {
     }
     lappend lines .control "set num_threads=1" "tran 0.1p $::energy_stop 0 1p" {*}$measures \
         "print [join $names { }]" .endc .end
-    set deck [file join $dir energy.spice]
-    write_file $deck [join $lines \n]\n
-    set here [pwd]
-    cd $dir
-    set code [catch {run_ngspice energy.spice energy.log} output]
-    cd $here
-    if {$code} {
-        error $output
-    }
-    return [ngspice_values $output $names]
+    return [plain_run $dir energy $lines $names]
 }
 
 # Energy of a mux case: the slower side's, as the table keeps it. Y rises
