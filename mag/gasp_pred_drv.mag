@@ -224,12 +224,12 @@ rect 281 138 293 141
 rect 447 141 505 147
 rect 447 138 459 141
 rect 281 110 459 138
-rect 281 107 293 110
-rect 235 101 293 107
-rect 354 107 459 110
+rect 281 107 394 110
+rect 235 101 394 107
+rect 447 107 459 110
 rect 493 107 505 141
-rect 354 101 505 107
-rect 354 88 474 101
+rect 447 101 505 107
+rect 262 88 394 101
 rect 0 17 736 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -242,7 +242,7 @@ rect 615 -17 673 17
 rect 707 -17 736 17
 rect 0 -48 736 -17
 << labels >>
-flabel metal1 354 88 474 116 0 FreeSans 320 0 0 0 pred
+flabel metal1 262 88 382 116 0 FreeSans 320 0 0 0 pred
 port 8 nsew signal bidirectional
 flabel metal1 272 428 392 456 0 FreeSans 320 0 0 0 fire
 port 1 nsew signal input

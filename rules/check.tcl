@@ -1,7 +1,7 @@
 # Slice rule table consistency
 
 namespace eval ::slice {
-    variable list_keys {layers slice_order cell_sites ports pins tracks}
+    variable list_keys {layers slice_order tap_slots cell_sites ports pins tracks track_pins stand_ins column_ports jog_sides}
 }
 
 # List the entries that hold one number, which is every entry but the lists
@@ -195,10 +195,30 @@ proc ::slice::rules {table} {
     }
     if {[lindex [get $table slice_order] 0] ne "end_tap" || [lindex [get $table slice_order] end] ne "end_tap"} {
         lappend problems "a slice must begin and end with end_tap"
-    } elseif {[dict exists $sites end_tap] && [string is integer -strict [dict get $sites end_tap]]} {
-        set tap [expr {[dict get $sites end_tap] * $site}]
-        if {($total - 2 * $tap) / 2.0 > [get $table tap_distance] + 1e-9} {
-            lappend problems "the middle of the slice is farther than [get $table tap_distance] um from a tap"
+    } else {
+        # The centres of the tap slots, and the widest gap between two of them
+        set x 0.0
+        set centres {}
+        foreach cell [get $table slice_order] {
+            if {![dict exists $sites $cell] || ![string is integer -strict [dict get $sites $cell]]} {
+                set centres {}
+                break
+            }
+            set width [expr {[dict get $sites $cell] * $site}]
+            if {$cell in [get $table tap_slots]} {
+                lappend centres [expr {$x + $width / 2.0}]
+            }
+            set x [expr {$x + $width}]
+        }
+        foreach left [lrange $centres 0 end-1] right [lrange $centres 1 end] {
+            if {($right - $left) / 2.0 > [get $table tap_distance] + 1e-9} {
+                lappend problems "the slice between the taps at $left and $right um is farther than [get $table tap_distance] um from a tap"
+            }
+        }
+    }
+    foreach cell [get $table tap_slots] {
+        if {$cell ni [get $table slice_order]} {
+            lappend problems "the tap slot $cell is not in the slice"
         }
     }
 
@@ -235,7 +255,7 @@ proc ::slice::rules {table} {
 
     # Check the state-wire, complement and data tracks
     set tracks [get $table tracks]
-    set keys {pred_in succ_out pred_n_out succ_n_in D_in Q_out}
+    set keys {pred_in succ_out pred_n_out succ_n_in D_in Q_out mc pred_n_in pred_and succ_and mc_n}
     set placed {}
     foreach key $keys {
         if {![dict exists $tracks $key]} {
@@ -251,6 +271,52 @@ proc ::slice::rules {table} {
             lappend problems "the track $key at x $x is outside the slice"
         } else {
             dict set placed $key $x
+        }
+    }
+
+    # Each kind of jog lies on one side of its rail
+    foreach kind {state complement data} {
+        if {![dict exists [get $table jog_sides] $kind]} {
+            lappend problems "the jog side of $kind is missing"
+        } elseif {[dict get [get $table jog_sides] $kind] ni {1 -1}} {
+            lappend problems "the jog side of $kind must be 1 (above its rail) or -1 (below), not '[dict get [get $table jog_sides] $kind]'"
+        }
+    }
+
+    # The supply straps lie on the met2 grid, clear of every track
+    foreach key {strap_vgnd strap_vpwr} {
+        set x [get $table $key]
+        if {![string is double -strict $x]} {
+            continue
+        }
+        if {![on_met2_grid $table $x]} {
+            lappend problems "$key at x $x is off the met2 grid"
+        }
+        dict for {track at} $placed {
+            if {abs($at - $x) < 1e-6} {
+                lappend problems "$key and the track $track share one x"
+            }
+        }
+    }
+
+    # Every track must meet the pin that it serves
+    foreach key [dict keys $placed] {
+        if {![dict exists [get $table track_pins] $key]} {
+            lappend problems "the track $key names no pin in track_pins"
+            continue
+        }
+        lassign [dict get [get $table track_pins] $key] cell pin
+        if {![dict exists [get $table pins] $cell $pin] || $cell ni [get $table slice_order]} {
+            lappend problems "the track $key serves $cell pin $pin, which the table does not place"
+            continue
+        }
+        set pin_x [lindex [dict get [get $table pins] $cell $pin] 0]
+        if {![string is double -strict $pin_x]} {
+            continue
+        }
+        set at [expr {[origin $table $cell] + $pin_x}]
+        if {abs($at - [dict get $placed $key]) > 1e-6} {
+            lappend problems "the track $key at x [dict get $placed $key] misses $cell pin $pin at slice x [format %.3f $at]"
         }
     }
     set names [dict keys $placed]

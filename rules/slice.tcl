@@ -72,9 +72,28 @@ namespace eval ::slice {
         tap_distance      15.0
         layers            {locali viali metal1}
 
-        slice_order {end_tap gasp_pred_drv gasp_and gasp_succ_drv cfg_latch_hvt consumer end_tap}
+        met2_width        0.14
+        met2_space        0.14
+        met2_min_area     0.0676
+        met3_width        0.3
+        met3_space        0.3
+        met3_min_area     0.24
+        via1_size         0.26
+        via1_enclosure_end 0.03
+        via2_size         0.28
+        via2_met2_end     0.045
+        via2_met3_enclosure 0.025
+        jog_width         0.34
+        jog_offset        0.34
+        strap_width       0.28
+        strap_vgnd        0.23
+        strap_vpwr        0.69
+
+        slice_order {end_tap gasp_pred_drv gasp_and gasp_succ_drv cfg_latch_hvt tap consumer end_tap}
+        tap_slots   {end_tap tap}
         cell_sites {
             end_tap        2
+            tap            1
             gasp_pred_drv  8
             gasp_and       26
             gasp_succ_drv  9
@@ -94,7 +113,7 @@ namespace eval ::slice {
         }
 
         pins {
-            gasp_pred_drv {pred {2.07 0.51} mc {2.07 1.53} pred_n {2.53 1.53}}
+            gasp_pred_drv {pred {1.61 0.51} mc {2.07 1.53} pred_n {2.53 1.53}}
             gasp_and      {mc_n {7.13 1.19} pred {1.61 1.19} succ {3.45 1.19} pred_n {2.53 1.19}}
             gasp_succ_drv {succ {1.15 1.87} succ_n {1.61 0.85}}
             cfg_latch_hvt {Q_N {0.23 1.53} Q {1.61 1.19} D {2.99 1.87}}
@@ -103,12 +122,45 @@ namespace eval ::slice {
         }
 
         tracks {
-            pred_in     2.99
+            pred_in     2.53
             succ_out    17.71
             pred_n_out  7.13
             succ_n_in   18.17
             D_in        23.69
             Q_out       22.31
+            mc          2.99
+            pred_n_in   3.45
+            pred_and    6.21
+            succ_and    8.05
+            mc_n        11.73
+        }
+
+        track_pins {
+            pred_in     {gasp_pred_drv pred}
+            succ_out    {gasp_succ_drv succ}
+            pred_n_out  {gasp_and pred_n}
+            succ_n_in   {gasp_succ_drv succ_n}
+            D_in        {cfg_latch_hvt D}
+            Q_out       {cfg_latch_hvt Q}
+            mc          {gasp_pred_drv mc}
+            pred_n_in   {gasp_pred_drv pred_n}
+            pred_and    {gasp_and pred}
+            succ_and    {gasp_and succ}
+            mc_n        {gasp_and mc_n}
+        }
+
+        stand_ins {
+            end_tap   {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_1}
+            tap       {sky130_fd_sc_hd__tapvpwrvgnd_1}
+            consumer  {sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_2}
+        }
+
+        column_ports {head head_n tail tail_n din dout mc mc_n VPWR VGND}
+
+        jog_sides {
+            state       1
+            complement -1
+            data       -1
         }
     }
 }

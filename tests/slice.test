@@ -180,12 +180,24 @@ test sites-whole {a width of half a site is refused} -body {
     problems_about [with {cell_sites gasp_and} 21.5] {not a whole number}
 } -result 1
 
-test sites-tap-distance {a slice too long for its end taps is refused} -body {
-    problems_about [with {cell_sites consumer} 40] tap
+test sites-tap-distance {a consumer that puts the end tap 30.13 um from the inner tap is refused} -body {
+    problems_about [with {cell_sites consumer} 64] {farther than}
+} -result 1
+
+test sites-tap-distance-limit {a consumer that puts the end tap 29.67 um from the inner tap passes} -body {
+    problems_about [with {cell_sites consumer} 63] {farther than}
+} -result 0
+
+test sites-tap-left {the left part is held to the reach too: a GasP control 64 sites wider is refused} -body {
+    problems_about [with {cell_sites gasp_and} 90] {farther than}
+} -result 1
+
+test tap-slot-missing {a tap slot that the slice lacks is refused} -body {
+    problems_about [with tap_slots {end_tap inner_tap}] {inner_tap is not in the slice}
 } -result 1
 
 test slice-ends {a slice without end taps is refused} -body {
-    problems_about [with slice_order {gasp_pred_drv gasp_and gasp_succ_drv}] end_tap
+    problems_about [with slice_order {gasp_pred_drv gasp_and gasp_succ_drv}] {begin and end with end_tap}
 } -result 1
 
 test pin-off-grid {a pin 5 nm off the met2 grid is refused} -body {
@@ -302,12 +314,28 @@ test drawn-tracks {the state-wire, complement and data tracks meet the drawn pin
     set result {}
     foreach {track cell pin} {pred_in gasp_pred_drv pred succ_out gasp_succ_drv succ
                               pred_n_out gasp_and pred_n succ_n_in gasp_succ_drv succ_n
-                              D_in cfg_latch_hvt D Q_out cfg_latch_hvt Q} {
+                              D_in cfg_latch_hvt D Q_out cfg_latch_hvt Q
+                              mc gasp_pred_drv mc pred_n_in gasp_pred_drv pred_n
+                              pred_and gasp_and pred succ_and gasp_and succ mc_n gasp_and mc_n} {
         set x [expr {[slice::origin $table $cell] + [lindex [dict get $table pins $cell $pin] 0]}]
         lappend result [expr {abs($x - [dict get $table tracks $track]) < 1e-6}]
     }
     set result
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test track-misses-pin {a track 0.46 um right of its pin is refused} -body {
+    problems_about [with {tracks mc} 3.91] {misses gasp_pred_drv pin mc}
+} -result 1
+
+test track-pin-missing {a track with no pin in track_pins is refused} -body {
+    set table $::slice::table
+    dict unset table track_pins mc_n
+    problems_about $table {mc_n names no pin}
+} -result 1
+
+test track-mc-on-pred {the first table, with pred and mc of gasp_pred_drv at one x, is refused (review entry 19)} -body {
+    problems_about [with {pins gasp_pred_drv pred} {2.07 0.51} {tracks pred_in} 2.99] {pred_in and mc share one x}
+} -result 1
 
 test drawn-fire {the latch labels G on the fire track} -body {
     regexp {flabel metal1 (-?\d+) (-?\d+) (-?\d+) (-?\d+) [^\n]* G\n} [mag_text cfg_latch_hvt] -> x0 y0 x1 y1

@@ -25,7 +25,7 @@ module gasp_pred_drv (
     specify
         (fire -=> pred) = (0.600, 0.033);
         (mc -=> pred) = (0.606, 0.064);
-        (pred_n -=> pred) = 0.616;
+        (pred_n -=> pred) = 0.617;
     endspecify
 endmodule
 `endcelldefine
