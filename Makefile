@@ -14,15 +14,19 @@ endef
 
 STUDY_CORNERS := tt ss
 
-.PHONY: all views views-current lef sizing sizing-current char lib specify specify-current ring leak tests signoff pending check clean
+.PHONY: all views views-current column lef sizing sizing-current char lib specify specify-current ring leak travel-tt tests signoff pending check clean
 
-all: views
+all: views column
 
 views:
 	$(call timed,views,$(TCLSH) orderchain.tcl views all)
 
-lef: views
-	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+lef: views column
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/cfg_column18.lef lef/
+
+# The 18-stage column that signoff judges: layout, schematic, LVS and LEF
+column:
+	$(call timed,column,$(TCLSH) orderchain.tcl column 18 && mkdir -p build/lef && cp build/column/cfg_column18.lef build/lef/)
 
 # Liberty of the central cells at both corners, from the extracted cells
 char:
@@ -70,6 +74,11 @@ leak-%:
 	@mkdir -p build
 	$(call timed,leak $*,$(TCLSH) orderchain.tcl leak -corner $* | tee build/leak_$*.txt)
 
+# One item along the extracted column, and the tiler's wiring on four nets
+travel-tt:
+	@mkdir -p build
+	$(call timed,travel tt,signoff extract $(SIGNOFF_CONFIG) cfg_column18 gasp_pred_drv gasp_and gasp_succ_drv cfg_latch_hvt && $(TCLSH) orderchain.tcl sim travel -corner tt | tee build/travel_tt.txt)
+
 tests:
 	@mkdir -p build
 	$(call timed,tests,$(TCLSH) tests/all.tcl | tee build/tests.txt)
@@ -84,15 +93,17 @@ pending:
 check:
 	@mkdir -p build
 	@tests=0; $(MAKE) --no-print-directory views-current || tests=1; \
+	$(MAKE) --no-print-directory column || tests=1; \
 	$(MAKE) --no-print-directory sizing-current || tests=1; \
 	$(MAKE) --no-print-directory char || tests=1; \
 	$(MAKE) --no-print-directory specify-current || tests=1; \
 	$(MAKE) --no-print-directory tests || tests=1; \
 	studies=0; $(MAKE) --no-print-directory ring-tt || studies=1; \
 	$(MAKE) --no-print-directory leak-tt || studies=1; \
+	$(MAKE) --no-print-directory travel-tt || studies=1; \
 	signed=0; $(MAKE) --no-print-directory signoff || signed=1; \
 	$(MAKE) --no-print-directory pending; \
-	grep -h -E '^ring tt: best|^leak tt: per held bit|^(sim ring|leak) -corner tt:' build/ring_tt.txt build/leak_tt.txt || studies=1; \
+	grep -h -E '^ring tt: best|^leak tt: per held bit|^travel tt: [0-9]|^(sim ring|leak|sim travel) -corner tt:' build/ring_tt.txt build/leak_tt.txt build/travel_tt.txt || studies=1; \
 	tail -n 1 build/tests.txt; \
 	exit $$(( tests | studies | signed ))
 

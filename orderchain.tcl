@@ -4,11 +4,15 @@
 set root [file dirname [file normalize [info script]]]
 source [file join $root tcl views.tcl]
 source [file join $root sim study.tcl]
+source [file join $root sim column.tcl]
 source [file join $root char char.tcl]
+source [file join $root tcl column.tcl]
 
 proc usage {} {
     return "usage: tclsh orderchain.tcl views NAME|all
+       tclsh orderchain.tcl column N
        tclsh orderchain.tcl sim ring -corner CORNER
+       tclsh orderchain.tcl sim travel -corner CORNER
        tclsh orderchain.tcl leak -corner CORNER
        tclsh orderchain.tcl char -corner CORNER \[-corner CORNER ...\]
        tclsh orderchain.tcl help"
@@ -52,10 +56,18 @@ proc main {root arguments} {
             }
             return 0
         }
+        column {
+            if {[llength $rest] != 1} {
+                error "column takes one number of stage rows, N\n[usage]"
+            }
+            set n [::column::count [lindex $rest 0]]
+            timed "column $n" {::column::build $root $n}
+            return 0
+        }
         sim {
             set study [lindex $rest 0]
-            if {$study ne "ring"} {
-                error "sim takes the study 'ring'\n[usage]"
+            if {$study ni {ring travel}} {
+                error "sim takes the study 'ring' or 'travel'\n[usage]"
             }
             set corner [corner_option [lrange $rest 1 end]]
             timed "sim $study -corner $corner" {::study::$study $root $corner}

@@ -76,7 +76,7 @@ Each number of the cells is stated in one place, and this guide points at it:
      - ``ports`` entry of ``rules/slice.tcl``
    * - position of every signal pin
      - ``pins`` entry of ``rules/slice.tcl``
-   * - x of the state-wire and complement tracks
+   * - x of every vertical track of the column
      - ``tracks`` entry of ``rules/slice.tcl``
    * - y of the ``fire`` pins
      - ``fire_y`` entry of ``rules/slice.tcl``
@@ -100,8 +100,11 @@ strap joins them on met1. The nets ``pred`` and ``pred_n`` each have a pin on
 ``gasp_pred_drv`` and on ``gasp_and``, and ``succ`` has one on ``gasp_and`` and
 on ``gasp_succ_drv``. The tiler joins them. ``mc`` has a pin on
 ``gasp_pred_drv`` only and ``mc_n`` on ``gasp_and`` only, and both run the
-length of the column. ``succ_n`` is the ``pred_n`` of the next stage and
-arrives from the next row.
+length of the column on tracks of their own. ``succ_n`` is the ``pred_n`` of
+the next stage and arrives from the next row. The ``pred`` pin of
+``gasp_pred_drv`` lies at x 1.61 of the cell, 0.46 um left of ``mc``, so that
+the two never share a track (see "The configuration column",
+``doc/column.rst``).
 
 ``VPWR`` and ``VGND`` are the met1 rails on the top and bottom edges, over the
 full cell width, with li1 rails under them. ``VPB`` is the nwell and ``VNB``

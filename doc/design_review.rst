@@ -35,10 +35,10 @@ check that will cover it. Every such item has its own row in
      - The rule table gives each handshake an incoming x (``pred``, ``D``)
        and an outgoing x (``succ``, ``Q``), and the tiler joins them with a
        jog at the shared rail.
-     - The rule table already holds separate incoming and outgoing x for the
-       state-wire and data tracks. The tiler test that no two segments at
-       one x overlap, and signoff's LVS of ``cfg_column18``, are not built
-       yet.
+     - ``tests/column.test``, whose plan checks find every pair of
+       tiler shapes of two nets that touch or come within the layer's
+       spacing (``plan-clean-1``, ``-2``, ``-18``, ``near-*``), and
+       signoff's ``lvs`` of ``cfg_column18``.
    * - 2
      - A ``pred`` inverter inside ``gasp_pred_drv`` follows a three-state
        pin, and a whole-stage cell reads its own three-state pins, so
@@ -94,8 +94,9 @@ check that will cover it. Every such item has its own row in
        Measures that a fault can remove go in ``may_fail`` (with failing
        values, see row 13), and each fault is tried with
        ``signoff run --only faults`` before it is relied on.
-     - Not built yet. Signoff's ``faults`` check with all four faults will
-       cover it.
+     - The tiler labels the nets (``tests/column.test``,
+       ``plan-labels-18``). The faults are not built yet, and signoff's
+       ``faults`` check with all four of them will cover the rest.
    * - 7
      - At the default ``gmin`` of 1e-12, ``dlxtp_1`` with ``GATE`` LO reads
        20.7 pA at ``tt``, against 5.5 pA at 1e-15 and 4.4 pA in the kit's
@@ -510,3 +511,64 @@ check that will cover it. Every such item has its own row in
      - Each pull's rail sits at its output's level while the states are
        taken, and its source's power is counted.
      - The ``sb_pass`` bench's row ``sb_pass_liberty_ratio``.
+   * - 45
+     - The ``mc`` pin of ``gasp_pred_drv`` shared slice x 2.99 with the
+       incoming state wire, and the ``mc_n`` pin of ``gasp_and`` lay inside
+       both jogs, so on one layer ``mc_n`` crossed ``w`` and ``w_n`` at every
+       shared rail and LVS would find them shorted.
+     - high
+     - Vertical tracks are met2 and the jogs met3. Every vertical track has
+       an x of its own in the rule table (``tracks``, with the pin it serves
+       in ``track_pins``), and the ``pred`` pin of ``gasp_pred_drv`` moved
+       from x 2.07 to 1.61 of the cell, along its own drain strap, so that
+       ``mc`` keeps x 2.07 and ``pred_in`` is slice x 2.53.
+     - ``tests/slice.test`` (``track-mc-on-pred``, the first table refused,
+       and ``track-misses-pin``), ``tests/column.test``
+       (``clash-horizontal-vertical``, a met3 line of ``mc`` across a
+       state wire's jog), and signoff's ``lvs`` of ``cfg_column18``.
+   * - 46
+     - A 69-site slice with the kit's tap cell in both end slots leaves
+       p diffusion of ``gasp_and`` more than 15 um from both n-tap
+       contacts (LU.3), because the reach was measured from the slots.
+     - medium
+     - The rule table adds a one-site ``tap`` slot between ``cfg_latch_hvt``
+       and the consumer (``tap_slots``), where the kit's
+       ``tapvpwrvgnd_1`` is placed until ``end_tap`` is drawn. No track lies
+       right of it, so none moved. The plan measures the reach from the
+       contacts of the placed tap cells.
+     - ``tests/column.test`` (``tap-reach-clean``, and
+       ``tap-reach-no-inner-tap``, which puts fill in the slot and finds
+       ``gasp_and`` out of reach), ``tests/slice.test``
+       (``sites-tap-distance``), Magic's full rules in ``column 18``, and
+       signoff's ``drc`` of ``cfg_column18``.
+   * - 47
+     - The stated 1.0 fF per state wire is the tiler's wiring only, and 2.0
+       of the 3.2 fF on ``fire`` is the latch's gate, so a column net's
+       whole capacitance would confirm nothing against them.
+     - medium
+     - The column run prints the tiler's own wiring, the column net's
+       wiring capacitance less the parts' own, and the sizing takes the
+       ``G`` load from the latch's drawn gates.
+     - ``tclsh orderchain.tcl sim travel -corner tt`` (see
+       ``doc/column.rst``), and ``tests/travel.test``, which compares one
+       net's extracted wiring with a hand calculation.
+   * - 48
+     - With ``lut_mux2`` and ``sb_pass`` in the consumer slots but no tree
+       ports, every select would float in layout and schematic alike, which
+       LVS does not judge.
+     - medium
+     - Every consumer slot holds the kit's ``fill_8`` and ``fill_2`` until
+       the LUT tree and the pass cells join the column with their ports.
+     - ``tests/column.test`` (``plan-sizes``, four drawn cells a row) and
+       the column schematic. ``cfg_column18`` is signed off again when the
+       consumers join.
+   * - 49
+     - A block has its wells tied inside, so in the extracted column ``VPB``
+       is ``VPWR`` and the ``leak`` bench cannot put the wells on sources
+       of their own.
+     - low
+     - On the column the bench counts every source and takes the split
+       between supply and wells from the device currents.
+     - Not built yet (``release1:bench_leak``). The column has only
+       ``VPWR`` and ``VGND`` as supply ports, which ``tests/column.test``
+       (``plan-ports-1``) checks.

@@ -208,36 +208,72 @@ The state wires, their complements and the data run on met2 in the column.
 Because a flipped row turns its pins upside down, each wire has an incoming x
 and an outgoing x, so that a wire from row ``k-1`` to row ``k`` and the next
 wire from row ``k`` to row ``k+1`` never share an x. The tiler jogs between
-the two at the shared rail. The ``tracks`` entry gives these x values,
-measured from the left edge of the slice.
+the two on met3 at the shared rail, so a jog crosses every other vertical
+track without touching it. The ``tracks`` entry gives the x of every vertical
+track, measured from the left edge of the slice, and ``track_pins`` the pin
+that each one serves.
 
 .. list-table::
    :header-rows: 1
 
    * - Track
+     - Slice x (um)
      - Pin
    * - ``pred_in``
+     - 2.53
      - ``pred`` of ``gasp_pred_drv``
-   * - ``succ_out``
-     - ``succ`` of ``gasp_succ_drv``
+   * - ``mc``
+     - 2.99
+     - ``mc`` of ``gasp_pred_drv``
+   * - ``pred_n_in``
+     - 3.45
+     - ``pred_n`` of ``gasp_pred_drv``
+   * - ``pred_and``
+     - 6.21
+     - ``pred`` of ``gasp_and``
    * - ``pred_n_out``
+     - 7.13
      - ``pred_n`` of ``gasp_and``
+   * - ``succ_and``
+     - 8.05
+     - ``succ`` of ``gasp_and``
+   * - ``mc_n``
+     - 11.73
+     - ``mc_n`` of ``gasp_and``
+   * - ``succ_out``
+     - 17.71
+     - ``succ`` of ``gasp_succ_drv``
    * - ``succ_n_in``
+     - 18.17
      - ``succ_n`` of ``gasp_succ_drv``
-   * - ``D_in``
-     - ``D`` of ``cfg_latch_hvt``
    * - ``Q_out``
+     - 22.31
      - ``Q`` of ``cfg_latch_hvt``
+   * - ``D_in``
+     - 23.69
+     - ``D`` of ``cfg_latch_hvt``
 
-Every track must lie on the met2 grid inside the slice, and no two tracks may
-share an x. The complement of a state wire leaves ``gasp_and`` of row ``k`` on
-``pred_n_out`` and reaches ``gasp_succ_drv`` of row ``k-1`` on ``succ_n_in``,
-with a jog of its own at the same shared rail as the state wire, which runs
-from ``succ_out`` in row ``k-1`` to ``pred_in`` in row ``k``. The complement
-must lie on the same side of the state wire in both rows.
-``rules/check.tcl`` refuses a table in which ``pred_n_out`` lies right of
-``pred_in`` while ``succ_n_in`` lies left of ``succ_out``, or the other way
-round, because the complement's drop would then cross the state wire's jog.
+Every track must lie on the met2 grid inside the slice, meet the x of its
+pin, and have an x of its own. ``mc`` and ``mc_n`` run straight the height of
+the column, because every row takes the same net. The ``pred`` pin of
+``gasp_pred_drv`` sits at x 1.61 of the cell, on its own drain strap, so that
+``mc`` keeps x 2.07 (design review row 45). ``rules/check.tcl`` also still
+refuses a table in which ``pred_n_out`` lies right of ``pred_in`` while
+``succ_n_in`` lies left of ``succ_out``, or the other way round.
+
+The met2 and met3 entries (``met2_width`` to ``via2_met3_enclosure``) are the
+kit's rules as Magic draws them: a via1 is drawn 0.26 um square with 0.03 um
+more metal along one side, and a via2 0.28 um square. ``jog_width`` and
+``jog_offset`` give the met3 jogs, and ``jog_levels`` puts each kind of jog a
+whole number of ``jog_offset`` above (positive) or below (negative) its rail.
+A state wire jogs one offset above its rail, because in a flipped row the
+``pred`` pin lies 0.51 um under the next rail, where a state wire's jog below
+that rail would meet it. The data jogs one offset below. The complement jogs
+two offsets below, 0.68 um from the state wire's jog instead of 0.34 um, which
+takes 0.22 fF off the wiring of each state wire; three offsets would meet the
+``pred_n`` pins of the row below.
+``strap_vgnd`` and ``strap_vpwr`` place the two met2 straps,
+``strap_width`` wide, that join the rails of every row in the end slot.
 
 Every signal pin is a piece of met1 of at least ``met1_min_area``, centred
 on a met2 grid line (``met2_offset`` plus a whole number of ``met2_pitch``)
@@ -250,25 +286,26 @@ must name one of them. The tests compare each drawn pin label and each cell
 width with the table, and check that the drawn ``pred``, ``succ``, ``pred_n``
 and ``succ_n`` pins meet their tracks.
 
-The ``tracks`` entry gives no x for ``mc`` and ``mc_n``, which run the
-length of the column. ``mc`` has its pin on ``gasp_pred_drv`` only and
-``mc_n`` on ``gasp_and`` only. The tiler, which is not written yet, must join
-them from row to row.
-
 Slice order and taps
 --------------------
 
 A slice is ``end_tap``, ``gasp_pred_drv``, ``gasp_and``, ``gasp_succ_drv``,
-``cfg_latch_hvt``, the consumer and ``end_tap`` (the ``slice_order`` entry),
-and ``cell_sites`` gives the width of each in sites. The widths of the cells
-that are not drawn yet (``end_tap`` and the consumer) are planned values.
-``cfg_latch_hvt`` is drawn at 10 sites, ``lut_mux2`` at 8 and ``sb_pass`` at 8
-(its four finger pairs), and the consumer's 10 sites hold one of them until
-the LUT tree and the switch box are planned. The drawn cells have no taps of their own, and the table
-holds the slice short enough that no point lies farther than
-``tap_distance`` from an end tap. At the present widths the middle of the
-slice is just inside that limit, so no cell can grow without a tap inside the
-slice.
+``cfg_latch_hvt``, a one-site ``tap``, the consumer and ``end_tap`` (the
+``slice_order`` entry), and ``cell_sites`` gives the width of each in sites,
+68 sites (31.28 um) in all. The widths of the cells that are not drawn yet
+(``end_tap`` and the consumer) are planned values. ``cfg_latch_hvt`` is drawn
+at 10 sites, ``lut_mux2`` at 8 and ``sb_pass`` at 8 (its four finger pairs),
+and the consumer's 10 sites hold one of them once the LUT tree and the switch
+box are planned. Until ``end_tap`` and ``fill`` are drawn, ``stand_ins``
+names the kit cells that the tiler places in a slot: the kit's
+``tapvpwrvgnd_1`` and a ``fill_1`` in each end slot (the tap outermost), the
+tap cell alone in ``tap``, and ``fill_8`` and ``fill_2`` in the consumer. The
+drawn cells have no taps of their own. ``rules/check.tcl`` holds the slice
+short enough that no point lies farther than ``tap_distance`` from the middle
+of a slot named in ``tap_slots``, and the tiler's plan checks the reach of
+every diffusion from the contacts of the tap cells placed (see
+``doc/column.rst``). The inner tap sits right of the latch, so no track moved
+when it was added.
 
 The three GasP parts together are 43 sites wide, against the target of 24
 sites of the stage revision (the orderchain architecture, section "Stage

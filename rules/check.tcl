@@ -1,7 +1,7 @@
 # Slice rule table consistency
 
 namespace eval ::slice {
-    variable list_keys {layers slice_order tap_slots cell_sites ports pins tracks track_pins stand_ins column_ports jog_sides}
+    variable list_keys {layers slice_order tap_slots cell_sites ports pins tracks track_pins stand_ins column_ports jog_levels}
 }
 
 # List the entries that hold one number, which is every entry but the lists
@@ -274,12 +274,15 @@ proc ::slice::rules {table} {
         }
     }
 
-    # Each kind of jog lies on one side of its rail
+    # Each kind of jog lies a whole number of jog offsets off its rail
     foreach kind {state complement data} {
-        if {![dict exists [get $table jog_sides] $kind]} {
-            lappend problems "the jog side of $kind is missing"
-        } elseif {[dict get [get $table jog_sides] $kind] ni {1 -1}} {
-            lappend problems "the jog side of $kind must be 1 (above its rail) or -1 (below), not '[dict get [get $table jog_sides] $kind]'"
+        if {![dict exists [get $table jog_levels] $kind]} {
+            lappend problems "the jog level of $kind is missing"
+            continue
+        }
+        set level [dict get [get $table jog_levels] $kind]
+        if {![string is integer -strict $level] || $level == 0} {
+            lappend problems "the jog level of $kind must be a whole number of jog offsets above (positive) or below (negative) its rail, not '$level'"
         }
     }
 

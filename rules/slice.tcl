@@ -157,9 +157,9 @@ namespace eval ::slice {
 
         column_ports {head head_n tail tail_n din dout mc mc_n VPWR VGND}
 
-        jog_sides {
+        jog_levels {
             state       1
-            complement -1
+            complement -2
             data       -1
         }
     }

@@ -158,11 +158,7 @@ proc ::study::pipeline {cells vdd stages ring} {
     # Give the tail's keeper the complement of its own wire, since no stage
     # follows the chain to drive it
     if {!$ring} {
-        set half [expr {$vdd / 2.0}]
-        set load [expr {[get complement_load_ff] * 1e-15}]
-        set resistance [expr {[get end_inverter_ps] * 1e-12 / $load}]
-        lappend lines "btail wntd 0 v = $half * (1 - tanh([get end_inverter_gain] * (v(wiret) - $half)))" \
-            "rtail wntd wnt $resistance" "ctail wnt 0 [get complement_load_ff]f"
+        lappend lines {*}[end_inverter wiret wnt $vdd]
     }
     foreach wire $wires {
         lappend lines "c$wire $wire 0 [get wire_load_ff]f"
@@ -174,6 +170,15 @@ proc ::study::pipeline {cells vdd stages ring} {
         lappend lines "cfire$index fire$index 0 [get fire_strap_ff]f" "cdata$index data$index 0 [get data_load_ff]f"
     }
     return [list [concat [source_lines $sources] $lines] $wires $data]
+}
+
+# Bench inverter with its own output load, for a keeper that no stage feeds
+proc ::study::end_inverter {input output vdd} {
+    set half [expr {$vdd / 2.0}]
+    set load [expr {[get complement_load_ff] * 1e-15}]
+    set resistance [expr {[get end_inverter_ps] * 1e-12 / $load}]
+    return [list "btail ${output}d 0 v = $half * (1 - tanh([get end_inverter_gain] * (v($input) - $half)))" \
+        "rtail ${output}d $output $resistance" "ctail $output 0 [get complement_load_ff]f"]
 }
 
 # Initial levels of the latches' Q, alternating so that neighbours differ

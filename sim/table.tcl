@@ -25,6 +25,17 @@
 # same for every chain, so the difference of two chains holds the bits of
 # the stages that the longer chain adds.
 #
+# The travel run puts one item on the extracted column's head through a
+# switch that closes for fill_ps and then opens, so stage 0's own keeper
+# holds the wire until stage 0 drains it. A switch of sink_keeper_ohms
+# holds tail HI once the item is there, in place of the sink's keeper. Each fire must rise within
+# travel_stage_limit_ps of the one before, 2.5 times the chain's forward
+# latency at tt, and the run lasts long enough for every stage to take that
+# long. chain_forward_ps is the forward latency per stage of the 8-stage
+# chain (sim ring at tt, commit a297d2e), whose state wires, fire straps and
+# data tracks carry the stated loads above. The run prints the tiler's own
+# wiring on each net of wiring_nets beside the stated load of its kind.
+#
 # ngspice leaves up to about 0.1 pA between the current out of a chain's
 # sources at VDD and the current into its sources at 0 V. The
 # figure per stage is a quarter of the difference of two chains that carry
@@ -81,6 +92,22 @@ namespace eval ::study {
         balance_limit     0.01
         breakdown_stage   4
         breakdown_agreement 0.02
+
+        travel_cell       cfg_column18
+        clear_ps          200
+        edge_ps           20
+        fill_start_ps     400
+        fill_ps           100
+        fill_ohms         1000
+        sink_keeper_ohms  20000
+        travel_stage_limit_ps 1000
+        chain_forward_ps  {tt 404.6}
+        wiring_nets {
+            w[9]    wire_load_ff
+            w_n[9]  complement_load_ff
+            fire[9] fire_strap_ff
+            q[9]    data_load_ff
+        }
     }
 }
 

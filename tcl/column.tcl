@@ -157,20 +157,21 @@ proc ::column::data {j n} {
 }
 
 # Give the rail at which a net's jog lies, and the jog's offset from it.
-# The rule table puts each kind of jog above (1) or below (-1) its rail.
+# The rule table gives each kind of jog a level, in jog offsets above
+# (positive) or below (negative) its rail.
 proc ::column::jog_of {table net n} {
     set offset [::slice::get $table jog_offset]
-    set sides [::slice::get $table jog_sides]
+    set levels [::slice::get $table jog_levels]
     switch -regexp -matchvar match -- $net {
-        {^head$} { return [list 0 [expr {[dict get $sides state] * $offset}]] }
-        {^tail$} { return [list $n [expr {[dict get $sides state] * $offset}]] }
-        {^head_n$} { return [list 0 [expr {[dict get $sides complement] * $offset}]] }
-        {^tail_n$} { return [list $n [expr {[dict get $sides complement] * $offset}]] }
-        {^din$} { return [list 0 [expr {[dict get $sides data] * $offset}]] }
-        {^dout$} { return [list $n [expr {[dict get $sides data] * $offset}]] }
-        {^w\[(\d+)\]$} { return [list [lindex $match 1] [expr {[dict get $sides state] * $offset}]] }
-        {^w_n\[(\d+)\]$} { return [list [lindex $match 1] [expr {[dict get $sides complement] * $offset}]] }
-        {^q\[(\d+)\]$} { return [list [expr {[lindex $match 1] + 1}] [expr {[dict get $sides data] * $offset}]] }
+        {^head$} { return [list 0 [expr {[dict get $levels state] * $offset}]] }
+        {^tail$} { return [list $n [expr {[dict get $levels state] * $offset}]] }
+        {^head_n$} { return [list 0 [expr {[dict get $levels complement] * $offset}]] }
+        {^tail_n$} { return [list $n [expr {[dict get $levels complement] * $offset}]] }
+        {^din$} { return [list 0 [expr {[dict get $levels data] * $offset}]] }
+        {^dout$} { return [list $n [expr {[dict get $levels data] * $offset}]] }
+        {^w\[(\d+)\]$} { return [list [lindex $match 1] [expr {[dict get $levels state] * $offset}]] }
+        {^w_n\[(\d+)\]$} { return [list [lindex $match 1] [expr {[dict get $levels complement] * $offset}]] }
+        {^q\[(\d+)\]$} { return [list [expr {[lindex $match 1] + 1}] [expr {[dict get $levels data] * $offset}]] }
     }
     error "the net $net has no jog"
 }
@@ -355,8 +356,9 @@ proc ::column::plan {table n} {
     set pins [::slice::get $table pins]
     set half_jog [expr {[::slice::get $table jog_width] / 2.0}]
     set offset [::slice::get $table jog_offset]
-    set bottom [expr {-$offset - $half_jog}]
-    set top [expr {$n * $height + $offset + $half_jog}]
+    set levels [dict values [::slice::get $table jog_levels]]
+    set bottom [expr {min(0, [tcl::mathfunc::min {*}$levels]) * $offset - $half_jog}]
+    set top [expr {$n * $height + max(0, [tcl::mathfunc::max {*}$levels]) * $offset + $half_jog}]
 
     # Slots of the slice from left to right
     set slots {}
@@ -656,7 +658,7 @@ proc ::column::tap_reach {table plan} {
 
 # Every problem of a plan, as sentences: shapes of different nets too near,
 # a state wire that does not join succ of the stage before to pred of its
-# stage, a net that does not join all its pins, a jog off its rail, and
+# stage, a net that does not join all its pins, a jog off its rail's levels, and
 # diffusion out of a tap's reach
 proc ::column::problems {table plan} {
     set problems [clashes $table [dict get $plan shapes]]
@@ -686,15 +688,23 @@ proc ::column::problems {table plan} {
         }
     }
     set offset [::slice::get $table jog_offset]
+    set levels [lsort -unique [dict values [::slice::get $table jog_levels]]]
     foreach shape $shapes {
         lassign $shape layer net x0 y0 x1 y1
         if {$layer ne "metal3"} {
             continue
         }
         set y [expr {($y0 + $y1) / 2.0}]
-        set rail [expr {round($y / $height)}]
-        if {abs($y - $rail * $height) > $offset + 1e-9 || $rail < 0 || $rail > $n} {
-            lappend problems [format "the jog of %s at y %.3f is off a rail" $net $y]
+        set landed 0
+        for {set rail 0} {$rail <= $n} {incr rail} {
+            foreach level $levels {
+                if {abs($y - $rail * $height - $level * $offset) < 1e-6} {
+                    set landed 1
+                }
+            }
+        }
+        if {!$landed} {
+            lappend problems [format "the jog of %s at y %.3f is off the levels of a rail" $net $y]
         }
     }
     lappend problems {*}[tap_reach $table $plan]

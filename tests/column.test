@@ -213,7 +213,7 @@ test clash-horizontal-vertical {a met3 line of mc across a state wire's jog is f
 } -result {1 0}
 
 test clash-flipped-rows {state wires jogging below their rails meet the pred pins of flipped rows} -body {
-    set plan [::column::plan [with {jog_sides state} -1] 4]
+    set plan [::column::plan [with {jog_levels state} -1] 4]
     set found [::column::clashes $::slice::table [dict get $plan shapes]]
     list [expr {[llength $found] > 0}] [llength [lsearch -all $found {metal2: w\[2\]*w\[1\]*}]]
 } -result {1 2}
@@ -250,14 +250,15 @@ test join-cut-complement {a complement with its met3 jog taken out no longer joi
     problems_about $plan {net w_n[7] does not join}
 } -result 1
 
-test jog-off-rail {a jog 0.345 um from its rail is off it, and one 0.34 um away is on it} -body {
-    set plan $plans(2)
-    set off $plan
-    dict lappend off shapes {metal3 test 20 2.895 21 3.235}
-    set on $plan
-    dict lappend on shapes {metal3 test 20 2.89 21 3.23}
-    list [problems_about $off {jog of test}] [problems_about $on {jog of test}]
-} -result {1 0}
+test jog-off-rail {a jog 0.345 or 0.675 um from its rail is off its levels, and 0.34 or 0.68 um below it is on them} -body {
+    set result {}
+    foreach {y0 y1} {2.895 3.235 1.875 2.215 2.89 3.23 1.87 2.21} {
+        set plan $plans(2)
+        dict lappend plan shapes [list metal3 test 20 $y0 21 $y1]
+        lappend result [problems_about $plan {jog of test}]
+    }
+    set result
+} -result {1 1 0 0}
 
 test jog-past-end {a jog above the top rail of the column is off it} -body {
     set plan $plans(1)
@@ -296,9 +297,15 @@ test table-garbled {a garbled via size is refused before any plan} -body {
     ::column::plan [with via2_size 0.2x8] 2
 } -returnCodes error -match glob -result {*via2_size is not a number*}
 
-test table-jog-side {a jog side other than 1 or -1 is refused} -body {
-    ::column::plan [with {jog_sides data} 0] 2
-} -returnCodes error -match glob -result {*jog side of data must be 1*}
+test table-jog-level {a jog level of 0 or a fraction is refused} -body {
+    list [catch {::column::plan [with {jog_levels data} 0] 2} message] [string match {*jog level of data must be a whole number*} $message] \
+        [catch {::column::plan [with {jog_levels state} 1.5] 2} message] [string match {*jog level of state must be a whole number*} $message]
+} -result {1 1 1 1}
+
+test clash-complement-near-pins {a complement two levels further down meets the pred_n pins of the row below} -body {
+    set plan [::column::plan [with {jog_levels complement} -3] 2]
+    llength [lsearch -all [::column::clashes $::slice::table [dict get $plan shapes]] {metal2: w_n\[1\]*}]
+} -result 2
 
 test table-strap-on-track {a supply strap on a track is refused} -body {
     ::column::plan [with strap_vgnd 2.53] 2

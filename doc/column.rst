@@ -1,0 +1,297 @@
+The configuration column
+========================
+
+The column is a stack of N stage rows, one slice each. Row ``k`` holds stage
+``k`` of the GasP chain (``gasp_pred_drv``, ``gasp_and``, ``gasp_succ_drv``),
+its configuration latch ``cfg_latch_hvt`` and a consumer slot. Rows alternate
+in orientation, as in a placed block: even rows are upright and odd rows
+flipped, so row ``k`` and row ``k+1`` share a rail. State wire ``k`` is
+``succ`` of stage ``k-1`` and ``pred`` of stage ``k``, and it crosses the rail
+between the two rows. Data moves from ``Q`` of latch ``k-1`` to ``D`` of latch
+``k`` the same way.
+
+Until ``gasp_source`` and ``gasp_sink`` are drawn, the column ends in its
+first and last state wires, ``head`` and ``tail``, and the benches drive them.
+Until ``end_tap`` and ``fill`` are drawn, the kit's ``tapvpwrvgnd_1`` and
+fill cells are placed as instances in their slots, and every consumer slot
+holds fill (design review row 48).
+
+.. figure:: column_rows.png
+   :target: column_rows.png
+
+   Rows 0 and 1 of ``tclsh orderchain.tcl column 2``, drawn from its GDS by
+   ``doc/column_picture.py``.
+
+Floorplan of a row
+------------------
+
+A row is 68 sites (31.28 um) wide. The x values below are the slice's, from
+its left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slot
+     - x (um)
+     - Holds
+   * - ``end_tap``
+     - 0 to 0.92
+     - the kit's ``tapvpwrvgnd_1`` and ``fill_1``
+   * - ``gasp_pred_drv``
+     - 0.92 to 4.60
+     - the ``pred`` driver and half keeper
+   * - ``gasp_and``
+     - 4.60 to 16.56
+     - the ``pred`` inverter, the NOR, the ``mc`` gate and the ``fire`` driver
+   * - ``gasp_succ_drv``
+     - 16.56 to 20.70
+     - the ``succ`` driver and half keeper
+   * - ``cfg_latch_hvt``
+     - 20.70 to 25.30
+     - the configuration latch, ``G`` on ``fire``
+   * - ``tap``
+     - 25.30 to 25.76
+     - the kit's ``tapvpwrvgnd_1``, so that every diffusion lies within
+       15 um of a tap contact (design review row 46)
+   * - consumer
+     - 25.76 to 30.36
+     - the kit's ``fill_8`` and ``fill_2``
+   * - ``end_tap``
+     - 30.36 to 31.28
+     - the kit's ``fill_1`` and ``tapvpwrvgnd_1``
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - ``head``
+     - met3
+     - ``pred`` of stage 0, the state wire that the source will fill
+   * - ``head_n``
+     - met3
+     - its complement from stage 0's ``gasp_and``
+   * - ``tail``
+     - met3
+     - ``succ`` of stage ``N-1``, the state wire that the sink will empty
+   * - ``tail_n``
+     - met3
+     - the complement of ``tail``, an input to stage ``N-1``'s half keeper
+   * - ``din``
+     - met3
+     - ``D`` of latch 0
+   * - ``dout``
+     - met3
+     - ``Q`` of latch ``N-1``
+   * - ``mc``, ``mc_n``
+     - met2
+     - master clear and its complement, one straight track each
+   * - ``VPWR``, ``VGND``
+     - met2
+     - the supply straps in the left end slot
+
+Every internal state wire, complement, ``fire`` net and ``Q`` track is
+labelled in the top cell with the schematic's net name (``w[5]``, ``w_n[5]``,
+``fire[5]``, ``q[5]``), so a bench can probe it on the extracted column. The
+column is a block (``CLASS BLOCK`` in its LEF) whose wells the kit's tap
+cells tie to the rails, so it has no ``VPB`` or ``VNB`` port.
+
+Tracks
+------
+
+Every vertical wire is met2 at an x of its own from the rule table's
+``tracks`` entry (see ``doc/slice.rst``), and every jog is met3 at a rail. The
+tiler drops from each pin on a via1 and a met2 stub to its net's jog, and
+joins the stubs on the jog with via2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Tracks in the row below the rail
+     - Tracks in the row above the rail
+     - Jog
+   * - state wire ``w[k]``
+     - ``succ_out``, ``succ_and``
+     - ``pred_in``, ``pred_and``
+     - 0.34 um above rail ``k``
+   * - complement ``w_n[k]``
+     - ``succ_n_in``
+     - ``pred_n_in``, ``pred_n_out``
+     - 0.68 um below rail ``k``
+   * - data ``q[k-1]``
+     - ``Q_out``
+     - ``D_in``
+     - 0.34 um below rail ``k``
+
+``mc`` and ``mc_n`` run straight from the bottom of the column to its top and
+take a via1 on their pin in every row. ``fire[k]`` is a met1 strap along the
+fire track of row ``k``, from the ``fire`` pin of ``gasp_pred_drv`` to the
+``G`` pin of the latch. ``VGND`` and ``VPWR`` are met2 straps at x 0.23 and
+0.69 with a via1 on every rail of their net. The jogs at the column's end
+rails lie outside its rows, where the source and sink rows will be placed,
+so the layout reaches 0.865 um below rail 0 and 0.525 um above rail ``N``.
+
+A via1 cannot always sit at the middle of its pin, because its pad is wider
+than the pin's bar. The tiler reads each cell's met1 from its ``.mag`` file
+and moves the via along the pin until the pad keeps the met1 spacing from
+every piece that it does not touch, its own net's too, because Magic measures
+the notch between them. ``Q`` takes its via 0.115 um below the pin's middle,
+``succ_n`` 0.035 um above, and ``mc`` and ``pred_n`` of ``gasp_pred_drv``
+0.015 um above.
+
+Building a column
+-----------------
+
+Run ``tclsh orderchain.tcl column N`` with N a whole number of at least 1. It
+makes the plan, checks it, and writes into ``build/column/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - What it holds
+   * - ``cfg_columnN.spice``
+     - the column schematic, written from the plan and the cells' schematics,
+       never from the layout
+   * - ``cfg_columnN.magic.tcl``
+     - the Magic Tcl script that places the cells and draws the tracks
+   * - ``cfg_columnN.mag``, ``.gds``, ``.lef``
+     - the layout, its GDS and its LEF
+   * - ``cfg_columnN.layout.spice``, ``.lvs.txt``
+     - the extracted netlist and netgen's report
+
+The command prints the column's size, Magic's DRC count in its full rules and
+netgen's result, and fails on any problem of the plan, any DRC error or any
+LVS mismatch. A missing, zero, negative or garbled N is refused before
+anything is written. ``make column`` builds ``column 18`` and copies its LEF
+to ``build/lef/``, where signoff's ``rebuilt`` check compares it with
+``lef/cfg_column18.lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Size (um)
+     - Instances
+     - Wall time (two cores)
+   * - 1
+     - 31.66 by 4.11
+     - 11
+     - 4.0 s
+   * - 16
+     - 31.66 by 44.91
+     - 176
+     - 15.1 s
+   * - 18
+     - 31.66 by 50.35
+     - 198
+     - 20.2 s
+
+The sizes are those of the LEF. They reach from the lowest jog to the highest
+and take in the nwell's 0.19 um beyond both row ends, so a row of 68 sites is
+31.66 um wide there. The times are from runs of 2026-12-20 on this machine
+under ``taskset -c 0,1`` while a ring study used the other cores, one Magic
+and one netgen run each.
+
+The plan's checks
+-----------------
+
+``::column::problems`` runs on every plan before Magic does, and
+``tests/column.test`` tries each check with planted shapes:
+
+* No two tiler shapes of different nets on one layer touch or come within the
+  layer's spacing, diagonally, vertical against horizontal and in either
+  orientation of the rows.
+* State wire ``k`` joins the via on ``succ`` of stage ``k-1`` to the via on
+  ``pred`` of stage ``k``, and every net joins every pin that it serves.
+* Every met3 jog lies within ``jog_offset`` of a rail of the column.
+* Every diffusion of a row lies within ``tap_distance`` of a contact of a
+  placed tap cell of its well.
+
+The first run on the extracted column
+-------------------------------------
+
+``tclsh orderchain.tcl sim travel -corner C`` (``make travel-tt`` at ``tt``)
+sends one item into the empty extracted ``cfg_column18`` and follows it to
+``tail``. It needs ``build/extracted/cfg_column18.spice`` and the parts'
+extractions, which ``make column`` and ``signoff extract
+signoff/orderchain.toml cfg_column18 gasp_pred_drv gasp_and gasp_succ_drv
+cfg_latch_hvt`` write. The bench holds ``mc`` HI for 200 ps, so every state
+wire starts EMPTY, closes a switch from ``head`` to VDD for 100 ps, and then
+lets stage 0's keeper hold ``head`` until stage 0 drains it. A bench inverter
+makes ``tail_n`` from ``tail``, and a switch of 20 kohm holds ``tail`` HI once
+the item is there, in place of the sink's half keeper. The sink never takes
+the item. The run fails when a ``fire`` does not rise, rises twice or rises
+more than 1000 ps after the one before, or when ``tail`` ends more than 10%
+of VDD from its HI rail.
+
+At ``tt`` (run of 2026-12-20, 87 s on one ngspice thread) every ``fire``
+rises once, in order, and the item takes 463.8 ps a stage from ``fire[0]``
+to ``fire[17]``, 1.146 times the chain's 404.6 ps of the ring study (commit
+a297d2e). The stages alternate between about 465 and 463 ps with the row's
+orientation. ``tail`` ends at 1.800 V.
+
+The chain carries the loads that the sizing study states. The run also
+prints the tiler's own wiring on four nets of row 9, the column net's
+capacitance less each part's own on the pins that the net joins (design
+review row 47):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Column (fF)
+     - Parts (fF)
+     - Tiler (fF)
+     - Stated (fF)
+   * - ``w[9]``
+     - 7.964
+     - 3.626
+     - 4.338
+     - 1.0
+   * - ``w_n[9]``
+     - 6.629
+     - 2.693
+     - 3.936
+     - 1.0
+   * - ``fire[9]``
+     - 8.682
+     - 4.061
+     - 4.621
+     - 1.2
+   * - ``q[9]``
+     - 1.740
+     - 0.918
+     - 0.822
+     - 1.0
+
+The state wire, its complement and ``fire`` carry about four times the
+stated wiring. Of the tiler's 4.34 fF on ``w[9]``, the extraction puts
+2.75 fF on ``VPWR`` and ``VGND`` (the cells' metal under the tracks), 1.77 fF
+on its own complement and the rest on the neighbouring wires, ``fire`` and
+``mc``. These loads explain most of the 14.6% by which the column is slower than the
+chain. A one-off run of the ring study's chain with the four tiler figures
+above in place of the stated loads (2026-12-20, in a copy of the tree, not in
+CI) gives 445.9 ps a stage, so the loads account for 41.3 of the 59.2 ps.
+The rest, 17.9 ps, is not measured apart. The likely part is the 1.77 fF
+between the state wire and its complement, which swing apart while the
+chain's loads are grounded.
+The sizing study still takes the stated loads (``release1:sizing_loads``).
+The latch's ``G`` load is no wire figure, and the sizing takes it from the
+latch's drawn gates.
+
+Signoff
+-------
+
+``cfg_column18`` is a ``[[cell]]`` of ``signoff/orderchain.toml`` with
+``row = false``. Its layout and schematic are read from ``build/column/``,
+so ``make check`` runs ``make column`` before ``signoff run``. Signoff's
+``drc``, ``lvs``, ``pex``, ``lef`` and ``original`` checks judge it like the
+other cells. Its function is a chain of handshakes that a fixed list of input
+vectors cannot follow, so the ``logic`` check takes the ``load`` bench's rows
+instead, and stays open in ``signoff/pending`` until that bench is built.

@@ -8,12 +8,16 @@ The cells are hand-placed Magic layouts on one slice rule table (`rules/slice.tc
 
 | command | what it does |
 |---|---|
-| `make` | the main job: runs every layout script and Magic in batch for the DRC count, extraction, CDL, LEF and GDS of each drawn cell |
-| `make check` | the tests: rebuilds every view, characterises the cells at `tt` and `ss`, checks the `specify` blocks, runs the project's own tests, runs the ring study and the leakage study at `tt`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the two studies' headline lines, and ends with the line `tests: N passed, N failed` |
+| `make` | the main job: runs every layout script and Magic in batch for the DRC count, extraction, CDL, LEF and GDS of each drawn cell, then tiles the 18-stage column (`make column`) |
+| `make check` | the tests: rebuilds every view, tiles the column, characterises the cells at `tt` and `ss`, checks the `specify` blocks, runs the project's own tests, runs the ring study, the leakage study and the travel run on the extracted column at `tt`, runs `signoff run signoff/orderchain.toml` whole, prints `signoff/pending` and the three studies' headline lines, and ends with the line `tests: N passed, N failed` |
 
 `.ci/run` installs what is missing from Debian's packages and then calls `make check`, printing each step's time.
 
 To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's name). It rewrites `mag/gasp_and.mag`, prints the DRC count and writes the other views under `build/`. The count leaves out the kit's tap rules (nwell.4, LU.2 and LU.3), because a slice cell carries no taps and signoff checks each cell between taps, and the command fails when the count is not 0. An unchanged layout script writes the committed `.mag` file again byte for byte, so `make` and `make check` leave `git status` clean. After a layout change, `make lef` copies the rebuilt LEF files into `lef/`, where they are committed. `doc/slice.rst` shows how a cell is drawn.
+
+To tile a column, run `tclsh orderchain.tcl column 16` (any whole number of stage rows of at least 1). The command plans the rows from the slice rule table, checks the plan, writes the column schematic from the plan and the cells' schematics, draws the layout in Magic, prints the DRC count in Magic's full rules, extracts it and runs netgen against the schematic, and writes its LEF, all under `build/column/`. It fails on a problem of the plan, a DRC error or an LVS mismatch. `make column` builds `cfg_column18`, the column that signoff judges, and its LEF is committed as `lef/cfg_column18.lef`. `doc/column.rst` shows the floorplan, the ports and the tracks.
+
+`make travel-tt` extracts `cfg_column18` and its parts with `signoff extract` and runs `tclsh orderchain.tcl sim travel -corner tt`: one item enters the empty extracted column at `head` and travels to `tail`. It prints the rise time of every `fire[k]`, the forward latency per stage against the ring study's chain, and the tiler's own wiring on a state wire, its complement, a `fire` net and a data net beside the loads that the sizing study states (see `doc/column.rst`, section "The first run on the extracted column").
 
 `make sizing` runs the sizing study: it measures the off-leakage table against W and L at `tt`, `ss` and `ff_hot` (`sizing/off_table.tcl`), then sizes every device of the stage by logical effort against the loads and the cells' extracted wiring (`sizing/sizes.tcl`), see `doc/sizing.rst`. The sizes and the layouts depend on each other: after a layout change, run `make sizing`, redraw with `make views` and repeat until `sizing/sizes.tcl` stops changing. `make check` fails where either generator writes other tables or layouts than the committed ones.
 
@@ -29,4 +33,4 @@ To work on one cell, run `tclsh orderchain.tcl views gasp_and` (any drawn cell's
 
 ## What is built
 
-The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off, holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss`, its pin capacitance and leakage states within a factor of 1.35, and its `A` to `B` energies within 10% or 0.5 fJ (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The `ss` leakage and the stage width (43 sites against 24) miss their targets and stand in `signoff/pending`, with every other cell, the column, the other benches and the routed block.
+The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off, holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss`, its pin capacitance and leakage states within a factor of 1.35, and its `A` to `B` energies within 10% or 0.5 fJ (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.311 GDI/s at `tt` and 0.782 GDI/s at `ss`, and the leak command 0.39 times the kit's `dlxtp_1` per held bit at `tt` (0.23 times `dfxtp_1`) and 1.55 times `dfxtp_1` at `ss`, with the latch alone 0.23 times `dlxtp_1` at `tt` (runs of 2026-12-20, `doc/ring.rst` and `doc/leakage.rst`). The 18-stage column `cfg_column18` is tiled from the six central cells' first four (with the kit's tap and fill cells in the slots whose cells are not drawn yet) and passes signoff's `drc`, `lvs`, `pex`, `lef` and `original` checks. On the extracted column at `tt`, one item takes 463.8 ps a stage, 1.146 times the ring study's chain, because the tiler's wiring puts about four times the stated load on each state wire, complement and `fire` (run of 2026-12-20, `doc/column.rst`). The column's `logic` item waits for the `load` bench. The `ss` leakage, the stage width (43 sites against 24) and the stated sizing loads miss their targets and stand in `signoff/pending`, with every other cell, the other benches and the routed block.
