@@ -281,7 +281,11 @@ CI) gives 445.9 ps a stage, so the loads account for 41.3 of the 59.2 ps.
 The rest, 17.9 ps, is not measured apart. The likely part is the 1.77 fF
 between the state wire and its complement, which swing apart while the
 chain's loads are grounded.
-The sizing study still takes the stated loads (``release1:sizing_loads``).
+The same one-off run's ring gives 1.208 GDI/s at its best occupancy, under
+the stage revision's target of 1.3 GDI/s and above the specification's floor
+of 1.0 GDI/s, so the column may run slower than the ring study says until the
+sizing takes these loads. The sizing study still takes the stated loads
+(``release1:sizing_loads``).
 The latch's ``G`` load is no wire figure, and the sizing takes it from the
 latch's drawn gates.
 
