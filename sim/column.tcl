@@ -20,23 +20,6 @@ proc ::study::column_stages {cell} {
     return [scan $stages %d]
 }
 
-# Lines of a netlist with each continuation joined to its line
-proc ::study::netlist_lines {text} {
-    set lines {}
-    foreach raw [split $text \n] {
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
 # Farads of a capacitor value, a number with an optional SPICE scale and unit
 proc ::study::farads {text what} {
     variable scales
@@ -55,7 +38,7 @@ proc ::study::farads {text what} {
 proc ::study::subckt_lines {text cell where} {
     set result {}
     set inside 0
-    foreach line [netlist_lines $text] {
+    foreach line [::state::lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $fields 0]]
         if {$keyword eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {

@@ -2,8 +2,8 @@
 
 namespace eval ::state {}
 
-# Read the ports and transistors of every subcircuit
-proc ::state::read_netlist {text} {
+# Give the lines of a netlist with each continuation joined to its line
+proc ::state::lines {text} {
     set lines {}
     foreach raw [split $text \n] {
         set line [string trim $raw]
@@ -19,6 +19,12 @@ proc ::state::read_netlist {text} {
         }
         lappend lines $line
     }
+    return $lines
+}
+
+# Read the ports and transistors of every subcircuit
+proc ::state::read_netlist {text} {
+    set lines [lines $text]
 
     set cells {}
     set cell ""
