@@ -272,8 +272,10 @@ proc ::column::filled {a b boxes} {
     set gy1 [expr {max($ay0, $by0)}]
     if {$gx0 > $gx1} { lassign [list [expr {max($ax0, $bx0)}] [expr {min($ax1, $bx1)}]] gx0 gx1 }
     if {$gy0 > $gy1} { lassign [list [expr {max($ay0, $by0)}] [expr {min($ay1, $by1)}]] gy0 gy1 }
-    for {set x [expr {$gx0 + 0.0025}]} {$x < $gx1} {set x [expr {$x + 0.005}]} {
-        for {set y [expr {$gy0 + 0.0025}]} {$y < $gy1} {set y [expr {$y + 0.005}]} {
+    variable mag_unit
+    set half [expr {$mag_unit / 2.0}]
+    for {set x [expr {$gx0 + $half}]} {$x < $gx1} {set x [expr {$x + $mag_unit}]} {
+        for {set y [expr {$gy0 + $half}]} {$y < $gy1} {set y [expr {$y + $mag_unit}]} {
             set inside 0
             foreach box $boxes {
                 lassign $box x0 y0 x1 y1
@@ -376,6 +378,7 @@ proc ::column::plan {table n} {
     set labels {}
     set taps {}
     set reached {}
+    set jogs {}
     for {set k 0} {$k < $n} {incr k} {
         set y [expr {$k * $height}]
         set flip [expr {$k % 2}]
@@ -392,7 +395,8 @@ proc ::column::plan {table n} {
                 foreach cell $cells position [lsearch -all $cells *] {
                     set width [mag_width [mag_file $cell]]
                     lappend instances [dict create name r${k}_${slot}_$index\_$position cell $cell x $at y $y flip $flip kit 1]
-                    if {$slot in [::slice::get $table tap_slots] && [string match *tap* $cell]} {
+                    if {$slot in [::slice::get $table tap_slots]
+                        && [llength [mag_rects [mag_file $cell] {nsubdiffcont psubdiffcont}]] > 0} {
                         lappend taps [list $k $cell $at]
                     }
                     set at [expr {$at + $width}]
@@ -453,7 +457,8 @@ proc ::column::plan {table n} {
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
         if {$x1 - $x0 < $least} {
-            set grow [expr {ceil(($least - ($x1 - $x0)) / 2.0 / 0.005) * 0.005}]
+            set grid [::slice::get $table grid]
+            set grow [expr {ceil(($least - ($x1 - $x0)) / 2.0 / $grid) * $grid}]
             set x0 [expr {$x0 - $grow}]
             set x1 [expr {$x1 + $grow}]
         }
@@ -768,7 +773,8 @@ proc ::column::magic_script {plan name folder} {
 
 # um to Magic's internal units
 proc ::column::um {value} {
-    return [expr {round($value / 0.005)}]
+    variable mag_unit
+    return [expr {round($value / $mag_unit)}]
 }
 
 # Write a file
