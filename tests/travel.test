@@ -211,6 +211,16 @@ test travel-deck-3 {head fills through a switch that closes once and opens again
     set study::table $saved
 } -result {{vfill fill 0 pwl(0 0 400p 0 420p 1.80 520p 1.80 540p 0)} {sfill vpwr head fill 0 fill_switch} {vmc mc 0 pwl(0 1.80 200p 1.80 220p 0)}}
 
+test travel-deck-5 {a switch of 20 kohm that tail itself closes holds tail HI in place of the sink's keeper} -setup {
+    set saved $study::table
+    dict set study::table travel_cell cfg_column2
+} -body {
+    set deck [case_deck]
+    list [lsearch -inline -glob $deck {ssink *}] [lsearch -inline -glob $deck {.model sink_keeper *}]
+} -cleanup {
+    set study::table $saved
+} -result {{ssink vpwr tail tail 0 sink_keeper} {.model sink_keeper sw vt=0.9 vh=0.18 ron=20000 roff=1e12}}
+
 test travel-deck-4 {a column without the tail_n port fails} -setup {
     set saved $study::table
     dict set study::table travel_cell cfg_column2
