@@ -550,8 +550,12 @@ check that will cover it. Every such item has its own row in
        wiring capacitance less the parts' own, and the sizing takes the
        ``G`` load from the latch's drawn gates.
      - ``tclsh orderchain.tcl sim travel -corner tt`` (see
-       ``doc/column.rst``), and ``tests/travel.test``, which compares one
-       net's extracted wiring with a hand calculation.
+       ``doc/column.rst``), and ``tests/travel.test``, which compares the
+       extracted wiring of ``q[9]`` with a hand calculation of its met2 and
+       met3 to substrate (ratio 1.57, ``travel-hand-2``). The same comparison
+       on ``w[9]`` reads 2.09, past its factor of 2, because most of that
+       wire's load is coupling to the cells' metal and to its complement,
+       and stands as the listed miss ``travel-hand-1``.
    * - 48
      - With ``lut_mux2`` and ``sb_pass`` in the consumer slots but no tree
        ports, every select would float in layout and schematic alike, which
