@@ -70,6 +70,24 @@ test command-garbled-n {the command refuses a garbled N} -body {
     run column 16x
 } -match glob -result {1 {orderchain: N must be a whole number of at least 1, not "16x"*}}
 
+test command-lvs-differs {a column whose LVS differs fails, after Magic has drawn it} -body {
+    set code [catch {exec env PATH=[file join $cases netgen_differs]:$::env(PATH) \
+                         [info nameofexecutable] $::command column 1 2>@1} output]
+    list $code [string match {*column 1: LVS: the layout and the column schematic differ*} $output] \
+        [string match {*cfg_column1: LVS mismatch*} $output]
+} -result {1 1 1}
+
+test command-magic-fails {a Magic that exits with an error is reported} -body {
+    set code [catch {exec env PATH=[file join $cases magic_fails]:$::env(PATH) \
+                         [info nameofexecutable] $::command column 1 2>@1} output]
+    list $code [string match {*Magic failed on cfg_column1*} $output]
+} -result {1 1}
+
+test command-clean {a column of one row passes DRC and LVS} -body {
+    lassign [run column 1] code output
+    list $code [string match {*DRC count 0*} $output] [string match {*LVS: circuits match uniquely*} $output]
+} -result {0 1 1}
+
 # Clean plans
 foreach n {1 2 18} {
     test plan-clean-$n "the plan of $n rows has no problem" -body {
