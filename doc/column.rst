@@ -209,7 +209,7 @@ The plan's checks
   orientation of the rows.
 * State wire ``k`` joins the via on ``succ`` of stage ``k-1`` to the via on
   ``pred`` of stage ``k``, and every net joins every pin that it serves.
-* Every met3 jog lies within ``jog_offset`` of a rail of the column.
+* Every met3 jog lies at one of the ``jog_levels`` of a rail of the column.
 * Every diffusion of a row lies within ``tap_distance`` of a contact of a
   placed tap cell of its well.
 
@@ -230,7 +230,7 @@ the item. The run fails when a ``fire`` does not rise, rises twice or rises
 more than 1000 ps after the one before, or when ``tail`` ends more than 10%
 of VDD from its HI rail.
 
-At ``tt`` (run of 2026-12-20, 87 s on one ngspice thread) every ``fire``
+At ``tt`` (run of 2026-12-20, about 80 s on one ngspice thread) every ``fire``
 rises once, in order, and the item takes 463.8 ps a stage from ``fire[0]``
 to ``fire[17]``, 1.146 times the chain's 404.6 ps of the ring study (commit
 a297d2e). The stages alternate between about 465 and 463 ps with the row's
@@ -274,20 +274,20 @@ The state wire, its complement and ``fire`` carry about four times the
 stated wiring. Of the tiler's 4.34 fF on ``w[9]``, the extraction puts
 2.75 fF on ``VPWR`` and ``VGND`` (the cells' metal under the tracks), 1.77 fF
 on its own complement and the rest on the neighbouring wires, ``fire`` and
-``mc``. These loads explain most of the 14.6% by which the column is slower than the
-chain. A one-off run of the ring study's chain with the four tiler figures
-above in place of the stated loads (2026-12-20, in a copy of the tree, not in
-CI) gives 445.9 ps a stage, so the loads account for 41.3 of the 59.2 ps.
-The rest, 17.9 ps, is not measured apart. The likely part is the 1.77 fF
-between the state wire and its complement, which swing apart while the
-chain's loads are grounded.
+``mc``. These loads explain most of the 14.6% by which the column is slower
+than the chain. A one-off run of the ring study's chain with the four tiler
+figures above in place of the stated loads (2026-12-20, in a copy of the
+tree, not in CI) gives 445.9 ps a stage, so the loads account for 41.3 of
+the 59.2 ps. The rest, 17.9 ps, is not measured apart. The likely part is
+the 1.77 fF between the state wire and its complement, which swing apart
+while the chain's loads are grounded.
+
 The same one-off run's ring gives 1.208 GDI/s at its best occupancy, under
 the stage revision's target of 1.3 GDI/s and above the specification's floor
 of 1.0 GDI/s, so the column may run slower than the ring study says until the
 sizing takes these loads. The sizing study still takes the stated loads
-(``release1:sizing_loads``).
-The latch's ``G`` load is no wire figure, and the sizing takes it from the
-latch's drawn gates.
+(``release1:sizing_loads``). The latch's ``G`` load is no wire figure, and
+the sizing takes it from the latch's drawn gates.
 
 Signoff
 -------
