@@ -57,17 +57,6 @@ proc ::study::subckt_lines {text cell where} {
     error "$where has no subcircuit $cell"
 }
 
-# Ports of a subcircuit, in order
-proc ::study::subckt_ports {text cell where} {
-    set ports {}
-    foreach field [lrange [lindex [subckt_lines $text $cell $where] 0] 2 end] {
-        if {![string match *=* $field]} {
-            lappend ports $field
-        }
-    }
-    return $ports
-}
-
 # Capacitors of a subcircuit, each as its two nodes in lower case and farads
 proc ::study::capacitors {text cell where} {
     set result {}
@@ -174,7 +163,11 @@ proc ::study::travel_wiring {paths cell nets} {
     set parts {}
     foreach part $names {
         set source [file join [dict get $paths cells] $part $part.spice]
-        dict set ports $part [subckt_ports [read_file $source] $part $source]
+        set cells [::state::read_netlist [read_file $source]]
+        if {![dict exists $cells $part]} {
+            error "$source has no subcircuit $part"
+        }
+        dict set ports $part [dict get $cells $part ports]
         set path [file join [dict get $paths extracted] $part.spice]
         set text [travel_input $path [list "signoff extract signoff/orderchain.toml [join $names { }]"]]
         dict set parts $part [list [capacitors $text $part $path] $path]
