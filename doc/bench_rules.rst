@@ -57,10 +57,13 @@ values:
 
 Take both values on the extracted column at the corner being run. The forward
 latency is ``fire[k]`` rise to ``fire[k+1]`` rise for one item in an empty
-column. In a column that meets the bound, the data reaches ``D`` before ``G``
-rises, so the column's own traffic shows G-to-Q and not D-to-Q. Measure
-D-to-Q with ``G`` held HI, with ``D`` driven and ``Q`` loaded as in the
-extracted column (the next latch's ``D`` and the extracted ``Q`` track).
+column. Meeting the bound does not show that the data reaches ``D`` before
+``G`` rises, so the column's own traffic can show D-to-Q as well as G-to-Q.
+Whether every latch keeps its bit is shown by loading a frame into the
+extracted column (see "The configuration column", section "Loading a
+frame"). Measure D-to-Q with ``G`` held HI, with ``D`` driven and ``Q``
+loaded as in the extracted column (the next latch's ``D`` and the extracted
+``Q`` track).
 
 The test case just past the capture bound must include a latch whose D-to-Q
 is just above the forward latency, which the four-stage sweep alone passes.

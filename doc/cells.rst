@@ -801,11 +801,11 @@ Liberty figures at tt
 The tables give each arc of ``lib/orderchain_tt.lib`` at an input slew of
 0.04 ns and a load of 5 fF, the entries that the Verilog models take, from the
 characterisation of 2026-12-21 (``make char``). Setup and hold are the entries
-at 0.12 ns on both pins, for ``D`` rising and falling. An enable arc has the
-edge that the output takes when it leaves high impedance, and a disable arc
-the edge towards which the 10 kohm pull of the characteriser moves it. See
-"Liberty" for how each figure is measured. ``lib/orderchain_ss.lib`` holds
-the same arcs at ``ss``.
+at 0.12 ns on both pins, for ``D`` rising and falling, taken with 0.5 fF on
+``Q`` and ``Q_N``. An enable arc has the edge that the output takes when it
+leaves high impedance, and a disable arc the edge towards which the 10 kohm
+pull of the characteriser moves it. See "Liberty" for how each figure is
+measured. ``lib/orderchain_ss.lib`` holds the same arcs at ``ss``.
 
 ``gasp_pred_drv``
 ~~~~~~~~~~~~~~~~~
@@ -950,6 +950,12 @@ Area 13.76 um2, leakage 3.49 pW (mean of 6 states), pin capacitance in fF: ``D``
      - rising edge
      - 250.9
      - 188.5
+
+The setup grows with the load on ``Q``, because the hold gate is fed from
+``Q``. Every latch of the column drives more than 0.5 fF on ``Q``, so it needs
+more setup than the table gives. ``Q`` is driven from ``Q_N``, and its arcs
+are slower than the table where ``Q_N`` carries more than ``Q`` (see
+"Liberty", section "Conventions").
 
 ``lut_mux2``
 ~~~~~~~~~~~~

@@ -298,7 +298,9 @@ Loading a frame
 with every latch holding the opposite bit and ``mc`` HI, so every latch must
 move. ``make load-C`` extracts the cells with ``signoff extract`` first, and
 ``make corners`` runs it at two corners that CI does not run, ``ss_cold``
-(ss, 1.6 V, -40 C) and ``ff`` (ff, 1.95 V, -40 C).
+(ss, 1.6 V, -40 C) and ``ff`` (ff, 1.95 V, -40 C). The column is meant to
+work from 1.6 to 1.95 V and from -40 to 100 C, the span of the corner table
+in the plan.
 
 Real cells drive and load the column's ends:
 
@@ -374,9 +376,8 @@ data wiring at 4.62 and 0.82 fF) also left no latch wrong:
 
 The column stalls full 17.2 ns into a run at ``tt`` and 27.6 ns at
 ``ss_cold``. The margin at ``ss_cold`` is small. At ss, 1.50 V and -40 C,
-below the range of the corner table, 6 of 36 latches read 0 where their bit
-is 1, because a rising bit through the latch falls behind ``fire`` at every
-stage.
+below the operating range, 6 of 36 latches read 0 where their bit is 1,
+because a rising bit through the latch falls behind ``fire`` at every stage.
 
 Signoff
 -------

@@ -585,3 +585,9 @@ check that will cover it. Every such item has its own row in
      - high
      - ``out_p`` at 1.00 / 0.25 um, outside the narrow band.
      - ``make corners`` (``sim load`` at ``ss_cold``).
+   * - 51
+     - The latch's setup grows with the load on ``Q``, and its ``Q`` arcs
+       with that on ``Q_N``, while the tables hold 0.5 fF and equal loads.
+     - medium
+     - Stated in ``doc/liberty.rst`` and ``doc/cells.rst``.
+     - Not covered.

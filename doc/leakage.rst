@@ -691,6 +691,15 @@ In the device breakdown, the latch of stage 4 stores 0 with ``D`` HI, and
 its ``pass_p`` gives 0.576 pA at the ``x`` side and its ``out_p`` 0.022 pA,
 as in the bench of one latch.
 
+The figure per held bit is therefore that of the pattern. In the four
+stages that the difference of the chains covers, the latches store 0, 1, 1
+and 1 with ``D`` at 1, 0, 1 and 1, whose states at ``tt`` average 0.745 pA.
+In a frame of all zeros every latch stores 0 with ``D`` LO, the leakiest of
+the four states, so by the states above such a frame costs about 0.44 pA a
+held bit more than the figure, and a frame of all ones (0.593 pA a latch)
+about 0.15 pA less. These two are sums of the latch's states and were not
+run as chains.
+
 At ``ss`` the held bit is 1.63 times ``dfxtp_1``, against a target below 1.0,
 and junction leakage of the stage dominates as before. It stays open in
 ``signoff/pending`` as ``release1:per_bit_ss``.

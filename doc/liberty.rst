@@ -38,7 +38,11 @@ Delays are taken at 50% of the supply and slews from 20% to 80%. An input is
 a straight ramp whose 20% to 80% time is the table's slew, so the whole ramp
 lasts the slew over 0.6. Times are in ns, loads in pF, energies in pJ and
 leakage in nW. Every free output of the cell carries the table's load in
-every run, as signoff's own decks do.
+every run, as signoff's own decks do. The latch drives ``Q`` from ``Q_N``, so
+its ``Q`` arcs are valid only where ``Q_N`` carries no more than ``Q``. With
+30 fF on ``Q_N`` a falling ``Q`` waits for ``Q_N`` to rise, which the ``D``
+to ``Q_N`` table gives as 0.70 ns at ``tt`` and a slew of 0.01 ns, against
+0.21 ns for ``D`` to ``Q`` at 0.5 fF.
 
 =====================  ==============================================
 index                  values
@@ -115,11 +119,14 @@ the length that sufficed.
 - **Setup and hold** of the latch. Bisection to 0.5 ps finds the latest ``D``
   edge before the falling ``G`` that the latch still captures (setup) and the
   earliest edge after it that leaves the stored level (hold), each read from
-  ``Q`` at the end of the run. Both outputs carry the tables' least load
-  (0.5 fF), because the hold gate is fed from ``Q`` and the setup grows with
-  the load on ``Q``. The written value is 1 ps beyond the boundary, so that
-  the latch works at it. Each search first tries 60 ps either side of the
-  boundary of the grid point before.
+  ``Q`` at the end of the run. The written value is 1 ps beyond the
+  boundary, so that the latch works at it. Each search first tries 60 ps
+  either side of the boundary of the grid point before. Both outputs carry
+  the tables' least load (0.5 fF). The hold gate is fed from ``Q``, so the
+  setup grows with the load on ``Q``, and the setup tables hold only up to
+  0.5 fF on ``Q``. In the column ``Q`` carries the next latch's ``D``
+  (3.81 fF) and the data track (0.87 fF in the travel run), so a timing
+  check with these tables can pass a setup that the latch fails there.
 - **Pin capacitance** is the charge that the pin's source delivers over its
   swing, at a slew of 0.04 ns, averaged over the levels of the other inputs.
   An ``inout`` pin is taken with its driver off.

@@ -35,4 +35,4 @@ To tile a column, run `tclsh orderchain.tcl column 16` (any whole number of stag
 
 ## What is built
 
-The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off, holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss`, its pin capacitance and leakage states within a factor of 1.35, and its `A` to `B` energies within 10% or 0.5 fJ (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.312 GDI/s at `tt` and 0.783 GDI/s at `ss`, and the leak command 0.36 times the kit's `dlxtp_1` per held bit at `tt` (0.21 times `dfxtp_1`) and 1.63 times `dfxtp_1` at `ss`, with the latch alone 0.18 times `dlxtp_1` at `tt` (runs of 2026-12-21, `doc/ring.rst` and `doc/leakage.rst`). The 18-stage column `cfg_column18` is tiled from the six central cells' first four (with the kit's tap and fill cells in the slots whose cells are not drawn yet) and passes signoff's `drc`, `lvs`, `pex`, `lef` and `original` checks. On the extracted column at `tt`, one item takes 464.2 ps a stage, 1.147 times the ring study's chain, because the tiler's wiring puts about four times the stated load on each state wire, complement and `fire` (run of 2026-12-21, `doc/column.rst`). The load study loads a frame and its complement into the extracted column with every latch right at `tt`, at `ss_cold` (ss, 1.6 V, -40 C) and at `ff` (ff, 1.95 V, -40 C) (runs of 2026-12-21, `doc/column.rst`, section "Loading a frame"). The column's `logic` item waits for the signoff `load` bench. The `ss` leakage, the stage width (43 sites against 24) and the stated sizing loads miss their targets and stand in `signoff/pending`, with every other cell, the other benches and the routed block.
+The six central cells are drawn and pass signoff's `drc`, `abutment`, `lvs`, `pex`, `lef` and `original` checks: the three parts of the 6-4 GasP stage (`gasp_pred_drv`, `gasp_and`, `gasp_succ_drv`), the configuration latch `cfg_latch_hvt`, the LUT leaf `lut_mux2` and the pass cell `sb_pass`. Signoff's `logic` and `arcs` checks drive only input pins, so on the pass cell, whose `A` and `B` are `inout`, the signoff bench `sb_pass` (`benches/sb_pass.sp`) stands in for both. It checks the cell's levels with the switch on and off, holds its delays and slews within 5% or 2 ps of the Liberty at `tt` and `ss`, its pin capacitance and leakage states within a factor of 1.35, and its `A` to `B` energies within 10% or 0.5 fJ (see "Central cells", section "Checks"). Signoff's `logic` check passes on the other five cells. The project's characteriser writes their Liberty at `tt` and `ss`, which passes signoff's `liberty` check on all six cells and its `arcs` check on the other five. With a latch on every `fire`, the ring study measures 1.312 GDI/s at `tt` and 0.783 GDI/s at `ss`, and the leak command 0.36 times the kit's `dlxtp_1` per held bit at `tt` (0.21 times `dfxtp_1`) and 1.63 times `dfxtp_1` at `ss`, with the latch alone 0.18 times `dlxtp_1` at `tt` (runs of 2026-12-21, `doc/ring.rst` and `doc/leakage.rst`). The figure per held bit is that of the leak command's fixed pattern of stored bits (`leak_seed` 11). It moves with the stored data, because the latch's leakage depends on its stored bit and on `D`, and a frame of all zeros leaks the most (see `doc/leakage.rst`, section "Leakage per held bit"). The 18-stage column `cfg_column18` is tiled from the six central cells' first four (with the kit's tap and fill cells in the slots whose cells are not drawn yet) and passes signoff's `drc`, `lvs`, `pex`, `lef` and `original` checks. On the extracted column at `tt`, one item takes 464.2 ps a stage, 1.147 times the ring study's chain, because the tiler's wiring puts about four times the stated load on each state wire, complement and `fire` (run of 2026-12-21, `doc/column.rst`). The column is meant to work from 1.6 to 1.95 V and from -40 to 100 C, the span of the plan's corner table. The load study loads a frame and its complement into the extracted column with every latch right at `tt`, at `ss_cold` (ss, 1.6 V, -40 C) and at `ff` (ff, 1.95 V, -40 C) (runs of 2026-12-21, `doc/column.rst`, section "Loading a frame"). The column's `logic` item waits for the signoff `load` bench. The `ss` leakage, the stage width (43 sites against 24) and the stated sizing loads miss their targets and stand in `signoff/pending`, with every other cell, the other benches and the routed block.
