@@ -951,11 +951,9 @@ Area 13.76 um2, leakage 3.49 pW (mean of 6 states), pin capacitance in fF: ``D``
      - 250.9
      - 188.5
 
-The setup grows with the load on ``Q``, because the hold gate is fed from
-``Q``. Every latch of the column drives more than 0.5 fF on ``Q``, so it needs
-more setup than the table gives. ``Q`` is driven from ``Q_N``, and its arcs
-are slower than the table where ``Q_N`` carries more than ``Q`` (see
-"Liberty", section "Conventions").
+The setup grows with the load on ``Q``, which in the column is well above
+0.5 fF, and the ``Q`` arcs slow where ``Q_N`` carries more than ``Q`` (see
+"Liberty", sections "Conventions" and "How each figure is measured").
 
 ``lut_mux2``
 ~~~~~~~~~~~~
